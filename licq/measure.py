@@ -1,0 +1,245 @@
+"""Figures of the LICQ transistor benches, read from the waveforms that each deck writes.
+
+Each deck writes NAME.data with `wrdata` (one time column, vector names on the first
+line) into its run folder. `python3 -m licq.measure NAME` reads it from $SIGNOFF_DIR and
+prints the figures as 'name = number'. A figure whose window does not close is printed
+as nan, so it fails. A missing or garbled file raises, so the run fails.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.4  # differential volts for |m| = 1
+SETTLE_WINDOW = 250e-9
+SETTLE_HALF_PERIOD = 40e-9
+
+
+class MeasurementError(Exception):
+    """The input is missing or unreadable."""
+
+
+class WindowNotClosed(Exception):
+    """The waveform holds fewer whole cycles than the figure needs."""
+
+
+# READING
+def read_data(path):
+    """{name: array} from a wrdata file with a header line and one time column."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0].lower() != "time":
+        raise MeasurementError(f"{path}: the first line must name time and the vectors, not {lines[0][:60]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(row) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(row)} columns where the header names {len(names)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds no waveform")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {_plain(name): table[:, column] for column, name in enumerate(names)}
+
+
+def _plain(name):
+    """v(pq_pos) is read as pq_pos and i(vddq) as i_vddq."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    if name.startswith("i(") and name.endswith(")"):
+        return "i_" + name[2:-1]
+    return name
+
+
+def column(data, name):
+    try:
+        return data[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"no vector {name} among {', '.join(sorted(data))}") from None
+
+
+# EDGES AND MEANS
+def crossings(time, value, level, direction=0):
+    """Times where value crosses level, linearly interpolated. direction +1 rising, -1 falling, 0 both."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def whole_cycles(time, value, level, start, end=None, cycles=None, least_span=0.0):
+    """(first, last, count) of rising edges bounding whole cycles within [start, end].
+
+    With cycles given, exactly that many cycles from the first rising edge after start.
+    Otherwise every whole cycle up to end, spanning at least least_span.
+    """
+    end = time[-1] if end is None else end
+    rising = crossings(time, value, level, +1)
+    rising = rising[(rising >= start) & (rising <= end)]
+    if cycles is not None:
+        if len(rising) < cycles + 1:
+            raise WindowNotClosed(f"{len(rising) - 1 if len(rising) else 0} whole cycles after {start * 1e9:g} ns, {cycles} needed")
+        return rising[0], rising[cycles], cycles
+    if len(rising) < 2 or rising[-1] - rising[0] < least_span:
+        span = rising[-1] - rising[0] if len(rising) > 1 else 0.0
+        raise WindowNotClosed(f"whole cycles span {span * 1e9:.1f} ns after {start * 1e9:g} ns, {least_span * 1e9:g} ns needed")
+    return rising[0], rising[-1], len(rising) - 1
+
+
+def high_share(time, value, level, first, last):
+    """Share of [first, last] for which value is above level, edges interpolated."""
+    if last <= first:
+        raise WindowNotClosed("empty window")
+    edges = crossings(time, value, level)
+    inner = time[(time > first) & (time < last)]
+    points = np.sort(np.concatenate(([first], inner, edges[(edges > first) & (edges < last)], [last])))
+    middles = (points[1:] + points[:-1]) / 2
+    high = np.interp(middles, time, value) > level
+    return float(np.sum(np.diff(points)[high]) / (last - first))
+
+
+def bit_mean(time, value, level, first, last):
+    """Bitstream mean m = 2 x share of ones - 1."""
+    return 2 * high_share(time, value, level, first, last) - 1
+
+
+def window_mean(time, value, first, last):
+    """Time average of an analog waveform over [first, last]."""
+    grid = np.concatenate(([first], time[(time > first) & (time < last)], [last]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (last - first))
+
+
+# FIGURES
+def worst_tracking(pairs):
+    """Largest abs(m - x) x 100 over (x, m) pairs, in % of full scale."""
+    if not pairs:
+        raise MeasurementError("no input was measured")
+    return max(abs(m - x) for x, m in pairs) * 100
+
+
+def inl(pairs):
+    """Largest distance of m from the line through the end points, x 100, over (x, m) pairs."""
+    if len(pairs) < 3:
+        raise MeasurementError("INL needs three inputs or more")
+    ordered = sorted(pairs)
+    (x0, m0), (x1, m1) = ordered[0], ordered[-1]
+    if x1 == x0:
+        raise MeasurementError("the end inputs are equal")
+    slope = (m1 - m0) / (x1 - x0)
+    return max(abs(m - (m0 + slope * (x - x0))) for x, m in ordered) * 100
+
+
+def settle_time(time, value, level, start, window=SETTLE_WINDOW, half_period=SETTLE_HALF_PERIOD):
+    """From start to the first edge after which no half period exceeds half_period until window."""
+    edges = crossings(time, value, level)
+    edges = edges[(edges >= start) & (edges <= window)]
+    if time[-1] < window:
+        raise WindowNotClosed(f"the run ends at {time[-1] * 1e9:.1f} ns, before {window * 1e9:g} ns")
+    if not len(edges) or window - edges[-1] > half_period:
+        raise WindowNotClosed("the limit cycle is not running at the end of the window")
+    gaps = np.diff(edges)
+    late = np.nonzero(gaps > half_period)[0]
+    first = edges[late[-1] + 1] if len(late) else edges[0]
+    return float(first - start)
+
+
+def frequency(time, value, level, start, cycles):
+    first, last, count = whole_cycles(time, value, level, start, cycles=cycles)
+    return count / (last - first)
+
+
+def first_crossing(time, value, level, direction, start=0.0):
+    found = crossings(time, value, level, direction)
+    found = found[found >= start]
+    if not len(found):
+        raise WindowNotClosed(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g} after {start * 1e9:g} ns")
+    return float(found[0])
+
+
+# BENCHES
+def _input(data, name, first, last):
+    return (window_mean(data["time"], column(data, f"inp_{name}"), first, last)
+            - window_mean(data["time"], column(data, f"inn_{name}"), first, last)) / FULL_SCALE
+
+
+def _point(data, name, vdd, start, cycles=None, least_span=0.0):
+    time, pq = data["time"], column(data, f"pq_{name}")
+    first, last, _ = whole_cycles(time, pq, vdd / 2, start, cycles=cycles, least_span=least_span)
+    return _input(data, name, first, last), bit_mean(time, pq, vdd / 2, first, last)
+
+
+def convert(data, vdd):
+    pairs = [_point(data, name, vdd, 80e-9, cycles=4) for name in ("neg", "pos")]
+    figures = {"tracking_pct": worst_tracking(pairs)}
+    for (x, m), name in zip(pairs, ("neg", "pos")):
+        figures[f"x_{name}"], figures[f"m_{name}"] = x, m
+    return figures
+
+
+def dc_transfer(data, vdd):
+    names = sorted({key[3:] for key in data if key.startswith("pq_")})
+    pairs = [_point(data, name, vdd, 80e-9, least_span=160e-9) for name in names]
+    figures = {"inl_pct": inl(pairs)}
+    for (x, m), name in zip(pairs, names):
+        figures[f"x_{name}"], figures[f"m_{name}"] = x, m
+    return figures
+
+
+def startup(data, vdd):
+    time = data["time"]
+    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
+    figures = {"bias_ns": (first_crossing(time, column(data, "hold"), vdd / 2, -1, t_en) - t_en) * 1e9}
+    figures["settle_ns"] = settle_time(time, column(data, "pq"), vdd / 2, t_en) * 1e9
+    return figures
+
+
+def power(data, vdd):
+    time = data["time"]
+    first, last, _ = whole_cycles(time, column(data, "pq"), vdd / 2, 100e-9, cycles=10)
+    current = window_mean(time, column(data, "i_vddq"), first, last)
+    return {"power_mw": -current * vdd * 1e3, "cycle_mhz": 10 / (last - first) / 1e6}
+
+
+BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m licq.measure {{{','.join(BENCHES)}}}")
+    name = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    data = read_data(Path(folder) / f"{name}.data")
+    try:
+        figures = BENCHES[name](data, vdd)
+    except WindowNotClosed as error:
+        print(f"window not closed: {error}", file=sys.stderr)
+        figures = {key: math.nan for key in FIGURES[name]}
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"]}
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,169 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from licq import measure
+
+VDD = 1.8
+CASES = Path(__file__).parent / "cases"
+
+
+def square(period, duty, stop, delay=0.0, edge=20e-12, step=5e-12):
+    """A 0 to VDD square wave rising at delay, delay + period, ..."""
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time - delay, period)
+    wave = np.clip(np.minimum(phase, duty * period - phase + edge) / edge, 0, 1)
+    wave[time < delay] = 0.0
+    return time, wave * VDD
+
+
+def write(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MEANS OVER WHOLE CYCLES
+@pytest.mark.parametrize("duty, expected", [(0.75, 0.5), (0.25, -0.5), (0.5, 0.0)])
+def test_bit_mean_of_known_duty(duty, expected):
+    time, wave = square(10e-9, duty, 200e-9, delay=3e-9)
+    first, last, count = measure.whole_cycles(time, wave, VDD / 2, 80e-9, cycles=4)
+    assert count == 4
+    assert last - first == pytest.approx(40e-9, rel=1e-3)
+    assert measure.bit_mean(time, wave, VDD / 2, first, last) == pytest.approx(expected, abs=2e-3)
+
+
+def test_window_that_does_not_close():
+    time, wave = square(30e-9, 0.5, 200e-9)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.whole_cycles(time, wave, VDD / 2, 80e-9, cycles=4)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.whole_cycles(time, wave, VDD / 2, 80e-9, least_span=160e-9)
+
+
+def test_input_is_read_from_the_pins():
+    time = np.linspace(0, 200e-9, 2001)
+    data = {"time": time, "inp_pos": np.full_like(time, 1.0), "inn_pos": np.full_like(time, 0.8)}
+    assert measure._input(data, "pos", 80e-9, 120e-9) == pytest.approx(0.5)
+
+
+# TRACKING AND INL
+def convert_data(m_neg, m_pos, stop=200e-9):
+    time, neg = square(10e-9, (1 + m_neg) / 2, stop, delay=1e-9)
+    _, pos = square(10e-9, (1 + m_pos) / 2, stop, delay=1e-9)
+    return {"time": time, "pq_neg": neg, "pq_pos": pos,
+            "inp_neg": np.full_like(time, 0.8), "inn_neg": np.full_like(time, 1.0),
+            "inp_pos": np.full_like(time, 1.0), "inn_pos": np.full_like(time, 0.8)}
+
+
+@pytest.mark.parametrize("m_neg, m_pos", [(-0.46, 0.5), (-0.5, 0.46)])
+def test_tracking_picks_the_worst_in_either_order(m_neg, m_pos):
+    figures = measure.convert(convert_data(m_neg, m_pos), VDD)
+    assert figures["tracking_pct"] == pytest.approx(4.0, abs=0.3)
+
+
+def test_tracking_sees_a_swapped_sign():
+    figures = measure.convert(convert_data(0.5, -0.5), VDD)
+    assert figures["tracking_pct"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_inl_of_a_known_bow():
+    xs = [-0.75, -0.375, 0.0, 0.375, 0.75]
+    bowed = [(x, 0.94 * x + 0.03 * (1 - (x / 0.75) ** 2)) for x in xs]
+    assert measure.inl(bowed) == pytest.approx(3.0, abs=1e-9)
+    assert measure.inl(list(reversed(bowed))) == pytest.approx(3.0, abs=1e-9)
+    assert measure.inl([(x, 0.9 * x + 0.01) for x in xs]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_picks_the_worst_in_either_order():
+    xs = [-0.75, -0.375, 0.0, 0.375, 0.75]
+    low = [(x, x + (0.01 if x == -0.375 else 0.02 if x == 0.375 else 0.0)) for x in xs]
+    high = [(x, x + (0.02 if x == -0.375 else 0.01 if x == 0.375 else 0.0)) for x in xs]
+    assert measure.inl(low) == pytest.approx(2.0)
+    assert measure.inl(high) == pytest.approx(2.0)
+
+
+def test_dc_transfer_from_waveforms():
+    xs = {"a": -0.75, "b": -0.375, "c": 0.0, "d": 0.375, "e": 0.75}
+    data = {}
+    for name, x in xs.items():
+        m = x + (0.02 if name == "c" else 0.0)
+        time, data[f"pq_{name}"] = square(10e-9, (1 + m) / 2, 300e-9, delay=2e-9)
+        data[f"inp_{name}"] = np.full_like(time, 0.9 + 0.2 * x)
+        data[f"inn_{name}"] = np.full_like(time, 0.9 - 0.2 * x)
+    data["time"] = time
+    figures = measure.dc_transfer(data, VDD)
+    assert figures["inl_pct"] == pytest.approx(2.0, abs=0.15)
+    assert figures["x_a"] == pytest.approx(-0.75)
+
+
+# START-UP AND POWER
+def test_settle_time_after_a_late_gap():
+    time = np.arange(0, 260e-9, 10e-12)
+    en = np.where(time > 2e-9, VDD, 0.0)
+    edges = [20e-9, 25e-9, 75e-9] + list(np.arange(80e-9, 256e-9, 5e-9))
+    level = np.zeros_like(time)
+    for count, edge in enumerate(edges):
+        level[time >= edge] = VDD * ((count + 1) % 2)
+    settle = measure.settle_time(time, level, VDD / 2, 2e-9)
+    assert settle == pytest.approx(75e-9 - 2e-9, abs=20e-12)
+
+
+def test_settle_time_needs_a_running_cycle_at_the_end():
+    time = np.arange(0, 260e-9, 10e-12)
+    level = np.where((time > 20e-9) & (time < 30e-9), VDD, 0.0)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.settle_time(time, level, VDD / 2, 2e-9)
+
+
+def test_startup_figures_and_edge_direction():
+    time = np.arange(0, 260e-9, 10e-12)
+    en = np.where(time > 2e-9, VDD, 0.0)
+    hold = np.where(time > 22e-9, 0.0, VDD)
+    _, pq = square(10e-9, 0.5, 260e-9, delay=31e-9, step=10e-12)
+    figures = measure.startup({"time": time, "en": en, "hold": hold, "pq": pq[: len(time)]}, VDD)
+    assert figures["bias_ns"] == pytest.approx(20.0, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(29.0, abs=0.05)
+
+
+def test_power_sign_and_scale():
+    time, pq = square(10e-9, 0.5, 230e-9, delay=1e-9)
+    current = np.full_like(time, -1e-3)
+    figures = measure.power({"time": time, "pq": pq, "i_vddq": current}, VDD)
+    assert figures["power_mw"] == pytest.approx(1.8)
+    assert figures["cycle_mhz"] == pytest.approx(100.0, rel=1e-3)
+
+
+# BROKEN INPUT
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_data(tmp_path / "absent.data")
+
+
+@pytest.mark.parametrize("case", ["garbled.data", "short_row.data", "no_header.data"])
+def test_garbled_files_fail(case):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_data(CASES / case)
+
+
+def test_missing_vector_fails():
+    time, pq = square(10e-9, 0.5, 200e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.convert({"time": time, "pq_neg": pq}, VDD)
+
+
+def test_main_prints_figures_and_nan(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    data = convert_data(-0.5, 0.48)
+    write(tmp_path / "convert.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    measure.main(["convert"])
+    assert "tracking_pct = 2" in capsys.readouterr().out
+
+    data = convert_data(-0.5, 0.48, stop=100e-9)
+    write(tmp_path / "convert.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    measure.main(["convert"])
+    assert math.isnan(float(capsys.readouterr().out.split("=")[1]))

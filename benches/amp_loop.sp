@@ -77,5 +77,6 @@ let cm_fc_mhz = cm_fc / 1e6
 let cm_gain_db = db(cm_mag[0])
 
 print pm_deg dm_fc_mhz dm_gain_db cm_pm_deg cm_fc_mhz cm_gain_db
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata convert.data v(pq_neg) v(inp_neg) v(inn_neg) v(pq_pos) v(inp_pos) v(inn_pos)
+rusage time
 .endc
 .end

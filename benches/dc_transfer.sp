@@ -17,5 +17,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata dc_transfer.data v(pq_a) v(inp_a) v(inn_a) v(pq_b) v(inp_b) v(inn_b) v(pq_c) v(inp_c) v(inn_c) v(pq_d) v(inp_d) v(inn_d) v(pq_e) v(inp_e) v(inn_e)
+rusage time
 .endc
 .end

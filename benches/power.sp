@@ -11,5 +11,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata power.data v(pq) i(vddq)
+rusage time
 .endc
 .end

@@ -13,5 +13,6 @@ set wr_singlescale
 set wr_vecnames
 let hold = v(xpoint.xdut.hold)
 wrdata startup.data v(en) hold v(pq)
+rusage time
 .endc
 .end

@@ -218,7 +218,38 @@ def power(data, vdd):
     return {"power_mw": -current * vdd * 1e3, "cycle_mhz": 10 / (last - first) / 1e6}
 
 
-BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power}
+def code_value(data, vdd):
+    """The trim code at each time step, from the five trim pins (trim4 is the MSB)."""
+    return sum((column(data, f"trim{bit}") > vdd / 2).astype(int) << bit for bit in range(5))
+
+
+def trim(data, vdd, untrimmed_code=16, target=100e6):
+    time, pq = data["time"], column(data, "pq")
+    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
+    t_done = first_crossing(time, column(data, "done"), vdd / 2, +1, t_en)
+    figures = {"search_us": (t_done - t_en) * 1e6}
+    figures["freq_mhz"] = frequency(time, pq, vdd / 2, t_done, 10) / 1e6
+
+    code = code_value(data, vdd)
+    rising = crossings(time, pq, vdd / 2, +1)
+    rising = rising[rising > t_en]
+    if len(rising) < 9:
+        raise WindowNotClosed("fewer than 8 rising edges of pq after en")
+    changed = time[(time > rising[7]) & (code != untrimmed_code)]
+    if not len(changed):
+        raise WindowNotClosed("the code never left 16, so the first search step did not end")
+    first, last, count = whole_cycles(time, pq, vdd / 2, rising[7], end=changed[0])
+    if count < 8:
+        raise WindowNotClosed(f"only {count} whole cycles at code {untrimmed_code}")
+    untrimmed = count / (last - first)
+    figures["untrimmed_mhz"] = untrimmed / 1e6
+    figures["untrimmed_error_pct"] = abs(untrimmed - target) / target * 100
+    figures["final_code"] = float(code[-1])
+    figures["trim_error_flag"] = float(column(data, "error")[-1] > vdd / 2)
+    return figures
+
+
+BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}
 
 
 def main(argv):
@@ -239,7 +270,8 @@ def main(argv):
         print(f"{key} = {value:.6g}")
 
 
-FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"]}
+FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"],
+           "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"]}
 
 if __name__ == "__main__":
     main(sys.argv[1:])

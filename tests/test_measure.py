@@ -167,3 +167,38 @@ def test_main_prints_figures_and_nan(tmp_path, monkeypatch, capsys):
     write(tmp_path / "convert.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
     measure.main(["convert"])
     assert math.isnan(float(capsys.readouterr().out.split("=")[1]))
+
+
+# TRIM SEARCH
+def trim_data(untrimmed_period, final_period, t_change=400e-9, t_done=900e-9, stop=1.35e-6):
+    time = np.arange(0, stop, 10e-12)
+    en = np.where(time > 2e-9, VDD, 0.0)
+    phase = np.zeros_like(time)
+    period = np.where(time < t_change, untrimmed_period, np.where(time < t_done, 10e-9, final_period))
+    phase[1:] = np.cumsum(np.diff(time) / period[1:])
+    pq = np.where((time > 30e-9) & (np.mod(phase, 1.0) < 0.5), VDD, 0.0)
+    code = np.where(time < t_change, 16, np.where(time < t_done, 24, 20))
+    data = {"time": time, "en": en, "pq": pq, "done": np.where(time > t_done, VDD, 0.0), "error": np.zeros_like(time)}
+    for bit in range(5):
+        data[f"trim{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return data
+
+
+def test_trim_figures():
+    figures = measure.trim(trim_data(1 / 80e6, 1 / 101e6), VDD)
+    assert figures["search_us"] == pytest.approx(0.898, abs=1e-3)
+    assert figures["freq_mhz"] == pytest.approx(101.0, abs=0.1)
+    assert figures["untrimmed_mhz"] == pytest.approx(80.0, abs=0.5)
+    assert figures["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.5)
+    assert figures["final_code"] == 20
+
+
+def test_trim_untrimmed_error_is_a_distance_either_side():
+    assert measure.trim(trim_data(1 / 120e6, 1e-8), VDD)["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.6)
+
+
+def test_trim_without_done_fails():
+    data = trim_data(1 / 80e6, 1e-8)
+    data["done"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.WindowNotClosed):
+        measure.trim(data, VDD)

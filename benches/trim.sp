@@ -1,0 +1,55 @@
+LICQ trim search in d_cosim around the transistor quantizer at zero input
+.include ../cells/licq.spice
+
+* SUPPLIES
+vddq vddq 0 {vdd}
+vdd vdd 0 {vdd}
+
+* ENABLE AND PHASES THROUGH CELL BUFFERS
+ven ena 0 pulse(0 {vdd} 2n 100p 100p 10u 20u)
+xen ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+vph0 pha0 0 pulse(0 {vdd} 0 100p 100p 1.15n 2.5n)
+vph1 pha1 0 pulse(0 {vdd} 0.5n 100p 100p 1.15n 2.5n)
+vph2 pha2 0 pulse(0 {vdd} 1.0n 100p 100p 1.15n 2.5n)
+vph3 pha3 0 pulse(0 {vdd} 1.5n 100p 100p 1.15n 2.5n)
+vph4 pha4 0 pulse(0 {vdd} 2.0n 100p 100p 1.15n 2.5n)
+xph0 pha0 0 0 vdd vdd ph0 sky130_fd_sc_hd__buf_4
+xph1 pha1 0 0 vdd vdd ph1 sky130_fd_sc_hd__buf_4
+xph2 pha2 0 0 vdd vdd ph2 sky130_fd_sc_hd__buf_4
+xph3 pha3 0 0 vdd vdd ph3 sky130_fd_sc_hd__buf_4
+xph4 pha4 0 0 vdd vdd ph4 sky130_fd_sc_hd__buf_4
+
+* QUANTIZER AT ZERO INPUT
+vsp sp 0 0.9
+vsn sn 0 0.9
+rsp sp inp 500
+rsn sn inn 500
+xdut vddq 0 en inp inn ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 pq pqb p licq
+xff ph0 pq 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+cpq pq 0 10f
+
+* TRIM SEARCH
+ainputs [ph0 en pq] [clk_d en_d pq_d] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+atrim [clk_d en_d pq_d] [code4_d code3_d code2_d code1_d code0_d done_d error_d] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/licq_trim_cosim.vvp"] delay=10p
+aoutputs [code4_d code3_d code2_d code1_d code0_d done_d error_d] [code4 code3 code2 code1 code0 done error] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+
+* CODE TO THE DELAY LINE THROUGH CELL BUFFERS
+xtrim0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xtrim1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xtrim2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xtrim3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xtrim4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+
+.save v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.tran 10p 1.35u 0 20p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata trim.data v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+rusage time
+.endc
+.end

@@ -6,7 +6,7 @@ xneg vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp_neg inn_n
 xpos vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp_pos inn_pos pq_pos licq_point input=0.2
 
 .save v(pq_neg) v(inp_neg) v(inn_neg) v(pq_pos) v(inp_pos) v(inn_pos)
-.tran 10p 200n 0 20p
+.tran 50p 200n
 .control
 run
 set wr_singlescale

@@ -11,7 +11,7 @@ xd vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp_d inn_d pq_
 xe vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp_e inn_e pq_e licq_point input=0.3
 
 .save v(pq_a) v(inp_a) v(inn_a) v(pq_b) v(inp_b) v(inn_b) v(pq_c) v(inp_c) v(inn_c) v(pq_d) v(inp_d) v(inn_d) v(pq_e) v(inp_e) v(inn_e)
-.tran 10p 300n 0 20p
+.tran 50p 300n
 .control
 run
 set wr_singlescale

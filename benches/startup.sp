@@ -6,7 +6,7 @@ LICQ start-up after enable
 xpoint vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp inn pq licq_point input={vin}
 
 .save v(en) v(xpoint.xdut.hold) v(pq)
-.tran 10p 250n 0 20p
+.tran 50p 250n
 .control
 run
 set wr_singlescale

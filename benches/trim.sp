@@ -44,7 +44,7 @@ xtrim3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
 xtrim4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
 
 .save v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-.tran 10p 1.35u 0 20p
+.tran 50p 1.35u
 .control
 run
 set wr_singlescale

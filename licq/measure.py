@@ -206,9 +206,19 @@ def dc_transfer(data, vdd):
 def startup(data, vdd):
     time = data["time"]
     t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
-    figures = {"bias_ns": (first_crossing(time, column(data, "hold"), vdd / 2, -1, t_en) - t_en) * 1e9}
-    figures["settle_ns"] = settle_time(time, column(data, "pq"), vdd / 2, t_en) * 1e9
-    return figures
+    return {
+        "bias_ns": _each(lambda: (first_crossing(time, column(data, "hold"), vdd / 2, -1, t_en) - t_en) * 1e9),
+        "settle_ns": _each(lambda: settle_time(time, column(data, "pq"), vdd / 2, t_en) * 1e9),
+    }
+
+
+def _each(figure):
+    """One figure, or nan where its own window does not close, so the others still stand."""
+    try:
+        return figure()
+    except WindowNotClosed as error:
+        print(f"window not closed: {error}", file=sys.stderr)
+        return math.nan
 
 
 def power(data, vdd):
@@ -226,27 +236,31 @@ def code_value(data, vdd):
 def trim(data, vdd, untrimmed_code=16, target=100e6):
     time, pq = data["time"], column(data, "pq")
     t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
-    t_done = first_crossing(time, column(data, "done"), vdd / 2, +1, t_en)
-    figures = {"search_us": (t_done - t_en) * 1e6}
-    figures["freq_mhz"] = frequency(time, pq, vdd / 2, t_done, 10) / 1e6
-
     code = code_value(data, vdd)
+    t_done = _each(lambda: first_crossing(time, column(data, "done"), vdd / 2, +1, t_en))
+    figures = {"search_us": (t_done - t_en) * 1e6}
+    figures["freq_mhz"] = _each(lambda: frequency(time, pq, vdd / 2, t_done, 10) / 1e6) if math.isfinite(t_done) else math.nan
+    untrimmed = _each(lambda: _untrimmed(time, pq, code, vdd, t_en, untrimmed_code))
+    figures["untrimmed_mhz"] = untrimmed / 1e6
+    figures["untrimmed_error_pct"] = abs(untrimmed - target) / target * 100
+    figures["final_code"] = float(code[-1])
+    figures["trim_error_flag"] = float(column(data, "error")[-1] > vdd / 2)
+    return figures
+
+
+def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
+    """Frequency over the whole cycles of the first search step, after the 8-edge wait."""
     rising = crossings(time, pq, vdd / 2, +1)
     rising = rising[rising > t_en]
     if len(rising) < 9:
         raise WindowNotClosed("fewer than 8 rising edges of pq after en")
     changed = time[(time > rising[7]) & (code != untrimmed_code)]
     if not len(changed):
-        raise WindowNotClosed("the code never left 16, so the first search step did not end")
+        raise WindowNotClosed(f"the code never left {untrimmed_code}, so the first search step did not end")
     first, last, count = whole_cycles(time, pq, vdd / 2, rising[7], end=changed[0])
     if count < 8:
         raise WindowNotClosed(f"only {count} whole cycles at code {untrimmed_code}")
-    untrimmed = count / (last - first)
-    figures["untrimmed_mhz"] = untrimmed / 1e6
-    figures["untrimmed_error_pct"] = abs(untrimmed - target) / target * 100
-    figures["final_code"] = float(code[-1])
-    figures["trim_error_flag"] = float(column(data, "error")[-1] > vdd / 2)
-    return figures
+    return count / (last - first)
 
 
 BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}

@@ -197,8 +197,15 @@ def test_trim_untrimmed_error_is_a_distance_either_side():
     assert measure.trim(trim_data(1 / 120e6, 1e-8), VDD)["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.6)
 
 
-def test_trim_without_done_fails():
+def test_trim_without_done_gives_no_figures():
     data = trim_data(1 / 80e6, 1e-8)
     data["done"] = np.zeros_like(data["time"])
-    with pytest.raises(measure.WindowNotClosed):
-        measure.trim(data, VDD)
+    figures = measure.trim(data, VDD)
+    assert math.isnan(figures["search_us"]) and math.isnan(figures["freq_mhz"])
+
+
+def test_trim_done_too_late_for_the_frequency_window():
+    figures = measure.trim(trim_data(1 / 80e6, 1e-8, t_done=1.3e-6), VDD)
+    assert figures["search_us"] == pytest.approx(1.298, abs=1e-3)
+    assert math.isnan(figures["freq_mhz"])
+    assert figures["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.5)

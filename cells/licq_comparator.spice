@@ -1,0 +1,86 @@
+.subckt licq_comparator vdd vss en ready cmpp cmpn out hold
+
+* ENABLE
+xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIAS REFERENCE
+* Every tail below is a copy of xref_d, at 20 uA a unit.
+xref_sw ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 mV drop, small against the 1 V across xref_r
+xref_r ref_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=47.7 $ 49 kOhm
+xref_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit device, long for output resistance
+xref_off nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PREAMPLIFIER
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 145 uA
+xin_p pre_n cmpp tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm/ID near 18 for noise, four fingers for a common-centroid layout
+xin_n pre_p cmpn tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm/ID near 18 for noise, four fingers for a common-centroid layout
+xpre_rp vdd pre_p vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
+xpre_rn vdd pre_n vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
+cwpre_p pre_p vss 2f
+cwpre_n pre_n vss 2f
+
+* SECOND STAGE
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, 77 uA
+xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
+xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
+xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
+xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
+cwmid_p mid_p vss 1f
+cwmid_n mid_n vss 1f
+
+* THIRD STAGE
+xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
+xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
+xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
+xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+cwfin_p fin_p vss 1f
+cwfin_n fin_n vss 1f
+
+* SINGLE-ENDED STAGE
+* xse_r returns sense to a shorted copy of the decision inverter, so sense rests at the
+* decision threshold and its swing stays bounded. No path in the comparator has positive feedback.
+xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
+xse_a mirror fin_p tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
+xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
+xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=6.1 $ 7 kOhm bounds the swing of sense
+cwsense sense vss 1f
+
+* TRIP REFERENCE
+xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ same as xdec_p
+xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xdec_n
+xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as xdec_en
+
+* DECISION
+xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners
+xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ see xdec_p
+xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide so the footer adds little delay
+xdec_up dec en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds out low while en is low
+
+* OUTPUT
+xout_p out dec vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the delay line input
+xout_n out dec vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwdec dec vss 1f
+cwout out vss 2f
+
+* BIAS DETECTOR
+* A replica of the tail current against a resistor reads the reference itself rather than
+* timing it. hold can fall once the replica reaches 78 to 94 percent of its final current.
+xdet_n detect nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 20 uA
+xdet_r vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 72 kOhm, 1.35 V drop at full current
+xok_p bias_ok detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
+xok_n bias_ok detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HOLD
+xhold_pa hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prompt rise when en falls
+xhold_pb hold bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_pc hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_na hold en hold_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_nb hold_mid1 bias_ok hold_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_nc hold_mid2 ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwhold hold vss 2f
+
+.ends

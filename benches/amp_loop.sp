@@ -2,7 +2,7 @@ LICQ summing amplifier loop gain, differential and common mode
 * Four copies of the amplifier and its loads, one for each injection of the
 * Tian probe: differential voltage, differential current, common-mode voltage,
 * common-mode current. The probe sits between the amplifier outputs and every
-* load on them (Rf with its lead, the common-mode sense, Ra, Ca, the hold switches).
+* load on them (Rf with its lead, the common-mode sense, Ra, Ca and the comparator).
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
@@ -21,6 +21,8 @@ rpq cm pq 200
 rpqb cm pqb 200
 xamp vdd 0 en inp inn sump sumn dp dn outcm licq_sum_amp
 xlad vdd 0 hold p pb pq pqb sump sumn lp ln outcm cmpp cmpn licq_ladders
+xcmp vdd 0 en en cmpp cmpn cmpout cmphold licq_comparator
+cwout cmpout 0 5f
 .ends loop_copy
 
 * DIFFERENTIAL, VOLTAGE

@@ -29,14 +29,13 @@ xran outn cmpn vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xcap cmpp vss sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14   $ 1 pF, wa = 2 pi 4 MHz
 xcan cmpn vss sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 
-* HOLD SWITCHES
-* While hold is high the amplifier outputs, both ends of Ra and both Ca are tied
-* together, so Ca starts at zero difference and already at the amplifier common mode.
-xmhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd cmpp cmpn hold holdb vdd vss licq_ladders_tgate
-xsp outp cmpp hold holdb vdd vss licq_ladders_tgate
-xsn outn cmpn hold holdb vdd vss licq_ladders_tgate
+* HOLD SWITCH
+* While hold is high Ca starts from zero difference. The switch sits near 1.0 V, inside the
+* dead zone of VTN + |VTP| at ss_cold, so it is wide: about 4 kOhm there against 2 Ra.
+xmhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshn cmpp hold cmpn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xshp cmpp holdb cmpn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * WIRE LOADS
 cwsp sump vss 15f
@@ -51,9 +50,3 @@ xr1 x vss vss sky130_fd_pr__res_high_po w=0.35 l=10.32     $ 11.25k
 xc2 y x sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82          $ 0.199 pF, C2/C1 = 0.2
 xr3 y sum vss sky130_fd_pr__res_high_po w=0.35 l=55.48    $ 56.25k, 1/(0.8 g0)
 .ends licq_ladders_f
-
-.subckt licq_ladders_tgate a b on onb vdd vss
-* Closed on equalising only, so 7 ns of 1 pF settling at ss_cold is ample
-xmn a on b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp a onb b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends licq_ladders_tgate

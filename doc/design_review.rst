@@ -23,7 +23,7 @@ First review
        closed at the slowest allowed limit cycle (72 MHz times 1 - x\ :sup:`2`).
      - serious
      - Every run is sized for the slowest allowed cycle: convert 200 ns, dc_transfer
-       300 ns, startup 250 ns, power 230 ns, trim 1.35 us. A window that does not close
+       300 ns, startup 250 ns, power 260 ns, trim 1.35 us. A window that does not close
        prints nan, so its figure fails.
      - ``tests/test_measure.py`` (unclosed windows); the function, inl, power and
        trimmed_frequency rows at ss_cold.

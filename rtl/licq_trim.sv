@@ -1,6 +1,6 @@
 // Binary search of the delay-line trim code against 16 limit cycles of pq, clocked by ph0.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module licq_trim (
   input  logic       clk,    // ph0, 400 MHz

@@ -1,6 +1,10 @@
 // Wrapper of licq_trim for ngspice d_cosim, with one input and one output vector.
 
-`timescale 1ps / 1ps
+`timescale 1ns / 100ps
+
+// The Icarus shim of d_cosim reports an error when ngspice backs up by more than one tick
+// after a rejected analog step. Backups stay under 100 ps, so that is the precision here and
+// in licq_trim, which needs no finer time.
 
 // d_cosim maps the first node of each bracket to the vector's MSB, and Verilator's vlnggen
 // keeps a single input and a single output in place where it reorders separate ports.

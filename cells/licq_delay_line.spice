@@ -1,0 +1,249 @@
+.subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
+xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
+xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 50 mV at the starving current
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine fingers of the reference diode, about 0.22 mA
+
+* FIXED LOAD
+xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ array unit, 2 um square, 9.2 fF
+xfixed1 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed2 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed3 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed4 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed5 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed6 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed7 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed8 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed9 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed10 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed11 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed12 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed13 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed14 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed15 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed16 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed17 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed18 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* TRIM BANK
+xbank0_0 output plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank1_0 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank1_1 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_0 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_1 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_2 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_3 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_0 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_1 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_2 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_3 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_4 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_5 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_6 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_7 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_0 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_1 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_2 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_3 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_4 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_5 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_6 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_7 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_8 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_9 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_10 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_11 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_12 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_13 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_14 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_15 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bottom plate switch, 0.5 um a unit
+xplate1 plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate2 plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplate3 plate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplate4 plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends licq_delay_line_stage
+
+.subckt licq_delay_line_flop vdd vss d clock clock_n reset_n reset q q_n
+* MASTER
+xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size throughout
+xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmasterp1 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmasterp2 master_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdn master_b master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdp master_b master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkeepn master_b clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkeepp master_b clock_n master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SLAVE
+xslaven master_n clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslavep master_n clock_n slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutn1 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutn2 q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutp1 q slave q_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoutp2 q_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xloopn q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xloopp q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbackn q_n clock_n slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbackp q_n clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends licq_delay_line_flop
+
+.subckt licq_delay_line vdd vss en ph0 in trim0 trim1 trim2 trim3 trim4 p pb ready
+
+* INPUT BUFFERS
+xen1n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum-size logic unless noted
+xen1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xen2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fans out to every disable device
+xen2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xph1n clock_n ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two-phase clock and the sequencer
+xph1p clock_n ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xph2n clock clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph2p clock clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* TWO-PHASE CLOCK
+xphasean1 phase_a clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
+xphasean2 phase_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphasean3 phase_a enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphaseap1 phase_a clock_n phase_a_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xphaseap2 phase_a_s1 late_b phase_a_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xphaseap3 phase_a_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xphasebn1 phase_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphasebn2 phase_b late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphasebn3 phase_b enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphasebp1 phase_b clock phase_b_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xphasebp2 phase_b_s1 late_a phase_b_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xphasebp3 phase_b_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmidan mid_a phase_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidap mid_a phase_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatean late_a mid_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlateap late_a mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmidbn mid_b phase_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmidbp mid_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatebn late_b mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatebp late_b mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* SWITCHED-CAPACITOR REFERENCE
+* The dump switches see the diode drain, not its gate, so they keep their overdrive at
+* ss_cold, where a switch at the 1 V gate would move only part of the charge.
+xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the units to vdd inside the phase at ss_cold
+xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest junction and channel charge on the units
+xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF holds the sawtooth near 45 mV
+
+* REFERENCE DIODE
+xdiode reference gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the starving devices
+xshift gate gate reference vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion holds the diode drain near 0.35 V
+xshift_source gate level vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a steady copy of the level current
+xshift_sink reference sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the level current back out of the diode drain
+xlevel level level vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlevel_load level enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets about 8 uA
+xlevel_boost level early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ five times the level current while the gate slews
+xsink_feed sink level vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkick reference early_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges the hold capacitor in the first two cycles
+
+* BIAS FILTER
+xfilter gate bias vss sky130_fd_pr__res_high_po w=0.69 l=24.3 $ 12 kOhm
+xbias_cap bias vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 0.35 pF takes the switching kick of the starving devices
+cwbias bias vss 10f
+
+* START PRECHARGE
+* The clamp source is lifted to vdd when start ends. A floating source would keep the
+* clamp drawing on the filter for tens of ns.
+xfeed_set feed start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long device near its zero-temperature point
+xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed_off feed start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfeed bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times the set current fills the filter in a few ns
+xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode
+xclamp_release clamp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_switch clamp start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the precharge current with little drop
+
+* DISABLE
+xoff_reference reference enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_gate gate enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_bias bias enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_level level enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SEQUENCER
+* Johnson count on ph0: early lasts two cycles, start four, and ready rises at the fifth,
+* which also stops the count.
+xcountn1 count clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
+xcountn2 count done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcountn3 count enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcountp1 count clock_n count_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcountp2 count_s1 done count_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcountp3 count_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcount1n count_n count vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcount1p count_n count vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcount2n count_d count_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcount2p count_d count_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xflop1 vdd vss step3_n count_d count_n enable enable_n step1 step1_n licq_delay_line_flop
+xflop2 vdd vss step1 count_d count_n enable enable_n step2 step2_n licq_delay_line_flop
+xflop3 vdd vss step2 count_d count_n enable enable_n step3 step3_n licq_delay_line_flop
+xearlyn1 early step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
+xearlyn2 early step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xearlyn3 early enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xearlyp1 early step2 early_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xearlyp2 early_s1 step3 early_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xearlyp3 early_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xearly1n early_n early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xearly1p early_n early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrunn1 running step1_n running_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunn2 running_s step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunp1 running step1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunp2 running step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun1n running_n running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun1p running_n running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xstartn1 start running_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstartn2 start enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstartp1 start running_n start_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xstartp2 start_s enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xstart1n start_n start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstart1p start_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonen1 done step3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdonen2 done step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdonep1 done step3_n done_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonep2 done_s step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xready1n done_n done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xready1p done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xready2n ready done_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the comparator input
+xready2p ready done_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DELAY STAGES
+* Each edge of in sees one starved ramp, on node_a for a rising edge and on node_b for a
+* falling one, so both banks carry the same code.
+xstage_a vdd vss in node_a bias trim0 trim1 trim2 trim3 trim4 licq_delay_line_stage
+xload_an1 load_a in load_a_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_an2 load_a_s enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_ap1 load_a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_ap2 load_a enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdetect_an detect_a node_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near the NMOS threshold, as the reference current does
+xdetect_ap detect_a load_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load on only while the node ramps
+xdrive_an drive_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gates of stage b
+xdrive_ap drive_a detect_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstage_b vdd vss drive_a node_b bias trim0 trim1 trim2 trim3 trim4 licq_delay_line_stage
+xload_bn1 load_b drive_a load_b_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_bn2 load_b_s enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_bp1 load_b drive_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_bp2 load_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdetect_bn detect_b node_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdetect_bp detect_b load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
+xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwnode_a node_a vss 5f
+cwnode_b node_b vss 5f
+
+* OUTPUTS
+xpbn1 pb drive_b pb_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the ladder and the inverter for p
+xpbn2 pb_s enable vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbp1 pb drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbp2 pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpn p pb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ladder and the sampler
+xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends licq_delay_line

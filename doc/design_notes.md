@@ -22,10 +22,14 @@ from the schematic at the corner named, from the runs named.
   its tail current did not match what the load mirror needed, so the pair balanced with an
   offset. A twin diode on the other half and a tail of 11 um gave 1.00 V at tt, 0.94 V at
   ss_cold and 1.05 V at ff_hot.
-- **An NMOS hold switch would not close at ss_cold.** At a 1.0 V common mode its overdrive
-  with body effect is near zero at 1.71 V. The hold switches are transmission gates, and
-  licq_ladders takes vdd for them. While hold is high they also tie the amplifier outputs to
-  both ends of Ra, so Ca starts at zero difference and already at the output common mode.
+- **A small hold switch left Ca charged at ss_cold.** The first transmission gates (2 um and
+  4 um) sat near 1.0 V, where VTN + |VTP| leaves almost no overdrive at 1.71 V and -40 C, and
+  measured about 70 kOhm there. Ca then held 95 mV through hold. One wide gate (40 um each
+  way, about 4 to 15 kOhm at ss_cold) now shorts cmpp to cmpn, and the Ra bypass switches
+  were dropped. licq_ladders takes vdd for the gate's inverter.
+- **Slow first half period at ss_cold and +0.75 FS.** Even the wide gate leaves a residue of
+  Ca at ss_cold, so the first high phase of pq lasted 40.5 ns and settle_ns read 52.9 ns
+  against 60 ns (startup, scratch run with the first delay line). Open for the corner work.
 
 ## Sampler
 
@@ -65,6 +69,35 @@ from the schematic at the corner named, from the runs named.
 - **Input capacitance read as a slope error.** The comparator's 37 fF adds to Ca, so the bench
   slopes read 3.7% low. The drive is scaled by 1.037.
 
+## Delay line
+
+- **Dump switch at the 1 V diode gate.** It moved only about 55% of the charge at ss_cold
+  (VGS 0.76 V against a VT near 0.9 V with body effect). The units now dump into the diode
+  drain, held near 0.35 V by an NMOS level shift.
+- **Wide switched-capacitor switches (w = 4).** They pumped about 30% extra charge. The
+  switches are minimum size, and the charge PMOS is w = 1 so the units still reach vdd at
+  ss_cold (a 0.42 um one left them 0.17 V short, -12% current).
+- **PMOS-mirror bias driver.** Channel-length modulation moved the current by +-5% over
+  corners. Replaced by a passive RC from the diode gate.
+- **Unprecharged filter.** It dragged the diode gate down and stalled the core at ss_cold,
+  because only the 8 uA shift current pulls that gate up. The filter is precharged at start.
+- **Floating clamp source after precharge.** It kept drawing charge from the filter for more
+  than 50 ns. Its source is lifted to vdd when start ends.
+- **CMOS inverter as ramp detector.** At ss_cold, where VTN + |VTP| is about 1.67 V against
+  1.71 V, it added about 0.2 ns and a +26% spread. An NMOS detector that trips near VTN took
+  the spread to +6%.
+- **NOR output on the detector node.** Edges were 150 to 200 ps. A NAND and inverter give 40
+  to 90 ps.
+- **Detector loads with en low and in high.** They could draw static current, so they are
+  gated with enable.
+- **Block bench over 3 CPU minutes.** An eight-flop sequencer and separate non-overlap logic
+  were cut to a three-flop Johnson count and a NOR3 clock generator.
+- **Trim reach at ss_cold.** With nine starving fingers the delay line gave 1.14 ns at code 0
+  and 1.74 ns at code 16 at tt, and the rest of the loop is about 1.2 ns at tt and 1.6 ns at
+  ss_cold. The search then ended at code 0 and 91.3 MHz at ss_cold (trim, scratch run), below
+  the 96 MHz bound. Fourteen fingers move the line to 0.85, 1.24 and 1.61 ns at codes 0, 16
+  and 31 at tt (delay_line_codes), so ss_cold lands near code 0 and ff_hot near code 31.
+
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten
@@ -85,6 +118,13 @@ from the schematic at the corner named, from the runs named.
 - **Run time of the whole quantizer.** A 20 ps maximum step made a convert run cost 286 s at
   tt, twice its share of the plan. Without a maximum step it costs 143 s, and the figure
   moved by one 250 ps slot.
+- **Time reversal in the Icarus shim.** At ss_cold ngspice rejected analog steps after
+  d_cosim had advanced to a ph0 edge, backing up by about 9 ps. The shim reports an error
+  when that exceeds one Verilog tick, which was 1 ps, and any ngspice error voids the run.
+  The trim logic and its wrapper use a 100 ps precision, which the 2.5 ns clock allows, and
+  the ss_cold run then completed with no error.
+- **The plan's 230 ns power run cannot close at 72 MHz.** Ten whole cycles from 100 ns need
+  up to 253 ns at the slowest allowed limit cycle. The run is 260 ns.
 - **d_cosim slows the whole trim run.** ngspice reduces trtol to 1 for XSPICE devices, so the
   1.35 us trim run costs about 11 CPU minutes at tt, near its share of 32 minutes for three
   corners.

@@ -16,15 +16,14 @@ xph2 pha2 0 0 vdd vdd ph2 sky130_fd_sc_hd__buf_4
 xph3 pha3 0 0 vdd vdd ph3 sky130_fd_sc_hd__buf_4
 xph4 pha4 0 0 vdd vdd ph4 sky130_fd_sc_hd__buf_4
 
-* CODE 16 THROUGH 1 KOHM
+* QUANTIZER AT ONE INPUT AND CODE 16
+* Source of 500 Ohm each side, code through 1 kOhm, pq loaded by a flip-flop.
+.subckt licq_point vddq vdd en ph0 ph1 ph2 ph3 ph4 inp inn pq input=0
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim4 vdd 1k
-
-* QUANTIZER AT ONE INPUT, SOURCE OF 500 OHM EACH SIDE, PQ LOADED BY A FLIP-FLOP
-.subckt licq_point vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp inn pq input=0
 vsp sp 0 {0.9 + input/2}
 vsn sn 0 {0.9 - input/2}
 rsp sp inp 500

@@ -2,7 +2,7 @@ LICQ supply power at zero input
 .include ../cells/licq.spice
 .include licq_bench.inc
 
-xpoint vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp inn pq licq_point input=0
+xpoint vddq vdd en ph0 ph1 ph2 ph3 ph4 inp inn pq licq_point input=0
 
 .save v(pq) i(vddq)
 .tran 50p 260n

@@ -3,7 +3,7 @@ LICQ start-up after enable
 .include licq_bench.inc
 .param vin=0
 
-xpoint vddq vdd en ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 inp inn pq licq_point input={vin}
+xpoint vddq vdd en ph0 ph1 ph2 ph3 ph4 inp inn pq licq_point input={vin}
 
 .save v(en) v(xpoint.xdut.hold) v(pq)
 .tran 50p 250n

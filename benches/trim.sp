@@ -1,23 +1,6 @@
 LICQ trim search in d_cosim around the transistor quantizer at zero input
 .include ../cells/licq.spice
-
-* SUPPLIES
-vddq vddq 0 {vdd}
-vdd vdd 0 {vdd}
-
-* ENABLE AND PHASES THROUGH CELL BUFFERS
-ven ena 0 pulse(0 {vdd} 2n 100p 100p 10u 20u)
-xen ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vph0 pha0 0 pulse(0 {vdd} 0 100p 100p 1.15n 2.5n)
-vph1 pha1 0 pulse(0 {vdd} 0.5n 100p 100p 1.15n 2.5n)
-vph2 pha2 0 pulse(0 {vdd} 1.0n 100p 100p 1.15n 2.5n)
-vph3 pha3 0 pulse(0 {vdd} 1.5n 100p 100p 1.15n 2.5n)
-vph4 pha4 0 pulse(0 {vdd} 2.0n 100p 100p 1.15n 2.5n)
-xph0 pha0 0 0 vdd vdd ph0 sky130_fd_sc_hd__buf_4
-xph1 pha1 0 0 vdd vdd ph1 sky130_fd_sc_hd__buf_4
-xph2 pha2 0 0 vdd vdd ph2 sky130_fd_sc_hd__buf_4
-xph3 pha3 0 0 vdd vdd ph3 sky130_fd_sc_hd__buf_4
-xph4 pha4 0 0 vdd vdd ph4 sky130_fd_sc_hd__buf_4
+.include licq_bench.inc
 
 * QUANTIZER AT ZERO INPUT
 vsp sp 0 0.9

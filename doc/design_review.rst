@@ -127,7 +127,8 @@ Second review
        full scale, and a fixed start phase repeats a lucky or unlucky INL reading.
      - serious
      - dc_transfer averages m over every whole cycle from 80 ns, at least 160 ns of them,
-       in a 300 ns run. One slot is then under 0.35% of full scale.
+       in a 300 ns run for each input. One slot is then under 0.35% of full scale, and the
+       five inputs start at unrelated phases of their own runs.
      - ``tests/test_measure.py`` (window span); inl row.
    * - SR-2
      - hold came from the comparator alone, which has no word of the delay line's bias,

@@ -1,7 +1,7 @@
 """Figures of the LICQ transistor benches, read from the waveforms that each deck writes.
 
 Each deck writes NAME.data with `wrdata` (one time column, vector names on the first
-line) into its run folder. `python3 -m licq.measure NAME` reads it from $SIGNOFF_DIR and
+line) into its run folder, and dc_transfer one dc_transfer_INPUT.data for each input. `python3 -m licq.measure NAME` reads it from $SIGNOFF_DIR and
 prints the figures as 'name = number'. A figure whose window does not close is printed
 as nan, so it fails. A missing or garbled file raises, so the run fails.
 """
@@ -194,13 +194,14 @@ def convert(data, vdd):
     return figures
 
 
-def dc_transfer(data, vdd):
-    names = sorted({key[3:] for key in data if key.startswith("pq_")})
-    pairs = [_point(data, name, vdd, 80e-9, least_span=160e-9) for name in names]
-    figures = {"inl_pct": inl(pairs)}
-    for (x, m), name in zip(pairs, names):
+def dc_transfer(datasets, vdd):
+    """INL over {name: data}, one waveform set for each input, each on its own time grid."""
+    pairs, figures = [], {}
+    for name in sorted(datasets):
+        x, m = _point(datasets[name], name, vdd, 80e-9, least_span=160e-9)
+        pairs.append((x, m))
         figures[f"x_{name}"], figures[f"m_{name}"] = x, m
-    return figures
+    return {"inl_pct": inl(pairs), **figures}
 
 
 def startup(data, vdd):
@@ -274,7 +275,13 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasurementError("SIGNOFF_VDD is not set")
-    data = read_data(Path(folder) / f"{name}.data")
+    if name == "dc_transfer":
+        files = sorted(Path(folder).glob("dc_transfer_*.data"))
+        if not files:
+            raise MeasurementError(f"no dc_transfer_*.data in {folder}")
+        data = {file.stem.removeprefix("dc_transfer_"): read_data(file) for file in files}
+    else:
+        data = read_data(Path(folder) / f"{name}.data")
     try:
         figures = BENCHES[name](data, vdd)
     except WindowNotClosed as error:

@@ -86,18 +86,33 @@ def test_inl_picks_the_worst_in_either_order():
     assert measure.inl(high) == pytest.approx(2.0)
 
 
-def test_dc_transfer_from_waveforms():
+def dc_transfer_data(bow):
     xs = {"a": -0.75, "b": -0.375, "c": 0.0, "d": 0.375, "e": 0.75}
-    data = {}
-    for name, x in xs.items():
-        m = x + (0.02 if name == "c" else 0.0)
-        time, data[f"pq_{name}"] = square(10e-9, (1 + m) / 2, 300e-9, delay=2e-9)
-        data[f"inp_{name}"] = np.full_like(time, 0.9 + 0.2 * x)
-        data[f"inn_{name}"] = np.full_like(time, 0.9 - 0.2 * x)
-    data["time"] = time
-    figures = measure.dc_transfer(data, VDD)
+    datasets = {}
+    for count, (name, x) in enumerate(xs.items()):
+        m = x + (bow if name == "c" else 0.0)
+        time, pq = square(10e-9, (1 + m) / 2, 300e-9 + count * 1e-9, delay=2e-9 + count * 0.3e-9)
+        datasets[name] = {"time": time, f"pq_{name}": pq,
+                          f"inp_{name}": np.full_like(time, 0.9 + 0.2 * x), f"inn_{name}": np.full_like(time, 0.9 - 0.2 * x)}
+    return datasets
+
+
+def test_dc_transfer_from_waveforms_on_their_own_grids():
+    figures = measure.dc_transfer(dc_transfer_data(0.02), VDD)
     assert figures["inl_pct"] == pytest.approx(2.0, abs=0.15)
     assert figures["x_a"] == pytest.approx(-0.75)
+    assert figures["m_e"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_dc_transfer_main_reads_every_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["dc_transfer"])
+    for name, data in dc_transfer_data(-0.03).items():
+        write(tmp_path / f"dc_transfer_{name}.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    measure.main(["dc_transfer"])
+    assert "inl_pct = 3" in capsys.readouterr().out
 
 
 # START-UP AND POWER

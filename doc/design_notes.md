@@ -125,6 +125,9 @@ from the schematic at the corner named, from the runs named.
   the ss_cold run then completed with no error.
 - **The plan's 230 ns power run cannot close at 72 MHz.** Ten whole cycles from 100 ns need
   up to 253 ns at the slowest allowed limit cycle. The run is 260 ns.
+- **Five quantizers in one deck.** dc_transfer first held all five inputs in one deck. Every
+  oscillator shortened the time step of all of them, and the run had not finished after 30
+  CPU minutes at tt. Each input now runs alone (benches/dc_transfer.py), at about 150 s.
 - **d_cosim slows the whole trim run.** ngspice reduces trtol to 1 for XSPICE devices, so the
   1.35 us trim run costs about 11 CPU minutes at tt, near its share of 32 minutes for three
   corners.

@@ -52,6 +52,17 @@ First review
      - x is taken from the pin voltages, and the function rows bound the error at 10%
        of full scale. Linearity is held by the INL row.
      - function, function_tt and function_mismatch rows.
+   * - DR-4
+     - phase_margin with the 25 fF lead capacitor, sign-off run: 114.8, 111.8, 117.8 deg at
+       tt, ss_cold, ff_hot. cm_phase_margin: 63.3, 80.4, 60.7 deg.
+     - at least 55 deg
+     - met
+   * - DR-5
+     - function rows with x from the pin voltages (x = 0.476 at +0.5 FS behind 500 Ohm),
+       sign-off run: 1.46, 1.80, 4.05 %FS at tt, ss_cold, ff_hot, and at most 4.71 %FS over
+       10 mismatch samples.
+     - at most 10 %FS
+     - met
    * - DR-6
      - The model ignored the sampler's cell delays, which shift the limit cycle by 3.6%
        at ss_cold.
@@ -138,3 +149,52 @@ Second review
        licq_comparator a ready input. hold falls only when both biases are up.
      - ``make comparator-delay`` (hold_ns), ``make delay-line-codes`` (ready_ns) and the
        startup row.
+
+Runs for the serious findings
+-----------------------------
+
+Block runs are ``signoff sim signoff/licq.toml BENCH --corner tt,ss_cold,ff_hot`` on the
+schematics of commit 3da0e1b (``make comparator-delay``, ``make delay-line-codes``,
+``make sampler-delay``). The quantizer rows come from the sign-off run listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - ID
+     - Run and figure
+     - Result
+     - Status
+   * - DR-1
+     - Unit tests of the measurement code with windows that do not close (26 tests pass).
+       Rows at ss_cold in the sign-off run: function 1.80 %FS, inl 0.50 %FS,
+       trimmed_frequency 100.0 MHz, startup 12.4 ns. Power runs at tt alone.
+     - every window closed at ss_cold
+     - met
+   * - DR-2
+     - Delay line at codes 0, 16, 31 (ns): tt 0.85, 1.24, 1.61; ss_cold 0.96, 1.38, 1.78;
+       ff_hot 0.80, 1.18, 1.54. Code 16 against tt: +11% at ss_cold, -5% at ff_hot.
+     - within the +27% and -18% reach
+     - met
+   * - DR-3
+     - Comparator delay at 10 mV/ns (ns): tt 0.43, ss_cold 0.55, ff_hot 0.34. At
+       2.5 mV/ns: 0.52, 0.82, 0.38. At 17.5 mV/ns: 0.40, 0.49, 0.32. Loaded by an inv_2,
+       not yet by the delay line.
+     - +28% and -21% against tt at 10 mV/ns, inside +-30%
+     - met at 10 mV/ns; the slow slope at ss_cold is +57%
+   * - DR-4
+     - phase_margin with the 25 fF lead capacitor, sign-off run: 114.8, 111.8, 117.8 deg at
+       tt, ss_cold, ff_hot. cm_phase_margin: 63.3, 80.4, 60.7 deg.
+     - at least 55 deg
+     - met
+   * - DR-5
+     - function rows with x from the pin voltages (x = 0.476 at +0.5 FS behind 500 Ohm),
+       sign-off run: 1.46, 1.80, 4.05 %FS at tt, ss_cold, ff_hot, and at most 4.71 %FS over
+       10 mismatch samples.
+     - at most 10 %FS
+     - met
+   * - DR-6
+     - Sampler, sampling edge to pq (ns, rising and falling): tt 0.51, 0.58; ss_cold 0.84,
+       0.87; ff_hot 0.41, 0.47.
+     - above the plan's 0.35 ns at tt
+     - recorded for the model; speed open

@@ -1,4 +1,4 @@
-"""Prints the ngspice time of each bench of the last sign-off runs, against the budget."""
+"""Prints the ngspice analysis time of each bench of the last sign-off runs, against the budget."""
 
 import re
 import sys
@@ -11,13 +11,13 @@ BUDGET = {"convert": 35, "startup": 15, "dc_transfer": 25, "power": 2, "trim": 3
 
 def main(folder):
     seconds, runs = defaultdict(float), defaultdict(int)
-    logs = sorted(Path(folder).glob("*/spec/*/*/run.log"))
+    logs = sorted(Path(folder).glob("*/spec/*/*/run.log")) + sorted(Path(folder).glob("*/spec/*/*/dc_transfer_*.log"))
     if not logs:
         raise SystemExit(f"no run logs under {folder}")
     for log in logs:
-        found = re.findall(r"Total elapsed time \(seconds\) = +([\d.]+)", log.read_text(errors="replace"))
+        found = re.findall(r"Total analysis time \(seconds\) = +([\d.]+)", log.read_text(errors="replace"))
         if not found:
-            print(f"{log}: no elapsed time, the run did not finish")
+            print(f"{log}: no analysis time, the run did not finish")
             continue
         name = f"{log.parts[-5]}:{log.parts[-3]}"
         seconds[name] += float(found[-1])

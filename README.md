@@ -37,7 +37,33 @@ The trim search is `rtl/licq_trim.sv`, run in ngspice through d_cosim by the wra
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematics (no layout is drawn yet), from the run of
+`bash .ci/run` on commit 3da0e1b in a fresh clone (`signoff run signoff/licq.toml`, verdict
+SIGNOFF OPEN). Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high)
+and ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch samples where named.
+
+| Row | Limit | Worst | Where | Range over the runs | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_tt, tracking at +-0.5 FS | at most 10 %FS | 1.46 %FS | tt | 1.46 | met |
+| function, tracking at +-0.5 FS | at most 10 %FS | 4.05 %FS | ff_hot | 1.46 to 4.05 | met |
+| function_mismatch, 10 samples | at most 10 %FS | 4.71 %FS | tt sample 10 | 1.83 to 4.71 | met |
+| trimmed_frequency, after the search | 96 to 104 MHz | 99.78 MHz | ff_hot | 99.78 to 100.00 (codes 21, 4, 31) | met on the schematic; the extracted core is open |
+| trim_time, en to done | at most 1.2 us | 1.04 us | ss_cold | 0.93 to 1.04 | met |
+| inl, five inputs within +-0.75 FS | at most 2 %FS | 0.50 %FS | ss_cold | 0.19 to 0.50 | met |
+| phase_margin, differential | at least 55 deg | 111.8 deg | ss_cold | 111.8 to 117.8 | met |
+| cm_phase_margin, common mode | at least 55 deg | 60.7 deg | ff_hot | 60.7 to 80.4 | met |
+| startup, at 0 and +-0.75 FS | at most 60 ns | 12.4 ns | ss_cold, -0.75 FS | 1.4 to 12.4 | met |
+| power, zero input | at most 7 mW | 2.81 mW | tt | 2.81 | met |
+| untrimmed_frequency, code 16 (stretch) | at most 10 % | 17.6 % | ff_hot | 5.1 to 17.6 | missed, gates nothing |
+| trim_bench, Icarus | 0 failures | 0 | | | met |
+| trim_reset, Icarus | 0 unknown outputs | 0 | | | met |
+| sndr, model_agreement | | | | | open: no model yet |
+| trim_setup_slack, trim_hold_slack, trim_route | | | | | open: no flow yet |
+
+The startup figure counts from the rise of en. At tt and ff_hot pq already toggles while hold
+is still high (hold falls 11.1 to 11.5 ns after en), so settle_ns reads under 2 ns there.
+Both planted faults (G wired to the wrong summing node, the trim's slow flag one step early)
+were caught in the same run.
 
 ## Use
 

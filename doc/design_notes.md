@@ -131,3 +131,12 @@ from the schematic at the corner named, from the runs named.
 - **d_cosim slows the whole trim run.** ngspice reduces trtol to 1 for XSPICE devices, so the
   1.35 us trim run costs about 11 CPU minutes at tt, near its share of 32 minutes for three
   corners.
+
+## CI time
+
+- **Analysis times under full load.** In the sign-off run of commit 3da0e1b all eight
+  hardware threads were busy, and ngspice's analysis time per run came out 2 to 3 times the
+  time of the same run alone: convert 88.7 minutes for 13 runs (2.4 minutes each alone),
+  trim 71.8 minutes for 3 (about 12 alone), dc_transfer 44.9 for 15 (2.5 alone), startup
+  22.6 for 9. Alone, every bench is within twice its line of the plan's table. The whole
+  run took 33 minutes of wall time for the rows and 5 for the planted faults.

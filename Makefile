@@ -55,5 +55,9 @@ delay-line-codes:
 sampler-delay:
 	$(SIGNOFF) sim $(CONFIG) sampler_delay --corner $(EXTREMES)
 
+# TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
+trim-smoke:
+	ngspice -b benches/trim_cosim_smoke.sp
+
 clean:
 	rm -rf $(BUILD)

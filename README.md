@@ -79,5 +79,6 @@ that every failure stands in `signoff/pending`, which lists every figure, part a
 fault that is not met or not built yet.
 
 Block runs at the three corners, kept outside CI: `make comparator-delay`,
-`make delay-line-codes` and `make sampler-delay`. `.ci/run` installs what is missing,
-calls `make test`, prints `signoff/pending` and the ngspice time of each bench.
+`make delay-line-codes` and `make sampler-delay`. `make trim-smoke` runs the trim search
+through d_cosim around a behavioural loop. `.ci/run` installs what is missing, calls
+`make test`, prints `signoff/pending` and the ngspice analysis time of each bench.

@@ -27,7 +27,7 @@ def run_point(folder, name, value):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     failed = [line for line in log.read_text(errors="replace").split("\n") if line.lstrip().lower().startswith("error")]
-    if done.returncode or failed:
+    if done.returncode or failed or not (folder / f"dc_transfer_{name}.data").is_file():
         raise SystemExit(f"ngspice failed at input {name} ({failed[:1]}); see {log}")
 
 

@@ -31,7 +31,7 @@ xcan cmpn vss sky130_fd_pr__cap_mim_m3_1 w=22.14 l=22.14
 
 * HOLD SWITCH
 * While hold is high Ca starts from zero difference. The switch sits near 1.0 V, inside the
-* dead zone of VTN + |VTP| at ss_cold, so it is wide: about 4 kOhm there against 2 Ra.
+* dead zone of VTN + |VTP| at ss_cold, so it is wide: about 4 kOhm there, scaled from a 10 um gate, against 2 Ra.
 xmhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshn cmpp hold cmpn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58

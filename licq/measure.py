@@ -1,8 +1,9 @@
 """Figures of the LICQ transistor benches, read from the waveforms that each deck writes.
 
 Each deck writes NAME.data with `wrdata` (one time column, vector names on the first
-line) into its run folder, and dc_transfer one dc_transfer_INPUT.data for each input. `python3 -m licq.measure NAME` reads it from $SIGNOFF_DIR and
-prints the figures as 'name = number'. A figure whose window does not close is printed
+line) into its run folder, and dc_transfer writes dc_transfer_INPUT.data for each input.
+`python3 -m licq.measure NAME` reads them from $SIGNOFF_DIR and prints the figures as
+'name = number'. A figure whose window does not close is printed
 as nan, so it fails. A missing or garbled file raises, so the run fails.
 """
 

@@ -25,7 +25,8 @@ from the schematic at the corner named, from the runs named.
 - **A small hold switch left Ca charged at ss_cold.** The first transmission gates (2 um and
   4 um) sat near 1.0 V, where VTN + |VTP| leaves almost no overdrive at 1.71 V and -40 C, and
   measured about 70 kOhm there. Ca then held 95 mV through hold. One wide gate (40 um each
-  way, about 4 to 15 kOhm at ss_cold) now shorts cmpp to cmpn, and the Ra bypass switches
+  way, about 4 kOhm at ss_cold, scaled from a 10 um gate that measured 14 to 17 kOhm
+  between 0.9 and 1.0 V) now shorts cmpp to cmpn, and the Ra bypass switches
   were dropped. licq_ladders takes vdd for the gate's inverter.
 - **Slow first half period at ss_cold and +0.75 FS.** Even the wide gate leaves a residue of
   Ca at ss_cold, so the first high phase of pq lasted 40.5 ns and settle_ns read 52.9 ns

@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 EXTREMES := tt,ss_cold,ff_hot
 
-.PHONY: all rtl ladders sim test test-python test-rtl signoff blocks comparator-delay delay-line-codes sampler-delay clean
+.PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay trim-smoke clean
 
 all: $(VENV)/ready rtl ladders
 
@@ -25,6 +25,17 @@ rtl: $(BUILD)/rtl/licq_trim_cosim.vvp
 $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+# Each script runs in build/gds and writes CELL.mag and CELL.gds there.
+LAYOUTS := licq_comparator licq_delay_line
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl cells/%.spice
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1
+	test -s $@
 
 # LADDER VALUES
 ladders: $(VENV)/ready

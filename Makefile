@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy control matplotlib pytest
+PACKAGES := numpy scipy control matplotlib pytest docutils
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/licq.toml
 CONFIGS := $(wildcard signoff/*.toml)
@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 EXTREMES := tt,ss_cold,ff_hot
 
-.PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay trim-smoke clean
+.PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay crossings trim-smoke clean
 
 all: $(VENV)/ready rtl ladders
 
@@ -20,7 +20,15 @@ $(VENV)/ready:
 	touch $@
 
 # LOGIC
+# ngspice lowers the case of d_cosim's sim_args, so the path that the trim bench gives must
+# hold no capitals once $$ROOT is put in, and must reach the .vvp from a run folder.
+COSIM_PATH = $(shell sed -n 's/.*sim_args=\["\([^"]*\)"\].*/\1/p' benches/trim.sp)
+RUN_FOLDER := $(BUILD)/signoff/licq/spec/trim/tt
 rtl: $(BUILD)/rtl/licq_trim_cosim.vvp
+	@path='$(subst $$ROOT,$(CURDIR),$(COSIM_PATH))'; \
+	case "$$path" in *[A-Z]*) echo "d_cosim path $$path holds capitals, which ngspice lowers"; exit 1;; esac; \
+	case "$$path" in /*) target="$$path";; *) target="$$(realpath -m $(RUN_FOLDER)/$$path)";; esac; \
+	test -f "$$target" || { echo "d_cosim path $$path does not reach the .vvp from $(RUN_FOLDER)"; exit 1; }
 
 $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 	mkdir -p $(dir $@)
@@ -51,8 +59,15 @@ test: all test-python signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each with its own log, printed in turn.
 signoff: all
-	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== $$config"; cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # BLOCK RUNS AT THE THREE CORNERS
 blocks: comparator-delay delay-line-codes sampler-delay
@@ -66,8 +81,13 @@ delay-line-codes:
 sampler-delay:
 	$(SIGNOFF) sim $(CONFIG) sampler_delay --corner $(EXTREMES)
 
+# CROSSINGS OF THE RANGES, EACH BLOCK'S SHORTEST BENCH AND THE TRIM
+CROSSINGS := ss_cold,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml amp_loop comparator_delay delay_line_codes sampler_delay trim --corner $(CROSSINGS) 2>&1 | tee $(BUILD)/crossings.log
+
 # TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
-trim-smoke:
+trim-smoke: rtl
 	ngspice -b benches/trim_cosim_smoke.sp
 
 clean:

@@ -1,8 +1,4 @@
 LICQ summing amplifier loop gain, differential and common mode
-* Four copies of the amplifier and its loads, one for each injection of the
-* Tian probe: differential voltage, differential current, common-mode voltage,
-* common-mode current. The probe sits between the amplifier outputs and every
-* load on them (Rf with its lead, the common-mode sense, Ra, Ca and the comparator).
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
@@ -11,6 +7,7 @@ xen ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vhold holda 0 0
 xhold holda 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
+* ONE COPY FOR EACH TIAN PROBE INJECTION
 * Each copy has its own source resistors, so no copy's injection reaches another.
 .subckt loop_copy vdd cm en hold dp dn lp ln cmpp cmpn
 rinp cm inp 500

@@ -36,13 +36,21 @@ cpq pq 0 10f
 
 .tran 5p 40n
 .meas tran tsetup trig v(ph0) val={vdd/2} rise=9 targ v(p) val={vdd/2} rise=1
-.meas tran trise trig v(ph4) val={vdd/2} fall=8 targ v(pq) val={vdd/2} rise=1 td=20n
-.meas tran tfall trig v(ph4) val={vdd/2} fall=12 targ v(pq) val={vdd/2} fall=1 td=30n
-.meas tran tskew trig v(pq) val={vdd/2} rise=1 td=20n targ v(pqb) val={vdd/2} fall=1 td=20n
+.meas tran t_pq_rise trig v(ph4) val={vdd/2} fall=8 targ v(pq) val={vdd/2} rise=1 td=20n
+.meas tran t_pq_fall trig v(ph4) val={vdd/2} fall=12 targ v(pq) val={vdd/2} fall=1 td=30n
+.meas tran t_pqb_fall trig v(ph4) val={vdd/2} fall=8 targ v(pqb) val={vdd/2} fall=1 td=20n
+.meas tran t_pqb_rise trig v(ph4) val={vdd/2} fall=12 targ v(pqb) val={vdd/2} rise=1 td=30n
 .meas tran idd avg i(vdd) from=2.5n to=37.5n
 .meas tran setup_ps param='tsetup*1e12'
-.meas tran rise_delay_ns param='trise*1e9'
-.meas tran fall_delay_ns param='tfall*1e9'
-.meas tran pqb_skew_ps param='tskew*1e12'
+.meas tran pq_rise_ns param='t_pq_rise*1e9'
+.meas tran pq_fall_ns param='t_pq_fall*1e9'
+.meas tran pqb_rise_ns param='t_pqb_rise*1e9'
+.meas tran pqb_fall_ns param='t_pqb_fall*1e9'
+
+* The G ladders see pq - pqb, whose edge is the mean of the two. A rising edge of pq that is
+* slower than its falling edge lengthens every pulse of G but not of the bitstream.
+.meas tran g_rise_ns param='(t_pq_rise+t_pqb_fall)*0.5e9'
+.meas tran g_fall_ns param='(t_pq_fall+t_pqb_rise)*0.5e9'
+.meas tran g_skew_ps param='(t_pq_rise+t_pqb_fall-t_pq_fall-t_pqb_rise)*0.5e12'
 .meas tran power_mw param='-idd*vdd*1e3'
 .end

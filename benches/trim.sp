@@ -15,7 +15,9 @@ cpq pq 0 10f
 ainputs [ph0 en pq] [clk_d en_d pq_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 atrim [clk_d en_d pq_d] [code4_d code3_d code2_d code1_d code0_d done_d error_d] trim_logic
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/licq_trim_cosim.vvp"] delay=10p
+* ngspice lowers the case of sim_args, so the .vvp is reached from the run folder
+* (build/signoff/CONFIG/spec/trim/CORNER) by a relative path with no capitals.
+.model trim_logic d_cosim simulation="ivlng" sim_args=["../../../../../rtl/licq_trim_cosim.vvp"] delay=10p
 aoutputs [code4_d code3_d code2_d code1_d code0_d done_d error_d] [code4 code3 code2 code1 code0 done error] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
@@ -29,7 +31,14 @@ xtrim4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
 .save v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .tran 50p 1.35u
 .control
+* The run stops 150 ns after done, which holds the 10 cycles that the frequency needs down to
+* 73 MHz, instead of running on to 1.35 us.
+stop when v(done) > 0.9
 run
+let stop_at = time[length(time) - 1] + 150e-9
+delete all
+stop when time > $&stop_at
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata trim.data v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -12,7 +12,7 @@ ainputs [clk_pin en_pin pq_pin] [clk en pq] to_digital
 * The .vvp path stays in lower case, because ngspice lowers sim_args and Icarus would not
 * find the file.
 atrim [clk en pq] [code4 code3 code2 code1 code0 done error] trim
-.model trim d_cosim simulation="ivlng" sim_args=["build/trim/licq_trim_cosim.vvp"] delay=10p
+.model trim d_cosim simulation="ivlng" sim_args=["build/rtl/licq_trim_cosim.vvp"] delay=10p
 
 * TO ANALOG
 aoutputs [code4 code3 code2 code1 code0 done error]

@@ -52,17 +52,6 @@ First review
      - x is taken from the pin voltages, and the function rows bound the error at 10%
        of full scale. Linearity is held by the INL row.
      - function, function_tt and function_mismatch rows.
-   * - DR-4
-     - phase_margin with the 25 fF lead capacitor, sign-off run: 114.8, 111.8, 117.8 deg at
-       tt, ss_cold, ff_hot. cm_phase_margin: 63.3, 80.4, 60.7 deg.
-     - at least 55 deg
-     - met
-   * - DR-5
-     - function rows with x from the pin voltages (x = 0.476 at +0.5 FS behind 500 Ohm),
-       sign-off run: 1.46, 1.80, 4.05 %FS at tt, ss_cold, ff_hot, and at most 4.71 %FS over
-       10 mismatch samples.
-     - at most 10 %FS
-     - met
    * - DR-6
      - The model ignored the sampler's cell delays, which shift the limit cycle by 3.6%
        at ss_cold.

@@ -1,12 +1,3 @@
-"""Figures of the LICQ transistor benches, read from the waveforms that each deck writes.
-
-Each deck writes NAME.data with `wrdata` (one time column, vector names on the first
-line) into its run folder, and dc_transfer writes dc_transfer_INPUT.data for each input.
-`python3 -m licq.measure NAME` reads them from $SIGNOFF_DIR and prints the figures as
-'name = number'. A figure whose window does not close is printed
-as nan, so it fails. A missing or garbled file raises, so the run fails.
-"""
-
 import math
 import os
 import sys
@@ -16,7 +7,7 @@ import numpy as np
 
 FULL_SCALE = 0.4  # differential volts for |m| = 1
 SETTLE_WINDOW = 250e-9
-SETTLE_HALF_PERIOD = 40e-9
+SETTLE_TOLERANCE = 0.1  # every settled period within 10% of the median of the last four
 
 
 class MeasurementError(Exception):
@@ -148,18 +139,32 @@ def inl(pairs):
     return max(abs(m - (m0 + slope * (x - x0))) for x, m in ordered) * 100
 
 
-def settle_time(time, value, level, start, window=SETTLE_WINDOW, half_period=SETTLE_HALF_PERIOD):
-    """From start to the first edge after which no half period exceeds half_period until window."""
-    edges = crossings(time, value, level)
-    edges = edges[(edges >= start) & (edges <= window)]
+def settle_time(time, pq, hold, level, start, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
+    """From start to the first rising edge of pq after hold falls from which every whole period
+    up to window lies within tolerance of the median of the last four periods.
+
+    Toggling while hold is high is not the limit cycle, so edges before hold falls are ignored.
+    """
     if time[-1] < window:
         raise WindowNotClosed(f"the run ends at {time[-1] * 1e9:.1f} ns, before {window * 1e9:g} ns")
-    if not len(edges) or window - edges[-1] > half_period:
+    released = crossings(time, hold, level, -1)
+    released = released[released >= start]
+    if not len(released):
+        raise WindowNotClosed("hold never falls")
+    rising = crossings(time, pq, level, +1)
+    rising = rising[(rising >= released[0]) & (rising <= window)]
+    periods = np.diff(rising)
+    if len(periods) < 4:
+        raise WindowNotClosed(f"{len(periods)} whole periods after hold falls, 4 needed")
+    median = float(np.median(periods[-4:]))
+    last_edge = crossings(time, pq, level)
+    if window - last_edge[last_edge <= window][-1] > median:
         raise WindowNotClosed("the limit cycle is not running at the end of the window")
-    gaps = np.diff(edges)
-    late = np.nonzero(gaps > half_period)[0]
-    first = edges[late[-1] + 1] if len(late) else edges[0]
-    return float(first - start)
+    outside = np.nonzero(np.abs(periods - median) > tolerance * median)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if len(periods) - first < 4:
+        raise WindowNotClosed("fewer than four settled periods before the end of the window")
+    return float(rising[first] - start)
 
 
 def frequency(time, value, level, start, cycles):
@@ -187,21 +192,23 @@ def _point(data, name, vdd, start, cycles=None, least_span=0.0):
     return _input(data, name, first, last), bit_mean(time, pq, vdd / 2, first, last)
 
 
-def convert(data, vdd):
-    pairs = [_point(data, name, vdd, 80e-9, cycles=4) for name in ("neg", "pos")]
-    figures = {"tracking_pct": worst_tracking(pairs)}
-    for (x, m), name in zip(pairs, ("neg", "pos")):
+def _points(datasets, vdd, **window):
+    """(x, m) pairs and their figures over {name: data}, one waveform set for each input."""
+    pairs, figures = [], {}
+    for name in sorted(datasets):
+        x, m = _point(datasets[name], name, vdd, 80e-9, **window)
+        pairs.append((x, m))
         figures[f"x_{name}"], figures[f"m_{name}"] = x, m
-    return figures
+    return pairs, figures
+
+
+def convert(datasets, vdd):
+    pairs, figures = _points(datasets, vdd, cycles=4)
+    return {"tracking_pct": worst_tracking(pairs), **figures}
 
 
 def dc_transfer(datasets, vdd):
-    """INL over {name: data}, one waveform set for each input, each on its own time grid."""
-    pairs, figures = [], {}
-    for name in sorted(datasets):
-        x, m = _point(datasets[name], name, vdd, 80e-9, least_span=160e-9)
-        pairs.append((x, m))
-        figures[f"x_{name}"], figures[f"m_{name}"] = x, m
+    pairs, figures = _points(datasets, vdd, least_span=160e-9)
     return {"inl_pct": inl(pairs), **figures}
 
 
@@ -210,7 +217,7 @@ def startup(data, vdd):
     t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
     return {
         "bias_ns": _each(lambda: (first_crossing(time, column(data, "hold"), vdd / 2, -1, t_en) - t_en) * 1e9),
-        "settle_ns": _each(lambda: settle_time(time, column(data, "pq"), vdd / 2, t_en) * 1e9),
+        "settle_ns": _each(lambda: settle_time(time, column(data, "pq"), column(data, "hold"), vdd / 2, t_en) * 1e9),
     }
 
 
@@ -265,6 +272,7 @@ def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
     return count / (last - first)
 
 
+ONE_RUN_AN_INPUT = ("convert", "dc_transfer")
 BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}
 
 
@@ -276,11 +284,11 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasurementError("SIGNOFF_VDD is not set")
-    if name == "dc_transfer":
-        files = sorted(Path(folder).glob("dc_transfer_*.data"))
+    if name in ONE_RUN_AN_INPUT:
+        files = sorted(Path(folder).glob(f"{name}_*.data"))
         if not files:
-            raise MeasurementError(f"no dc_transfer_*.data in {folder}")
-        data = {file.stem.removeprefix("dc_transfer_"): read_data(file) for file in files}
+            raise MeasurementError(f"no {name}_*.data in {folder}")
+        data = {file.stem.removeprefix(f"{name}_"): read_data(file) for file in files}
     else:
         data = read_data(Path(folder) / f"{name}.data")
     try:

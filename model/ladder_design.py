@@ -1,9 +1,3 @@
-"""Noise-coupling filters of LICQ and the RC ladder values that realise them.
-
-Run as `python3 model/ladder_design.py`. The printed values are the ones written
-into cells/licq_ladders.spice.
-"""
-
 import math
 
 import numpy as np

@@ -1,5 +1,6 @@
 // Binary search of the delay-line trim code against 16 limit cycles of pq, clocked by ph0.
 
+`default_nettype none
 `timescale 1ns / 100ps
 
 module licq_trim (
@@ -170,3 +171,5 @@ module licq_trim (
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,5 +1,6 @@
 // Wrapper of licq_trim for ngspice d_cosim, with one input and one output vector.
 
+`default_nettype none
 `timescale 1ns / 100ps
 
 // The Icarus shim of d_cosim reports an error when ngspice backs up by more than one tick
@@ -23,3 +24,5 @@ module licq_trim_cosim (
   );
 
 endmodule
+
+`default_nettype wire

@@ -1,32 +1,51 @@
-"""Prints the ngspice analysis time of each bench of the last sign-off runs, against the budget."""
-
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-# CPU MINUTES A BENCH MAY TAKE IN ONE WHOLE RUN
-BUDGET = {"convert": 35, "startup": 15, "dc_transfer": 25, "power": 2, "trim": 32, "amp_loop": 1}
+# CPU MINUTES ALONE, FROM THE PLAN'S TABLE
+PLAN = {
+    "convert": 40, "startup": 15, "dc_transfer": 35, "power": 2, "trim": 30, "amp_loop": 1,
+    "block benches and analog configurations": 15, "model": 15, "trim_rtl, trim_flow": 8, "planted faults": 15,
+}
+LINE = {"comparator_delay": "block benches and analog configurations", "delay_line_codes": "block benches and analog configurations",
+        "sampler_delay": "block benches and analog configurations", "trim_rtl": "trim_rtl, trim_flow", "trim_flow": "trim_rtl, trim_flow"}
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = +([\d.]+)")
+
+
+def bench_of(log, folder):
+    parts = log.relative_to(folder).parts
+    if "spec" in parts and parts.index("spec") + 1 < len(parts) - 1:
+        return parts[parts.index("spec") + 1]
+    return None
 
 
 def main(folder):
-    seconds, runs = defaultdict(float), defaultdict(int)
-    logs = sorted(Path(folder).glob("*/spec/*/*/run.log")) + sorted(Path(folder).glob("*/spec/*/*/dc_transfer_*.log"))
+    folder = Path(folder)
+    seconds, runs, unfinished = defaultdict(float), defaultdict(int), []
+    logs = [log for log in sorted(folder.rglob("*.log")) if bench_of(log, folder)]
     if not logs:
         raise SystemExit(f"no run logs under {folder}")
     for log in logs:
-        found = re.findall(r"Total analysis time \(seconds\) = +([\d.]+)", log.read_text(errors="replace"))
-        if not found:
-            print(f"{log}: no analysis time, the run did not finish")
+        text = log.read_text(errors="replace")
+        if "Circuit:" not in text:
             continue
-        name = f"{log.parts[-5]}:{log.parts[-3]}"
-        seconds[name] += float(found[-1])
-        runs[name] += 1
-    print(f"{'bench':40} {'runs':>5} {'minutes':>8} {'budget':>7}")
-    for name in sorted(seconds):
-        bench = name.split(":")[1]
-        budget = BUDGET.get(bench)
-        print(f"{name:40} {runs[name]:5d} {seconds[name] / 60:8.1f} {budget if budget else '-':>7}")
+        found = ANALYSIS.findall(text)
+        bench = bench_of(log, folder)
+        line = "planted faults" if "fault" in str(log.relative_to(folder)) else LINE.get(bench, bench)
+        if not found:
+            unfinished.append(log)
+            continue
+        seconds[line] += float(found[-1])
+        runs[line] += 1
+    print(f"{'line of the plan':42} {'runs':>5} {'minutes':>8} {'plan':>6}")
+    for line in sorted(set(PLAN) | set(seconds)):
+        plan = PLAN.get(line)
+        print(f"{line:42} {runs[line]:5d} {seconds[line] / 60:8.1f} {plan if plan else '-':>6}")
+    print(f"{'total':42} {sum(runs.values()):5d} {sum(seconds.values()) / 60:8.1f} {sum(PLAN.values()):6d}")
+    print("minutes are ngspice's analysis time, taken under the load of the whole run")
+    for log in unfinished:
+        print(f"{log}: no analysis time, the run did not finish")
 
 
 if __name__ == "__main__":

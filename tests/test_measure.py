@@ -52,11 +52,12 @@ def test_input_is_read_from_the_pins():
 
 # TRACKING AND INL
 def convert_data(m_neg, m_pos, stop=200e-9):
-    time, neg = square(10e-9, (1 + m_neg) / 2, stop, delay=1e-9)
-    _, pos = square(10e-9, (1 + m_pos) / 2, stop, delay=1e-9)
-    return {"time": time, "pq_neg": neg, "pq_pos": pos,
-            "inp_neg": np.full_like(time, 0.8), "inn_neg": np.full_like(time, 1.0),
-            "inp_pos": np.full_like(time, 1.0), "inn_pos": np.full_like(time, 0.8)}
+    datasets = {}
+    for name, m, x in (("neg", m_neg, -0.5), ("pos", m_pos, 0.5)):
+        time, pq = square(10e-9, (1 + m) / 2, stop, delay=1e-9)
+        datasets[name] = {"time": time, f"pq_{name}": pq,
+                          f"inp_{name}": np.full_like(time, 0.9 + 0.2 * x), f"inn_{name}": np.full_like(time, 0.9 - 0.2 * x)}
+    return datasets
 
 
 @pytest.mark.parametrize("m_neg, m_pos", [(-0.46, 0.5), (-0.5, 0.46)])
@@ -109,29 +110,56 @@ def test_dc_transfer_main_reads_every_input(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(measure.MeasurementError):
         measure.main(["dc_transfer"])
-    for name, data in dc_transfer_data(-0.03).items():
-        write(tmp_path / f"dc_transfer_{name}.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    write_points(tmp_path, "dc_transfer", dc_transfer_data(-0.03))
     measure.main(["dc_transfer"])
     assert "inl_pct = 3" in capsys.readouterr().out
 
 
 # START-UP AND POWER
-def test_settle_time_after_a_late_gap():
+def pulses(time, rising, high):
+    """0 to VDD pulses of width high starting at each rising edge."""
+    wave = np.zeros_like(time)
+    for edge in rising:
+        wave[(time >= edge) & (time < edge + high)] = VDD
+    return wave
+
+
+def startup_record(hold_fall=14e-9):
     time = np.arange(0, 260e-9, 10e-12)
     en = np.where(time > 2e-9, VDD, 0.0)
-    edges = [20e-9, 25e-9, 75e-9] + list(np.arange(80e-9, 256e-9, 5e-9))
-    level = np.zeros_like(time)
-    for count, edge in enumerate(edges):
-        level[time >= edge] = VDD * ((count + 1) % 2)
-    settle = measure.settle_time(time, level, VDD / 2, 2e-9)
-    assert settle == pytest.approx(75e-9 - 2e-9, abs=20e-12)
+    hold = np.where(time > hold_fall, 0.0, VDD)
+    fast = list(np.arange(3e-9, 13e-9, 5e-9))
+    rising = fast + [20e-9, 38e-9, 50e-9] + list(np.arange(60.5e-9, 256e-9, 10e-9))
+    pq = np.maximum(pulses(time, fast, 2.5e-9), pulses(time, rising[len(fast):], 5e-9))
+    return {"time": time, "en": en, "hold": hold, "pq": pq}
+
+
+def test_settle_time_ignores_toggling_under_hold():
+    data = startup_record()
+    settle = measure.settle_time(data["time"], data["pq"], data["hold"], VDD / 2, 2e-9)
+    assert settle == pytest.approx(48e-9, abs=20e-12)
+
+
+def test_settle_time_when_hold_never_falls():
+    data = startup_record(hold_fall=300e-9)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.settle_time(data["time"], data["pq"], data["hold"], VDD / 2, 2e-9)
+    assert math.isnan(measure.startup(data, VDD)["settle_ns"])
 
 
 def test_settle_time_needs_a_running_cycle_at_the_end():
-    time = np.arange(0, 260e-9, 10e-12)
-    level = np.where((time > 20e-9) & (time < 30e-9), VDD, 0.0)
+    data = startup_record()
+    data["pq"][data["time"] > 200e-9] = 0.0
     with pytest.raises(measure.WindowNotClosed):
-        measure.settle_time(time, level, VDD / 2, 2e-9)
+        measure.settle_time(data["time"], data["pq"], data["hold"], VDD / 2, 2e-9)
+
+
+def test_settle_time_needs_four_settled_periods():
+    data = startup_record()
+    time = data["time"]
+    data["pq"] = pulses(time, [20e-9, 60e-9, 100e-9, 140e-9, 170e-9, 195e-9, 215e-9, 230e-9, 240e-9, 248e-9], 3e-9)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.settle_time(time, data["pq"], data["hold"], VDD / 2, 2e-9)
 
 
 def test_startup_figures_and_edge_direction():
@@ -167,19 +195,24 @@ def test_garbled_files_fail(case):
 def test_missing_vector_fails():
     time, pq = square(10e-9, 0.5, 200e-9)
     with pytest.raises(measure.MeasurementError):
-        measure.convert({"time": time, "pq_neg": pq}, VDD)
+        measure.convert({"neg": {"time": time, "pq_neg": pq}}, VDD)
+
+
+def write_points(folder, bench, datasets):
+    for name, data in datasets.items():
+        write(folder / f"{bench}_{name}.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
 
 
 def test_main_prints_figures_and_nan(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    data = convert_data(-0.5, 0.48)
-    write(tmp_path / "convert.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["convert"])
+    write_points(tmp_path, "convert", convert_data(-0.5, 0.48))
     measure.main(["convert"])
     assert "tracking_pct = 2" in capsys.readouterr().out
 
-    data = convert_data(-0.5, 0.48, stop=100e-9)
-    write(tmp_path / "convert.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    write_points(tmp_path, "convert", convert_data(-0.5, 0.48, stop=100e-9))
     measure.main(["convert"])
     assert math.isnan(float(capsys.readouterr().out.split("=")[1]))
 

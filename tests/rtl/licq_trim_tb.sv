@@ -1,5 +1,6 @@
 // Self-checking testbench of licq_trim around a behavioural model of the quantizer loop.
 
+`default_nettype none
 `timescale 1ns / 1fs
 
 module licq_trim_tb;
@@ -271,3 +272,5 @@ module licq_trim_tb;
   endtask
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy control matplotlib pytest docutils
@@ -38,7 +39,10 @@ $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 # Each script runs in build/gds and writes CELL.mag and CELL.gds there.
 LAYOUTS := licq_comparator licq_delay_line
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds) $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: $(BUILD)/gds/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 $(BUILD)/gds/%.gds: layout/%.tcl cells/%.spice
 	mkdir -p $(dir $@)

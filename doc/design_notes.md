@@ -1,36 +1,36 @@
 # Design notes
 
-Each entry is a failure met while designing LICQ, with its cause and the fix. Figures are
-from the schematic at the corner named, from the runs named.
+We keep here each failure met while designing LICQ, with its cause and our fix. Figures are
+from the schematic at the corner named, from the runs named, unless a note says extracted.
 
 ## Summing amplifier and ladders
 
 - **A loop inside a cell cannot be probed.** Rf and the common-mode sense first sat inside
   licq_sum_amp, so both loops closed inside the cell and no bench could insert a loop-gain
-  probe. Rf, its lead capacitor and the common-mode sense resistors were moved into
-  licq_ladders, and the sense node became the port outcm. Both loops now pass through the
+  probe. We moved Rf, its lead capacitor and the common-mode sense resistors into
+  licq_ladders and made the sense node the port outcm. Both loops now pass through the
   amplifier's output ports, where amp_loop breaks them.
 - **Copies of the probe coupled through shared sources.** The four probe copies of amp_loop
   shared the 500 Ohm input and 200 Ohm logic source resistors, so the common-mode injection
-  reached the differential copy and the differential margin read 8.5 degrees at tt. Each copy
-  now has its own source resistors, and the margin reads 114 degrees.
+  reached the differential copy and the differential margin read 8.5 degrees at tt. We gave
+  each copy its own source resistors, and the margin reads 114 degrees.
 - **Common-mode margin of 31 degrees.** The first CMFB sensed through two 100 kOhm resistors
   into a gate, a pole near 300 MHz, behind a fast error pair. Sense capacitors of 40 fF across
   the resistors and a longer error pair (l = 0.5) gave 59 to 78 degrees over the three corners
   (amp_loop at tt, ss_cold, ff_hot).
 - **Output common mode 70 mV low.** Only one half of the CMFB error pair had a diode load, and
   its tail current did not match what the load mirror needed, so the pair balanced with an
-  offset. A twin diode on the other half and a tail of 11 um gave 1.00 V at tt, 0.94 V at
-  ss_cold and 1.05 V at ff_hot.
+  offset. We added a twin diode on the other half and set the tail to 11 um, which gave
+  1.00 V at tt, 0.94 V at ss_cold and 1.05 V at ff_hot.
 - **A small hold switch left Ca charged at ss_cold.** The first transmission gates (2 um and
   4 um) sat near 1.0 V, where VTN + |VTP| leaves almost no overdrive at 1.71 V and -40 C, and
   measured about 70 kOhm there. Ca then held 95 mV through hold. One wide gate (40 um each
   way, about 4 kOhm at ss_cold, scaled from a 10 um gate that measured 14 to 17 kOhm
-  between 0.9 and 1.0 V) now shorts cmpp to cmpn, and the Ra bypass switches
-  were dropped. licq_ladders takes vdd for the gate's inverter.
+  between 0.9 and 1.0 V) now shorts cmpp to cmpn, and we dropped the Ra bypass switches.
+  licq_ladders takes vdd for the gate's inverter.
 - **Slow first half period at ss_cold and +0.75 FS.** Even the wide gate leaves a residue of
   Ca at ss_cold, so the first high phase of pq lasted 40.5 ns and settle_ns read 52.9 ns
-  against 60 ns (startup, scratch run with the first delay line). Open for the corner work.
+  against 60 ns (startup, scratch run with the first delay line).
 
 ## Sampler
 
@@ -38,8 +38,15 @@ from the schematic at the corner named, from the runs named.
   0.51 ns rising and 0.58 ns falling at tt, 0.84 and 0.87 ns at ss_cold (sampler_delay),
   against 0.35 ns at tt and 0.6 ns at ss_cold in the plan. The clock buffers, a
   transmission-gate flip-flop, three levels of MAJ3 gates and the output NOR add up. Only
-  the share of G at the limit cycle enters Td, about a quarter of it, so this is left open
-  for the corner work.
+  the share of G at the limit cycle enters Td, about a quarter of it, so we left it as it is
+  and the model takes the measured delays.
+- **G pulses 70 ps longer than the bitstream's.** The last MAJ3 gate drove the 10 um output
+  NOR through two series PMOS of 1.68 um, so pq fell 66 ps later than it rose, and pqb,
+  an inverter behind pq, added its own 7 ps. The G ladders see the mean edge of pq and pqb,
+  which was 70 ps late on the falling side at tt (sampler_delay, g_skew_ps = -69.7). We gave
+  that gate 1.26 um and 3.36 um devices, which brings the skew to -5 ps at tt, +27 ps at
+  ss_cold and -5 ps at ff_hot and makes every edge faster (pq 0.52 and 0.52 ns at tt), for
+  no change in the sampler's 0.42 mW.
 
 ## Comparator
 
@@ -102,16 +109,18 @@ from the schematic at the corner named, from the runs named.
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten
-  CPU minutes. A 40 us watchdog now prints both figures and finishes.
+  CPU minutes. We added a 40 us watchdog, which prints both figures and finishes.
 - **False unknowns from $isunknown.** Icarus 13 returned 1 for fully known values of
-  {code, done, error} and counted 5517 unknowns. The test is `(^{...}) === 1'bx`.
+  {code, done, error} and counted 5517 unknowns. We test `(^{...}) === 1'bx` instead.
 - **The sim_args path of d_cosim.** ngspice lowers the case of the path. A missing lower-case
-  file hangs the run, and a stale one is loaded silently. The path stays lower case and the
-  .vvp is rebuilt by `make rtl` before every sign-off.
+  file hangs the run, and a stale one is loaded silently. The trim bench first reached the
+  .vvp through $ROOT, so a clone in a folder with capitals hung at every corner. The bench
+  now gives a relative path from its run folder, which holds no capitals, and `make rtl`
+  fails when the path, with $ROOT put in, holds capitals or does not reach the .vvp.
 - **Verilator library name.** vlnggen takes the library name only from a .v argument, so with
-  .sv sources it wrote a hidden file named `.so`. Rename it after the build.
+  .sv sources it wrote a hidden file named `.so`. We rename it after the build.
 - **Stall window measured from the wrong edge.** Measured from reset release, the no-start
-  case read 62.1 clocks and failed its 64 to 70 window. It is measured from the rise of en
+  case read 62.1 clocks and failed its 64 to 70 window. We measure it from the rise of en
   (64.1 clocks).
 
 ## Benches
@@ -125,13 +134,18 @@ from the schematic at the corner named, from the runs named.
   The trim logic and its wrapper use a 100 ps precision, which the 2.5 ns clock allows, and
   the ss_cold run then completed with no error.
 - **The plan's 230 ns power run cannot close at 72 MHz.** Ten whole cycles from 100 ns need
-  up to 253 ns at the slowest allowed limit cycle. The run is 260 ns.
-- **Five quantizers in one deck.** dc_transfer first held all five inputs in one deck. Every
-  oscillator shortened the time step of all of them, and the run had not finished after 30
-  CPU minutes at tt. Each input now runs alone (benches/dc_transfer.py), at about 150 s.
+  up to 253 ns at the slowest allowed limit cycle, so the run is 260 ns.
+- **Several quantizers in one deck.** dc_transfer first held all five inputs in one deck.
+  Every oscillator shortened the time step of all of them, and the run had not finished after
+  30 CPU minutes at tt. Each input of dc_transfer and of convert now runs alone
+  (benches/points.py), at about 150 s.
 - **d_cosim slows the whole trim run.** ngspice reduces trtol to 1 for XSPICE devices, so the
-  1.35 us trim run costs about 11 CPU minutes at tt, near its share of 32 minutes for three
-  corners.
+  1.35 us trim run cost about 11 CPU minutes at tt. The run now stops 150 ns after done.
+- **Start-up read from toggling under hold.** While hold is high the loop toggles near
+  200 MHz on the residue across Ca, and settle_ns counted that as the limit cycle (1.4 to
+  2 ns at tt and ff_hot). settle_ns now starts from the first rising edge of pq after hold
+  falls from which every whole period is within 10% of the median of the last four, and
+  reads nan if hold never falls.
 
 ## CI time
 
@@ -139,5 +153,6 @@ from the schematic at the corner named, from the runs named.
   hardware threads were busy, and ngspice's analysis time per run came out 2 to 3 times the
   time of the same run alone: convert 88.7 minutes for 13 runs (2.4 minutes each alone),
   trim 71.8 minutes for 3 (about 12 alone), dc_transfer 44.9 for 15 (2.5 alone), startup
-  22.6 for 9. Alone, every bench is within twice its line of the plan's table. The whole
-  run took 33 minutes of wall time for the rows and 5 for the planted faults.
+  22.6 for 9. The whole run took 33 minutes of wall time for the rows and 5 for the planted
+  faults. We now run convert one input a run, stop the trim run after done and run the
+  configurations side by side.

@@ -1,5 +1,7 @@
 licq_comparator delay, hold and hysteresis at a triangle input
 
+.include ../cells/licq_delay_line.spice
+
 .param cm=1.0
 * The comparator input capacitance adds to Ca, so the drive is raised to keep the stated slopes.
 .param k=1.037
@@ -41,13 +43,25 @@ can cmpn vss 1p
 ediff diff 0 cmpp cmpn 1
 
 * COMPARATOR, LOADED BY THE DELAY LINE INPUT AND THE CA SWITCH GATES
-* An inv_2 stands in for the delay line input until licq_delay_line holds a circuit.
+* out sees what in sees inside licq_delay_line: stage a (xreset, xswitch) and the
+* load_a gate pair, copied at its own sizes. Stage a starves on a diode of its own and
+* carries code 16 through 1 kOhm, so its output node moves as it does in the line.
 xdut vdd vss en ready cmpp cmpn out hold licq_comparator
-xload out vss vss vddb vddb load sky130_fd_sc_hd__inv_2
-cload load vss 5f
+xstage vddb vss out node bias trim0 trim1 trim2 trim3 trim4 licq_delay_line_stage
+xload_n1 load out load_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_n2 load_s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_p1 load out vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_p2 load en vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbias_r vddb bias vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ about 60 uA, so the node ramps in about 0.5 ns at code 16
+xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, as xdiode
+rtrim0 trim0 vss 1k
+rtrim1 trim1 vss 1k
+rtrim2 trim2 vss 1k
+rtrim3 trim3 vss 1k
+rtrim4 trim4 vddb 1k
 chold hold vss 20f
 
-.save v(diff) v(out) v(hold) v(en) v(ready) i(vdd)
+.save v(diff) v(out) v(hold) v(en) v(ready) v(node) i(vdd)
 .tran 10p 280.5n
 
 * HOLD
@@ -92,7 +106,8 @@ chold hold vss 20f
 * SLOW RAMPS, 0.2 MV/NS
 .meas tran switch_rise find v(diff) when v(out)={vdd/2} td=221n rise=1
 .meas tran switch_fall find v(diff) when v(out)={vdd/2} td=251n fall=1
-.meas tran hysteresis_mv param='(switch_rise-switch_fall)*1e3'
+.meas tran trip_difference_mv param='(switch_rise-switch_fall)*1e3'
+.meas tran hysteresis_mv param='abs(switch_rise-switch_fall)*1e3'
 .meas tran offset_mv param='(switch_rise+switch_fall)*0.5e3'
 .meas tran t_ramp_hyst trig v(diff) val=-1m td=221n rise=1 targ v(diff) val=1m td=221n rise=1
 .meas tran slope_hyst_mv_ns param='2e-3/t_ramp_hyst*1e-6'

@@ -1,0 +1,402 @@
+set cell licq_comparator
+set netlist [file normalize [file join [file dirname [info script]] .. cells $cell.spice]]
+
+# UNITS
+# Magic runs on its internal grid of 5 nm. Every coordinate below is in um.
+proc grid {value} {return [expr {round($value * 200.0)}]}
+
+proc area {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via12 {x y} {
+    area metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    area metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via23 {x y} {
+    area metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    area metal3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# SIZES FROM THE SCHEMATIC
+proc read_devices {path} {
+    set devices [dict create]
+    set text [string map {"\n+" " "} [read [open $path]]]
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {![regexp {^x} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set sizes [dict create m 1 nf 1]
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.+)$} $word -> key value]} {
+                dict set sizes $key $value
+            } elseif {[string match sky130_* $word]} {
+                dict set sizes model $word
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set sizes nets $nets
+        dict set devices $name $sizes
+    }
+    return $devices
+}
+
+# Each generated cell is written out once and read back, so that the contacts of its
+# terminals can be found without repeating the generator's arithmetic.
+proc contacts {cellname} {
+    writeall force $cellname
+    set layers [dict create]
+    set layer ""
+    foreach line [split [read [open $cellname.mag]] "\n"] {
+        if {[regexp {^<< (\w+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    return $layers
+}
+
+proc extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Generates a device, places it with the lower left corner of its first metal at (x, y)
+# and returns its terminals in top-cell um: strips, gate contacts, ring, resistor heads.
+proc place {name generator parameters x y {orient 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$parameters
+    select cell $name
+    set cellname [instance list celldef]
+    delete
+    set layers [contacts $cellname]
+    lassign [extent [dict get $layers metal1]] a b c d
+    if {$orient == 90} {
+        # A quarter turn puts child (u, v) at (v, -u), and the generated cells are symmetric.
+        set ring [list $x $y [expr {$x + $d - $b}] [expr {$y + $c - $a}]]
+        set origin_x [expr {$x - $b}]
+        set origin_y [expr {$y + $c}]
+    } else {
+        set ring [list $x $y [expr {$x + $c - $a}] [expr {$y + $d - $b}]]
+        set origin_x [expr {$x - $a}]
+        set origin_y [expr {$y - $b}]
+    }
+    getcell $cellname $orient child 0 0 parent [grid $origin_x] [grid $origin_y]
+    set strips {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $layers $layer]} {
+            foreach r [lsort -real -index 0 [dict get $layers $layer]] {
+                lassign $r a b c d
+                lappend strips [list [expr {$origin_x + ($a + $c) / 2}] [expr {$origin_y + $b}] [expr {$origin_y + $d}]]
+            }
+        }
+    }
+    set gates {}
+    if {[dict exists $layers polycont]} {
+        foreach r [dict get $layers polycont] {
+            lassign $r a b c d
+            lappend gates [list [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]]
+        }
+    }
+    set heads {}
+    if {[dict exists $layers xpolycontact]} {
+        foreach r [dict get $layers xpolycontact] {
+            lassign $r a b c d
+            lappend heads [list [expr {$origin_x + ($b + $d) / 2}] $origin_y]
+        }
+    }
+    return [dict create strips $strips gates $gates heads $heads ring $ring]
+}
+
+set devices [read_devices $netlist]
+load $cell
+snap internal
+box values 0 0 0 0
+
+# PITCHES
+set gap 1.9                             ;# ring to ring, so that two stubs fit between devices
+set stub_offset 0.5                     ;# stub outside its device's ring
+set unit_pitch 1.0                      ;# input pair fingers
+set bar 0.15                            ;# half width of a metal2 bar
+set stub 0.18                           ;# half width of a metal3 stub
+set track_pitch 0.8
+set shield_lines {0.35 1.55 2.75}       ;# vss metal2 beside the input leads
+set lead_y [dict create cmpn 0.95 cmpp 2.15]
+set rail_bottom 3.3
+set rail_top 3.8
+set pfet_bottom 4.2
+set pair_bottom 3.3
+
+set stubs {}
+proc stub {net x y} {
+    global stubs
+    via23 $x $y
+    lappend stubs [list $net $x $y]
+}
+
+proc generator {sizes} {
+    set model [dict get $sizes model]
+    if {[string match *res_high_po* $model]} {
+        return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $sizes w]]]
+    }
+    return [string range $model 0 end]
+}
+
+# A transistor with metal2 bars over its strips: source left, drain right, gate stub in
+# the middle. A source on the body net is tied to the ring instead of a stub of its own.
+proc transistor {name sizes x} {
+    global rail_bottom pfet_bottom bar stub_offset gap
+    lassign [dict get $sizes nets] drain gate source body
+    set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
+    set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
+    set model [dict get $sizes model]
+    set y [expr {[string match *pfet* $model] ? $pfet_bottom : $rail_bottom}]
+    set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100 viagt 100 viagl 100 viagr 100] $x $y]
+    lassign [dict get $terminals ring] left bottom right top
+    set strips [dict get $terminals strips]
+    lassign [lindex $strips 0] - low high
+    if {$fingers == 1} {
+        set source_y [expr {($low + $high) / 2}]
+        set drain_y $source_y
+    } else {
+        set source_y [expr {$low + 0.3 * ($high - $low)}]
+        set drain_y [expr {$high - 0.3 * ($high - $low)}]
+    }
+    set source_x [expr {$left - $stub_offset}]
+    set drain_x [expr {$right + $stub_offset}]
+    set source_end $source_x
+    set drain_end $drain_x
+    set index 0
+    foreach strip $strips {
+        set strip_x [lindex $strip 0]
+        if {$index % 2 == 0} {
+            via12 $strip_x $source_y
+            set source_end [expr {max($source_end, $strip_x)}]
+        } else {
+            via12 $strip_x $drain_y
+            set drain_end [expr {min($drain_end, $strip_x)}]
+        }
+        incr index
+    }
+    area metal2 $source_x [expr {$source_y - $bar}] $source_end [expr {$source_y + $bar}]
+    area metal2 $drain_end [expr {$drain_y - $bar}] $drain_x [expr {$drain_y + $bar}]
+    if {$source eq $body} {
+        via12 [expr {$left + 0.115}] $source_y
+    }
+    if {$source ne $body || $body eq "vdd"} {
+        stub $source $source_x $source_y
+    }
+    stub $drain $drain_x $drain_y
+
+    # GATE BARS
+    set middle [expr {($low + $high) / 2}]
+    set center [expr {($left + $right) / 2}]
+    set upper {}
+    set lower {}
+    foreach g [dict get $terminals gates] {
+        if {[lindex $g 1] > $middle} {lappend upper $g} else {lappend lower $g}
+    }
+    set gate_y {}
+    foreach group [list $upper $lower] {
+        if {[llength $group] == 0} continue
+        lassign [extent $group] a b c d
+        area metal1 [expr {min($a - 0.06, $center - 0.16)}] [expr {$b - 0.03}] [expr {max($c + 0.06, $center + 0.16)}] [expr {$d + 0.03}]
+        via12 $center [expr {($b + $d) / 2}]
+        lappend gate_y [expr {($b + $d) / 2}]
+    }
+    set gate_low [tcl::mathfunc::min {*}$gate_y]
+    if {[llength $gate_y] > 1} {
+        via23 $center [tcl::mathfunc::max {*}$gate_y]
+    }
+    stub $gate $center $gate_low
+    return [expr {$right + $gap}]
+}
+
+proc resistor {name sizes x} {
+    global rail_bottom gap
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100 viagt 100 viagl 100 viagr 100] $x $rail_bottom 90]
+    lassign [dict get $sizes nets] first second
+    set heads [lsort -real -index 0 [dict get $terminals heads]]
+    foreach net [list $first $second] head $heads {
+        lassign $head head_x head_y
+        via12 $head_x $head_y
+        stub $net $head_x $head_y
+    }
+    return [expr {[lindex [dict get $terminals ring] 2] + $gap}]
+}
+
+proc row {names x} {
+    global devices
+    foreach name $names {
+        set sizes [dict get $devices $name]
+        if {[string match *res_high_po* [dict get $sizes model]]} {
+            set x [resistor $name $sizes $x]
+        } else {
+            set x [transistor $name $sizes $x]
+        }
+    }
+    return $x
+}
+
+# PLACEMENT PATTERN
+# Bias and hold on the left, then the input pair, the gain stages in signal order, and the
+# decision and output stages at the right edge, away from the input leads.
+set bias_devices {xen_p xen_n xref_sw xref_r xref_d xref_off xdet_n xdet_r xok_p xok_n
+    xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
+set stage_devices {xtail1 xpre_rp xpre_rn xtail2 xmid_p xmid_n xmid_rp xmid_rn
+    xtail3 xfin_p xfin_n xfin_rp xfin_rn xtail4 xse_a xse_b xmir_d xmir_o xse_r
+    xtrip_p xtrip_n xtrip_en xdec_en xdec_n xdec_p xdec_up xout_p xout_n}
+set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
+
+set left_rail 0.5
+set x [row $bias_devices 2.5]
+
+# INPUT PAIR
+# Common centroid ABBAABBA of single fingers, with a dummy at each end. Every gate
+# contact is at the bottom and drops straight onto its lead.
+set pair_left [expr {$x + 0.5}]
+set pair [dict get $devices xin_p]
+set unit_width [expr {[dict get $pair w] / [dict get $pair nf]}]
+set unit_x $pair_left
+set index 0
+set bars [dict create]
+foreach unit $pair_pattern {
+    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l [dict get $pair l] nf 1 guard 0 topc 0 botc 1] $unit_x $pair_bottom]
+    lassign [dict get $terminals strips] source drain
+    lassign $source source_x low high
+    set drain_x [lindex $drain 0]
+    lassign [lindex [dict get $terminals gates] 0] a b c d
+    set gate_x [expr {($a + $c) / 2}]
+    if {$unit eq "dummy"} {
+        area metal1 [expr {$source_x - 0.115}] [lindex [lindex $shield_lines 2] 0] [expr {$drain_x + 0.115}] [expr {$low + 0.4}]
+        area metal1 [expr {$gate_x - 0.115}] [expr {[lindex $shield_lines 2] - 0.1}] [expr {$gate_x + 0.115}] $b
+        via12 $gate_x [lindex $shield_lines 2]
+    } else {
+        lassign [lrange [dict get $devices $unit] 0 0] -
+        lassign [dict get [dict get $devices $unit] nets] drain_net gate_net tail_net
+        set lead [dict get $lead_y $gate_net]
+        area metal1 [expr {$gate_x - 0.115}] [expr {$lead - 0.1}] [expr {$gate_x + 0.115}] [expr {$b + 0.05}]
+        via12 $gate_x $lead
+        set length [expr {$high - $low}]
+        set tail_y [expr {$low + 0.25 * $length}]
+        set drain_y [expr {$low + ($drain_net eq "pre_n" ? 0.5 : 0.75) * $length}]
+        via12 $source_x $tail_y
+        via12 $drain_x $drain_y
+        dict set bars $tail_net $tail_y
+        dict set bars $drain_net $drain_y
+        if {![info exists first_unit]} {set first_unit $source_x}
+    }
+    lassign [dict get $terminals ring] - - unit_right -
+    set unit_x [expr {$unit_x + $unit_pitch}]
+    incr index
+}
+set pair_right [expr {$unit_right}]
+set stub_x [expr {$pair_right + 0.6}]
+foreach net {tail1 pre_n pre_p} {
+    set bar_y [dict get $bars $net]
+    area metal2 $first_unit [expr {$bar_y - $bar}] $stub_x [expr {$bar_y + $bar}]
+    stub $net $stub_x $bar_y
+    set stub_x [expr {$stub_x + 0.7}]
+}
+set x [row $stage_devices [expr {$stub_x + 0.8}]]
+set right_edge [expr {$x - $gap + 1.5}]
+
+# SHIELD AND RAILS
+# The leads run to the left edge between vss lines, under a vss metal3 plate, so nothing
+# from the output side reaches cmpp or cmpn. The rail ties every ring and is cut under the
+# pair, where the gate contacts drop onto the leads.
+set shield_left 0.0
+set shield_right [expr {$pair_right + 0.4}]
+foreach y $shield_lines {
+    area metal2 $shield_left [expr {$y - $bar}] $shield_right [expr {$y + $bar}]
+}
+foreach net {cmpp cmpn} {
+    set y [dict get $lead_y $net]
+    area metal2 $shield_left [expr {$y - $bar}] [expr {$pair_right - 0.6}] [expr {$y + $bar}]
+}
+area metal3 $shield_left 0.15 $shield_right 2.95
+set rail_pieces [list [list $left_rail [expr {$pair_left - 1.2}]] [list [expr {$pair_right + 0.3}] $right_edge]]
+foreach piece $rail_pieces {
+    lassign $piece a b
+    area metal1 $a $rail_bottom $b $rail_top
+}
+foreach strap_x [list [expr {$pair_left - 1.5}] [expr {$pair_right + 0.15}]] {
+    area metal1 [expr {$strap_x - 0.15}] [expr {[lindex $shield_lines 0] - 0.15}] [expr {$strap_x + 0.15}] $rail_top
+    foreach y $shield_lines {
+        via12 $strap_x $y
+        via23 $strap_x $y
+    }
+}
+via12 [expr {$left_rail + 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
+stub vss [expr {$left_rail + 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
+via12 [expr {$right_edge - 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
+stub vss [expr {$right_edge - 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
+
+# ROUTES
+# One metal2 track for each net above the row, in this order from the bottom, and a
+# metal3 stub from each terminal up to its net's track.
+set tracks {vss vdd en en_n ref_top nbias ready bias_ok detect hold_mid1 hold_mid2 hold
+    tail1 pre_n pre_p tail2 mid_n mid_p tail3 fin_n fin_p tail4 mirror sense trip
+    trip_foot dec_foot dec out}
+set ports {vdd vss en ready out hold}
+set top 0.0
+box values 0 0 0 0
+select top cell
+set top [expr {[lindex [box values] 3] / 200.0}]
+set channel [expr {$top + 1.2}]
+set track_y [dict create]
+foreach net $tracks {
+    dict set track_y $net $channel
+    set channel [expr {$channel + $track_pitch}]
+}
+foreach net $tracks {
+    set xs {}
+    foreach s $stubs {
+        lassign $s stub_net stub_x stub_y
+        if {$stub_net ne $net} continue
+        set y [dict get $track_y $net]
+        area metal3 [expr {$stub_x - $stub}] $stub_y [expr {$stub_x + $stub}] $y
+        via23 $stub_x $y
+        lappend xs $stub_x
+    }
+    if {[llength $xs] == 0} {error "net $net has no terminal"}
+    set a [tcl::mathfunc::min {*}$xs]
+    set b [tcl::mathfunc::max {*}$xs]
+    if {[lsearch $ports $net] >= 0} {set b $right_edge}
+    set y [dict get $track_y $net]
+    area metal2 [expr {$a - 0.18}] [expr {$y - 0.18}] [expr {$b + 0.18}] [expr {$y + 0.18}]
+}
+foreach s $stubs {
+    if {![dict exists $track_y [lindex $s 0]]} {error "net [lindex $s 0] has no track"}
+}
+
+# PINS
+foreach net $ports {
+    set y [dict get $track_y $net]
+    box [grid [expr {$right_edge - 0.4}]] [grid [expr {$y - 0.15}]] [grid [expr {$right_edge + 0.15}]] [grid [expr {$y + 0.15}]]
+    label $net c metal2
+    port make
+}
+foreach net {cmpp cmpn} {
+    set y [dict get $lead_y $net]
+    box [grid $shield_left] [grid [expr {$y - 0.15}]] [grid [expr {$shield_left + 0.4}]] [grid [expr {$y + 0.15}]]
+    label $net c metal2
+    port make
+}
+
+select top cell
+writeall force
+gds write $cell.gds
+quit -noprompt

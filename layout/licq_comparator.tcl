@@ -10,16 +10,25 @@ proc area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via12 {x y} {
-    area metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    area metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+# A via on a vertical strip is drawn tall, elsewhere wide, for the 0.085 um end enclosure.
+proc via12 {x y {shape tall}} {
+    set dx [expr {$shape eq "tall" ? 0.13 : 0.16}]
+    set dy [expr {$shape eq "tall" ? 0.16 : 0.13}]
+    area metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    area metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via23 {x y} {
-    area metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    area metal3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    area metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    area metal3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
     area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Ties a metal2 bar to the local interconnect of a guard ring.
+proc ring_tie {x y} {
+    area viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via12 $x $y
 }
 
 # SIZES FROM THE SCHEMATIC
@@ -82,7 +91,7 @@ proc place {name generator parameters x y {orient 0}} {
     set cellname [instance list celldef]
     delete
     set layers [contacts $cellname]
-    lassign [extent [dict get $layers metal1]] a b c d
+    lassign [extent [dict get $layers [expr {[dict exists $layers psubdiffcont] || [dict exists $layers nsubdiffcont] ? "locali" : "metal1"}]]] a b c d
     if {$orient == 90} {
         # A quarter turn puts child (u, v) at (v, -u), and the generated cells are symmetric.
         set ring [list $x $y [expr {$x + $d - $b}] [expr {$y + $c - $a}]]
@@ -135,7 +144,8 @@ set track_pitch 0.8
 set shield_lines {0.35 1.55 2.75}       ;# vss metal2 beside the input leads
 set lead_y [dict create cmpn 0.95 cmpp 2.15]
 set rail_bottom 3.3
-set rail_top 3.8
+set ring_bottom 3.35                     ;# ring inside the rail
+set rail_top 3.6
 set pfet_bottom 4.2
 set pair_bottom 3.3
 
@@ -157,13 +167,13 @@ proc generator {sizes} {
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
 proc transistor {name sizes x} {
-    global rail_bottom pfet_bottom bar stub_offset gap
+    global ring_bottom pfet_bottom bar stub_offset gap
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
     set model [dict get $sizes model]
-    set y [expr {[string match *pfet* $model] ? $pfet_bottom : $rail_bottom}]
-    set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100 viagt 100 viagl 100 viagr 100] $x $y]
+    set y [expr {[string match *pfet* $model] ? $pfet_bottom : $ring_bottom}]
+    set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y]
     lassign [dict get $terminals ring] left bottom right top
     set strips [dict get $terminals strips]
     lassign [lindex $strips 0] - low high
@@ -193,7 +203,7 @@ proc transistor {name sizes x} {
     area metal2 $source_x [expr {$source_y - $bar}] $source_end [expr {$source_y + $bar}]
     area metal2 $drain_end [expr {$drain_y - $bar}] $drain_x [expr {$drain_y + $bar}]
     if {$source eq $body} {
-        via12 [expr {$left + 0.115}] $source_y
+        ring_tie [expr {$left + 0.085}] $source_y
     }
     if {$source ne $body || $body eq "vdd"} {
         stub $source $source_x $source_y
@@ -213,25 +223,29 @@ proc transistor {name sizes x} {
         if {[llength $group] == 0} continue
         lassign [extent $group] a b c d
         area metal1 [expr {min($a - 0.06, $center - 0.16)}] [expr {$b - 0.03}] [expr {max($c + 0.06, $center + 0.16)}] [expr {$d + 0.03}]
-        via12 $center [expr {($b + $d) / 2}]
+        via12 $center [expr {($b + $d) / 2}] wide
         lappend gate_y [expr {($b + $d) / 2}]
     }
-    set gate_low [tcl::mathfunc::min {*}$gate_y]
+    # The stub lands above the upper contact, clear of the bars below it.
+    set gate_high [expr {[tcl::mathfunc::max {*}$gate_y] + 0.35}]
+    area metal2 [expr {$center - 0.2}] [expr {[tcl::mathfunc::max {*}$gate_y] - 0.13}] [expr {$center + 0.2}] $gate_high
     if {[llength $gate_y] > 1} {
-        via23 $center [tcl::mathfunc::max {*}$gate_y]
+        via23 $center $gate_high
+        stub $gate $center [tcl::mathfunc::min {*}$gate_y]
+    } else {
+        stub $gate $center $gate_high
     }
-    stub $gate $center $gate_low
     return [expr {$right + $gap}]
 }
 
 proc resistor {name sizes x} {
-    global rail_bottom gap
-    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100 viagt 100 viagl 100 viagr 100] $x $rail_bottom 90]
+    global ring_bottom gap
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagr 100] $x $ring_bottom 90]
     lassign [dict get $sizes nets] first second
     set heads [lsort -real -index 0 [dict get $terminals heads]]
     foreach net [list $first $second] head $heads {
         lassign $head head_x head_y
-        via12 $head_x $head_y
+        via12 $head_x $head_y wide
         stub $net $head_x $head_y
     }
     return [expr {[lindex [dict get $terminals ring] 2] + $gap}]
@@ -308,10 +322,10 @@ foreach net {tail1 pre_n pre_p} {
     set bar_y [dict get $bars $net]
     area metal2 $first_unit [expr {$bar_y - $bar}] $stub_x [expr {$bar_y + $bar}]
     stub $net $stub_x $bar_y
-    set stub_x [expr {$stub_x + 0.7}]
+    set stub_x [expr {$stub_x + 0.8}]
 }
 set x [row $stage_devices [expr {$stub_x + 0.8}]]
-set right_edge [expr {$x - $gap + 1.5}]
+set right_edge [expr {$x - $gap + 2.0}]
 
 # SHIELD AND RAILS
 # The leads run to the left edge between vss lines, under a vss metal3 plate, so nothing
@@ -339,10 +353,11 @@ foreach strap_x [list [expr {$pair_left - 1.5}] [expr {$pair_right + 0.15}]] {
         via23 $strap_x $y
     }
 }
-via12 [expr {$left_rail + 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
-stub vss [expr {$left_rail + 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
-via12 [expr {$right_edge - 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
-stub vss [expr {$right_edge - 0.3}] [expr {($rail_bottom + $rail_top) / 2}]
+foreach rail_x [list [expr {$left_rail + 0.3}] [expr {$right_edge - 0.3}]] {
+    via12 $rail_x [expr {($rail_bottom + $rail_top) / 2}] wide
+    area metal2 [expr {$rail_x - 0.2}] [expr {($rail_bottom + $rail_top) / 2}] [expr {$rail_x + 0.2}] [expr {$rail_top + 0.4}]
+    stub vss $rail_x [expr {$rail_top + 0.4}]
+}
 
 # ROUTES
 # One metal2 track for each net above the row, in this order from the bottom, and a

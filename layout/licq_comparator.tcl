@@ -82,9 +82,10 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Generates a device, places it with the lower left corner of its first metal at (x, y)
+# Generates a device, places it with the lower left corner of its ring at (x, y), or its
+# ring centred on x,
 # and returns its terminals in top-cell um: strips, gate contacts, ring, resistor heads.
-proc place {name generator parameters x y {orient 0}} {
+proc place {name generator parameters x y {orient 0} {anchor left}} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$parameters
     select cell $name
@@ -92,6 +93,9 @@ proc place {name generator parameters x y {orient 0}} {
     delete
     set layers [contacts $cellname]
     lassign [extent [dict get $layers [expr {[dict exists $layers psubdiffcont] || [dict exists $layers nsubdiffcont] ? "locali" : "metal1"}]]] a b c d
+    if {$anchor eq "center"} {
+        set x [expr {$x - ($orient == 90 ? $d - $b : $c - $a) / 2.0}]
+    }
     if {$orient == 90} {
         # A quarter turn puts child (u, v) at (v, -u), and the generated cells are symmetric.
         set ring [list $x $y [expr {$x + $d - $b}] [expr {$y + $c - $a}]]
@@ -123,13 +127,19 @@ proc place {name generator parameters x y {orient 0}} {
     if {[dict exists $layers xpolycontact]} {
         foreach r [dict get $layers xpolycontact] {
             lassign $r a b c d
-            lappend heads [list [expr {$origin_x + ($b + $d) / 2}] $origin_y]
+            if {$orient == 90} {
+                lappend heads [list [expr {$origin_x + ($b + $d) / 2}] $origin_y]
+            } else {
+                lappend heads [list $origin_x [expr {$origin_y + ($b + $d) / 2}]]
+            }
         }
     }
     return [dict create strips $strips gates $gates heads $heads ring $ring]
 }
 
 set devices [read_devices $netlist]
+# Start from an empty cell, never from the last run's layout in the build folder.
+file delete -force $cell.mag
 load $cell
 snap internal
 box values 0 0 0 0
@@ -137,6 +147,7 @@ box values 0 0 0 0
 # PITCHES
 set gap 1.9                             ;# ring to ring, so that two stubs fit between devices
 set stub_offset 0.5                     ;# stub outside its device's ring
+set stub_clear 0.8                      ;# stub to stub of another net
 set unit_pitch 1.0                      ;# input pair fingers
 set bar 0.15                            ;# half width of a metal2 bar
 set stub 0.18                           ;# half width of a metal3 stub
@@ -144,12 +155,14 @@ set track_pitch 0.8
 set shield_lines {0.35 1.55 2.75}       ;# vss metal2 beside the input leads
 set lead_y [dict create cmpn 0.95 cmpp 2.15]
 set rail_bottom 3.3
-set ring_bottom 3.35                     ;# ring inside the rail
 set rail_top 3.6
-set pfet_bottom 4.2
+set ring_lift 0.05                      ;# ring bottom above its rail's bottom edge
+set pfet_lift 0.9                       ;# pfet ring bottom above the rail
 set pair_bottom 3.3
 
 set stubs {}
+set placed [dict create]
+set drains [dict create]
 proc stub {net x y} {
     global stubs
     via23 $x $y
@@ -157,24 +170,21 @@ proc stub {net x y} {
 }
 
 proc generator {sizes} {
-    set model [dict get $sizes model]
-    if {[string match *res_high_po* $model]} {
-        return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $sizes w]]]
-    }
-    return [string range $model 0 end]
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $sizes w]]]
 }
 
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
-proc transistor {name sizes x} {
-    global ring_bottom pfet_bottom bar stub_offset gap
+proc transistor {name sizes x rail} {
+    global ring_lift pfet_lift bar stub_offset gap placed drains
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
     set model [dict get $sizes model]
-    set y [expr {[string match *pfet* $model] ? $pfet_bottom : $ring_bottom}]
+    set y [expr {$rail + ([string match *pfet* $model] ? $pfet_lift : $ring_lift)}]
     set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y]
     lassign [dict get $terminals ring] left bottom right top
+    dict set placed $name [dict get $terminals ring]
     set strips [dict get $terminals strips]
     lassign [lindex $strips 0] - low high
     if {$fingers == 1} {
@@ -186,6 +196,7 @@ proc transistor {name sizes x} {
     }
     set source_x [expr {$left - $stub_offset}]
     set drain_x [expr {$right + $stub_offset}]
+    dict set drains $name $drain_x
     set source_end $source_x
     set drain_end $drain_x
     set index 0
@@ -238,9 +249,37 @@ proc transistor {name sizes x} {
     return [expr {$right + $gap}]
 }
 
-proc resistor {name sizes x} {
-    global ring_bottom gap
-    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagr 100] $x $ring_bottom 90]
+# A standing resistor, centred on x: its lower head goes to the channel, an upper head on
+# vdd to the vdd line above the row, any other upper head down beside the ring.
+set vdd_heads {}
+proc standing_resistor {name sizes x rail} {
+    global ring_lift gap stub_offset vdd_heads placed
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100] $x [expr {$rail + $ring_lift}] 0 center]
+    lassign [dict get $terminals ring] left bottom right top
+    dict set placed $name [dict get $terminals ring]
+    lassign [dict get $sizes nets] first second
+    if {$first eq "vdd"} {lassign [list $second $first] first second}
+    lassign [lsort -real -index 1 [dict get $terminals heads]] lower upper
+    lassign $lower head_x head_y
+    via12 $head_x $head_y
+    stub $first $head_x $head_y
+    lassign $upper head_x head_y
+    via12 $head_x $head_y
+    if {$second eq "vdd"} {
+        lappend vdd_heads [list $head_x $head_y]
+    } else {
+        set side_x [expr {$right + $stub_offset}]
+        area metal2 $head_x [expr {$head_y - 0.15}] $side_x [expr {$head_y + 0.15}]
+        stub $second $side_x $head_y
+    }
+    return [expr {$right + $gap}]
+}
+
+# A lying resistor, turned a quarter turn, with a stub at each head.
+proc lying_resistor {name sizes x rail} {
+    global ring_lift gap placed
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagr 100] $x [expr {$rail + $ring_lift}] 90]
+    dict set placed $name [dict get $terminals ring]
     lassign [dict get $sizes nets] first second
     set heads [lsort -real -index 0 [dict get $terminals heads]]
     foreach net [list $first $second] head $heads {
@@ -251,36 +290,41 @@ proc resistor {name sizes x} {
     return [expr {[lindex [dict get $terminals ring] 2] + $gap}]
 }
 
-proc row {names x} {
+proc row {names x rail} {
     global devices
     foreach name $names {
         set sizes [dict get $devices $name]
         if {[string match *res_high_po* [dict get $sizes model]]} {
-            set x [resistor $name $sizes $x]
+            set x [standing_resistor $name $sizes $x $rail]
         } else {
-            set x [transistor $name $sizes $x]
+            set x [transistor $name $sizes $x $rail]
         }
     }
     return $x
 }
 
-# PLACEMENT PATTERN
-# Bias and hold on the left, then the input pair, the gain stages in signal order, and the
-# decision and output stages at the right edge, away from the input leads.
-set bias_devices {xen_p xen_n xref_sw xref_r xref_d xref_off xdet_n xdet_r xok_p xok_n
-    xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
-set stage_devices {xtail1 xpre_rp xpre_rn xtail2 xmid_p xmid_n xmid_rp xmid_rn
-    xtail3 xfin_p xfin_n xfin_rp xfin_rn xtail4 xse_a xse_b xmir_d xmir_o xse_r
-    xtrip_p xtrip_n xtrip_en xdec_en xdec_n xdec_p xdec_up xout_p xout_n}
-set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
+proc top_of {names} {
+    global placed
+    set y 0
+    foreach name $names {set y [expr {max($y, [lindex [dict get $placed $name] 3])}]}
+    return $y
+}
 
-set left_rail 0.5
-set x [row $bias_devices 2.5]
+# PLACEMENT PATTERN
+# Lower row: the input pair at the left edge, the stages in signal order, and the decision
+# and output stages at the right edge. Upper row, across the channel: each stage's load
+# resistors over the stage, then the bias and hold devices. The two long bias resistors lie
+# on top.
+set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
+set lower_devices {xtail1 xtail2 xmid_p xmid_n xtail3 xfin_p xfin_n xtail4 xse_a xse_b xmir_d xmir_o
+    xtrip_p xtrip_n xtrip_en xdec_en xdec_n xdec_p xdec_up xout_p xout_n}
+set bias_devices {xen_p xen_n xref_sw xref_d xref_off xdet_n xok_p xok_n
+    xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
 
 # INPUT PAIR
 # Common centroid ABBAABBA of single fingers, with a dummy at each end. Every gate
 # contact is at the bottom and drops straight onto its lead.
-set pair_left [expr {$x + 0.5}]
+set pair_left 1.5
 set pair [dict get $devices xin_p]
 set unit_width [expr {[dict get $pair w] / [dict get $pair nf]}]
 set unit_x $pair_left
@@ -294,11 +338,9 @@ foreach unit $pair_pattern {
     lassign [lindex [dict get $terminals gates] 0] a b c d
     set gate_x [expr {($a + $c) / 2}]
     if {$unit eq "dummy"} {
-        area metal1 [expr {$source_x - 0.115}] [lindex [lindex $shield_lines 2] 0] [expr {$drain_x + 0.115}] [expr {$low + 0.4}]
-        area metal1 [expr {$gate_x - 0.115}] [expr {[lindex $shield_lines 2] - 0.1}] [expr {$gate_x + 0.115}] $b
+        area metal1 [expr {$source_x - 0.115}] [lindex $shield_lines 2] [expr {$drain_x + 0.115}] [expr {$low + 0.4}]
         via12 $gate_x [lindex $shield_lines 2]
     } else {
-        lassign [lrange [dict get $devices $unit] 0 0] -
         lassign [dict get [dict get $devices $unit] nets] drain_net gate_net tail_net
         set lead [dict get $lead_y $gate_net]
         area metal1 [expr {$gate_x - 0.115}] [expr {$lead - 0.1}] [expr {$gate_x + 0.115}] [expr {$b + 0.05}]
@@ -312,89 +354,170 @@ foreach unit $pair_pattern {
         dict set bars $drain_net $drain_y
         if {![info exists first_unit]} {set first_unit $source_x}
     }
-    lassign [dict get $terminals ring] - - unit_right -
+    lassign [dict get $terminals ring] - - unit_right unit_top
     set unit_x [expr {$unit_x + $unit_pitch}]
     incr index
 }
-set pair_right [expr {$unit_right}]
+dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]
+set pair_right $unit_right
 set stub_x [expr {$pair_right + 0.6}]
+set pair_stubs_x [dict create]
 foreach net {tail1 pre_n pre_p} {
+    dict set pair_stubs_x $net $stub_x
     set bar_y [dict get $bars $net]
     area metal2 $first_unit [expr {$bar_y - $bar}] $stub_x [expr {$bar_y + $bar}]
     stub $net $stub_x $bar_y
-    set stub_x [expr {$stub_x + 0.8}]
+    set stub_x [expr {$stub_x + $stub_clear}]
 }
-set x [row $stage_devices [expr {$stub_x + 0.8}]]
+set x [row $lower_devices [expr {$stub_x + 0.8}] $rail_bottom]
 set right_edge [expr {$x - $gap + 2.0}]
+
+# CHANNEL
+# One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
+# The two halves of every stage are kept a row apart, with a quiet net between.
+set track_rows {
+    {pre_p fin_p dec_foot}
+    {tail1 tail2 tail3 tail4 trip_foot}
+    {pre_n fin_n dec}
+    {mid_p mirror out}
+    {vss}
+    {mid_n sense}
+    {en}
+    {vdd}
+    {trip}
+    {nbias}
+    {en_n ready}
+    {ref_top hold}
+    {detect hold_mid1}
+    {hold_mid2}
+    {bias_ok}
+}
+set channel [expr {[top_of [concat pair $lower_devices]] + 1.0}]
+set track_y [dict create]
+foreach names $track_rows {
+    foreach net $names {dict set track_y $net $channel}
+    set channel [expr {$channel + $track_pitch}]
+}
+set upper_rail [expr {$channel + 0.4}]
+
+# UPPER ROW
+# Each load resistor stands with its lower head right over a drain stub of its own net.
+set x [dict get $pair_stubs_x pre_p]
+standing_resistor xpre_rp [dict get $devices xpre_rp] $x $upper_rail
+standing_resistor xpre_rn [dict get $devices xpre_rn] [expr {$x + 3.65}] $upper_rail
+foreach {resistor transistor} {xmid_rp xmid_n xmid_rn xmid_p xfin_rp xfin_n xfin_rn xfin_p} {
+    standing_resistor $resistor [dict get $devices $resistor] [dict get $drains $transistor] $upper_rail
+}
+set x [standing_resistor xse_r [dict get $devices xse_r] [dict get $drains xse_b] $upper_rail]
+set x [row $bias_devices $x $upper_rail]
+set upper_right [expr {$x - $gap}]
+set upper_names [concat {xpre_rp xpre_rn xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
+set lying_rail [expr {[top_of $upper_names] + 1.5}]
+set lying_x 3.0
+set x [lying_resistor xdet_r [dict get $devices xdet_r] $lying_x $lying_rail]
+set second_rail [expr {[top_of xdet_r] + 0.6}]
+lying_resistor xref_r [dict get $devices xref_r] [expr {$lying_x + 2.5}] $second_rail
+set right_edge [expr {max($right_edge, $x - $gap + 2.0, $upper_right + 2.0)}]
+
+# VDD LINE
+# The vdd heads of the standing resistors meet on metal2 just under the lying resistors,
+# which reaches the channel through one stub at its left end.
+set vdd_y [expr {$lying_rail - 0.5}]
+set vdd_left 1e9
+set vdd_right -1e9
+foreach head $vdd_heads {
+    lassign $head head_x head_y
+    area metal2 [expr {$head_x - 0.15}] $head_y [expr {$head_x + 0.15}] $vdd_y
+    set vdd_left [expr {min($vdd_left, $head_x)}]
+    set vdd_right [expr {max($vdd_right, $head_x)}]
+}
+set vdd_left [expr {$vdd_left - 1.2}]
+area metal2 $vdd_left [expr {$vdd_y - 0.2}] $vdd_right [expr {$vdd_y + 0.2}]
+stub vdd $vdd_left $vdd_y
 
 # SHIELD AND RAILS
 # The leads run to the left edge between vss lines, under a vss metal3 plate, so nothing
-# from the output side reaches cmpp or cmpn. The rail ties every ring and is cut under the
-# pair, where the gate contacts drop onto the leads.
-set shield_left 0.0
+# from the output side reaches cmpp or cmpn. The lower rail is cut under the pair, where
+# the gate contacts drop onto the leads. A strap at the left edge joins the other rails.
 set shield_right [expr {$pair_right + 0.4}]
 foreach y $shield_lines {
-    area metal2 $shield_left [expr {$y - $bar}] $shield_right [expr {$y + $bar}]
+    area metal2 0 [expr {$y - $bar}] $shield_right [expr {$y + $bar}]
 }
 foreach net {cmpp cmpn} {
     set y [dict get $lead_y $net]
-    area metal2 $shield_left [expr {$y - $bar}] [expr {$pair_right - 0.6}] [expr {$y + $bar}]
+    area metal2 0 [expr {$y - $bar}] [expr {$pair_right - 0.6}] [expr {$y + $bar}]
 }
-area metal3 $shield_left 0.15 $shield_right 2.95
-set rail_pieces [list [list $left_rail [expr {$pair_left - 1.2}]] [list [expr {$pair_right + 0.3}] $right_edge]]
-foreach piece $rail_pieces {
-    lassign $piece a b
-    area metal1 $a $rail_bottom $b $rail_top
+area metal3 0 0.15 $shield_right 2.95
+set strap_x [expr {$pair_right + 0.15}]
+area metal1 [expr {$strap_x - 0.15}] [expr {[lindex $shield_lines 0] - 0.15}] [expr {$strap_x + 0.15}] $rail_top
+foreach y $shield_lines {
+    via12 $strap_x $y
+    via23 $strap_x $y
 }
-foreach strap_x [list [expr {$pair_left - 1.5}] [expr {$pair_right + 0.15}]] {
-    area metal1 [expr {$strap_x - 0.15}] [expr {[lindex $shield_lines 0] - 0.15}] [expr {$strap_x + 0.15}] $rail_top
-    foreach y $shield_lines {
-        via12 $strap_x $y
-        via23 $strap_x $y
-    }
+area metal1 [expr {$pair_right + 0.3}] $rail_bottom $right_edge $rail_top
+foreach rail [list $upper_rail $lying_rail $second_rail] {
+    area metal1 0.2 $rail $right_edge [expr {$rail + 0.3}]
 }
-foreach rail_x [list [expr {$left_rail + 0.3}] [expr {$right_edge - 0.3}]] {
-    via12 $rail_x [expr {($rail_bottom + $rail_top) / 2}] wide
-    area metal2 [expr {$rail_x - 0.2}] [expr {($rail_bottom + $rail_top) / 2}] [expr {$rail_x + 0.2}] [expr {$rail_top + 0.4}]
-    stub vss $rail_x [expr {$rail_top + 0.4}]
-}
+area metal1 0.2 $upper_rail 0.5 [expr {$second_rail + 0.3}]
+set rail_x [expr {$right_edge - 0.3}]
+via12 $rail_x [expr {($rail_bottom + $rail_top) / 2}] wide
+area metal2 [expr {$rail_x - 0.2}] [expr {($rail_bottom + $rail_top) / 2}] [expr {$rail_x + 0.2}] [expr {$rail_top + 0.4}]
+stub vss $rail_x [expr {$rail_top + 0.4}]
+via12 $rail_x [expr {$upper_rail + 0.15}] wide
+stub vss $rail_x [expr {$upper_rail + 0.15}]
 
 # ROUTES
-# One metal2 track for each net above the row, in this order from the bottom, and a
-# metal3 stub from each terminal up to its net's track.
-set tracks {vss vdd en en_n ref_top nbias ready bias_ok detect hold_mid1 hold_mid2 hold
-    tail1 pre_n pre_p tail2 mid_n mid_p tail3 fin_n fin_p tail4 mirror sense trip
-    trip_foot dec_foot dec out}
+# A metal3 stub from each terminal to its net's track, which runs between its outer stubs.
 set ports {vdd vss en ready out hold}
-set top 0.0
-box values 0 0 0 0
-select top cell
-set top [expr {[lindex [box values] 3] / 200.0}]
-set channel [expr {$top + 1.2}]
-set track_y [dict create]
-foreach net $tracks {
-    dict set track_y $net $channel
-    set channel [expr {$channel + $track_pitch}]
-}
-foreach net $tracks {
-    set xs {}
-    foreach s $stubs {
-        lassign $s stub_net stub_x stub_y
-        if {$stub_net ne $net} continue
-        set y [dict get $track_y $net]
-        area metal3 [expr {$stub_x - $stub}] $stub_y [expr {$stub_x + $stub}] $y
-        via23 $stub_x $y
-        lappend xs $stub_x
+set spans [dict create]
+foreach s $stubs {
+    lassign $s net stub_x stub_y
+    if {![dict exists $track_y $net]} {error "net $net has no track"}
+    set y [dict get $track_y $net]
+    area metal3 [expr {$stub_x - $stub}] $stub_y [expr {$stub_x + $stub}] $y
+    # Two stubs of one net closer than a via pitch share the first one's via.
+    set shared ""
+    foreach other [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}] {
+        if {abs($other - $stub_x) < $stub_clear} {set shared $other}
     }
-    if {[llength $xs] == 0} {error "net $net has no terminal"}
+    if {$shared eq ""} {
+        via23 $stub_x $y
+    } else {
+        area metal3 [expr {min($shared, $stub_x) - 0.23}] [expr {$y - 0.23}] [expr {max($shared, $stub_x) + 0.23}] [expr {$y + 0.23}]
+    }
+    dict lappend spans $net $stub_x
+}
+dict for {net xs} $spans {
     set a [tcl::mathfunc::min {*}$xs]
     set b [tcl::mathfunc::max {*}$xs]
     if {[lsearch $ports $net] >= 0} {set b $right_edge}
+    dict set spans $net [list $a $b]
     set y [dict get $track_y $net]
-    area metal2 [expr {$a - 0.18}] [expr {$y - 0.18}] [expr {$b + 0.18}] [expr {$y + 0.18}]
+    area metal2 [expr {$a - 0.2}] [expr {$y - 0.18}] [expr {$b + 0.2}] [expr {$y + 0.18}]
 }
-foreach s $stubs {
-    if {![dict exists $track_y [lindex $s 0]]} {error "net [lindex $s 0] has no track"}
+
+# Nets that share a row must not overlap, and stubs of different nets must not meet.
+foreach names $track_rows {
+    foreach first $names {
+        foreach second $names {
+            if {$first eq $second} continue
+            lassign [dict get $spans $first] a b
+            lassign [dict get $spans $second] c d
+            if {$c < $b + 1.0 && $a < $d + 1.0} {error "tracks $first and $second overlap"}
+        }
+    }
+}
+foreach first $stubs {
+    lassign $first net_a xa ya
+    set ta [dict get $track_y $net_a]
+    foreach second $stubs {
+        lassign $second net_b xb yb
+        if {$net_a eq $net_b || abs($xa - $xb) >= $stub_clear} continue
+        set tb [dict get $track_y $net_b]
+        if {min(max($ya, $ta), max($yb, $tb)) + 0.8 > max(min($ya, $ta), min($yb, $tb))} {
+            error "stubs of $net_a and $net_b meet at x $xa"
+        }
+    }
 }
 
 # PINS
@@ -406,7 +529,7 @@ foreach net $ports {
 }
 foreach net {cmpp cmpn} {
     set y [dict get $lead_y $net]
-    box [grid $shield_left] [grid [expr {$y - 0.15}]] [grid [expr {$shield_left + 0.4}]] [grid [expr {$y + 0.15}]]
+    box 0 [grid [expr {$y - 0.15}]] [grid 0.4] [grid [expr {$y + 0.15}]]
     label $net c metal2
     port make
 }

@@ -150,7 +150,8 @@ set stub_offset 0.5                     ;# stub outside its device's ring
 set stub_clear 0.8                      ;# stub to stub of another net
 set unit_pitch 1.0                      ;# input pair fingers
 set bar 0.15                            ;# half width of a metal2 bar
-set stub 0.18                           ;# half width of a metal3 stub
+set stub 0.15                           ;# half width of a metal3 stub
+set track 0.1                           ;# half width of a track, narrow to keep the lines apart
 set track_pitch 0.8
 set shield_lines {0.35 1.55 2.75}       ;# vss metal2 beside the input leads
 set lead_y [dict create cmpn 0.95 cmpp 2.15]
@@ -250,7 +251,7 @@ proc transistor {name sizes x rail} {
 }
 
 # A standing resistor, centred on x: its lower head goes to the channel, an upper head on
-# vdd to the vdd line above the row, any other upper head down beside the ring.
+# vdd to the vdd line above the row, any other upper head down on the left of the ring.
 set vdd_heads {}
 proc standing_resistor {name sizes x rail} {
     global ring_lift gap stub_offset vdd_heads placed
@@ -268,7 +269,7 @@ proc standing_resistor {name sizes x rail} {
     if {$second eq "vdd"} {
         lappend vdd_heads [list $head_x $head_y]
     } else {
-        set side_x [expr {$right + $stub_offset}]
+        set side_x [expr {$left - $stub_offset}]
         area metal2 $head_x [expr {$head_y - 0.15}] $side_x [expr {$head_y + 0.15}]
         stub $second $side_x $head_y
     }
@@ -312,12 +313,12 @@ proc top_of {names} {
 
 # PLACEMENT PATTERN
 # Lower row: the input pair at the left edge, the stages in signal order, and the decision
-# and output stages at the right edge. Upper row, across the channel: each stage's load
+# and output stages near the right edge, past which only the trip reference lies. Upper row, across the channel: each stage's load
 # resistors over the stage, then the bias and hold devices. The two long bias resistors lie
 # on top.
 set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
 set lower_devices {xtail1 xtail2 xmid_p xmid_n xtail3 xfin_p xfin_n xtail4 xse_a xse_b xmir_d xmir_o
-    xtrip_p xtrip_n xtrip_en xdec_en xdec_n xdec_p xdec_up xout_p xout_n}
+    xdec_p xdec_n xdec_en xdec_up xout_p xout_n xtrip_p xtrip_n xtrip_en}
 set bias_devices {xen_p xen_n xref_sw xref_d xref_off xdet_n xok_p xok_n
     xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
 
@@ -332,13 +333,19 @@ set index 0
 set bars [dict create]
 foreach unit $pair_pattern {
     set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l [dict get $pair l] nf 1 guard 0 topc 0 botc 1] $unit_x $pair_bottom]
-    lassign [dict get $terminals strips] source drain
+    # Every other finger is turned round, so that sources face sources and drains face
+    # drains of the same side, and no drain strip runs beside a tail strip of the next finger.
+    if {$index % 2 == 1} {
+        lassign [dict get $terminals strips] drain source
+    } else {
+        lassign [dict get $terminals strips] source drain
+    }
     lassign $source source_x low high
     set drain_x [lindex $drain 0]
     lassign [lindex [dict get $terminals gates] 0] a b c d
     set gate_x [expr {($a + $c) / 2}]
     if {$unit eq "dummy"} {
-        area metal1 [expr {$source_x - 0.115}] [lindex $shield_lines 2] [expr {$drain_x + 0.115}] [expr {$low + 0.4}]
+        area metal1 [expr {min($source_x, $drain_x) - 0.115}] [lindex $shield_lines 2] [expr {max($source_x, $drain_x) + 0.115}] [expr {$low + 0.4}]
         via12 $gate_x [lindex $shield_lines 2]
     } else {
         lassign [dict get [dict get $devices $unit] nets] drain_net gate_net tail_net
@@ -352,7 +359,7 @@ foreach unit $pair_pattern {
         via12 $drain_x $drain_y
         dict set bars $tail_net $tail_y
         dict set bars $drain_net $drain_y
-        if {![info exists first_unit]} {set first_unit $source_x}
+        if {![info exists first_unit]} {set first_unit [expr {min($source_x, $drain_x)}]}
     }
     lassign [dict get $terminals ring] - - unit_right unit_top
     set unit_x [expr {$unit_x + $unit_pitch}]
@@ -376,15 +383,15 @@ set right_edge [expr {$x - $gap + 2.0}]
 # One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
 # The two halves of every stage are kept a row apart, with a quiet net between.
 set track_rows {
-    {pre_p fin_p dec_foot}
-    {tail1 tail2 tail3 tail4 trip_foot}
-    {pre_n fin_n dec}
-    {mid_p mirror out}
+    {pre_p fin_p dec}
+    {tail1 tail2 tail3 tail4 dec_foot trip_foot}
+    {pre_n fin_n out}
+    {mid_p mirror}
     {vss}
     {mid_n sense}
+    {trip}
     {en}
     {vdd}
-    {trip}
     {nbias}
     {en_n ready}
     {ref_top hold}
@@ -493,7 +500,7 @@ dict for {net xs} $spans {
     if {[lsearch $ports $net] >= 0} {set b $right_edge}
     dict set spans $net [list $a $b]
     set y [dict get $track_y $net]
-    area metal2 [expr {$a - 0.2}] [expr {$y - 0.18}] [expr {$b + 0.2}] [expr {$y + 0.18}]
+    area metal2 [expr {$a - 0.2}] [expr {$y - $track}] [expr {$b + 0.2}] [expr {$y + $track}]
 }
 
 # Nets that share a row must not overlap, and stubs of different nets must not meet.

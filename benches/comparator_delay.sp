@@ -31,8 +31,9 @@ vdrive drive 0 pwl(0 0.4 5n 0.4 5.1n -0.4 10n -0.4 10.1n 0.4 15n 0.4 15.1n -0.4 
 * x = -0.75
 + 169.8n 0.1 174.7n 0.1 174.8n -0.7 177.6n -0.7 177.7n 0.1 194.3n 0.1 194.4n -0.7 197.1n -0.7
 + 197.2n 0.1 213.8n 0.1 213.9n -0.7 216.7n -0.7
-* slow ramps from -3.3 mV up to 2.7 mV and back
-+ 216.8n 0.4 220.5n 0.4 220.6n 0.008 250.5n 0.008 250.6n -0.008 280.5n -0.008)
+* slow ramps from -3.3 mV up to 2.7 mV and back, at 0.2 and then at 0.1 mV/ns
++ 216.8n 0.4 220.5n 0.4 220.6n 0.008 250.5n 0.008 250.6n -0.008 280.5n -0.008
++ 280.6n 0.004 340.5n 0.004 340.6n -0.004 400.5n -0.004)
 esp sp 0 vol='cm + 0.5*k*v(drive)'
 esn sn 0 vol='cm - 0.5*k*v(drive)'
 rap sp cmpp 40k
@@ -62,7 +63,7 @@ rtrim4 trim4 vddb 1k
 chold hold vss 20f
 
 .save v(diff) v(out) v(hold) v(en) v(ready) v(node) i(vdd)
-.tran 10p 280.5n
+.tran 10p 400.5n
 
 * HOLD
 .meas tran t_hold trig v(ready) val={vdd/2} rise=1 targ v(hold) val={vdd/2} fall=1
@@ -103,13 +104,20 @@ chold hold vss 20f
 .meas tran slope_fast_mv_ns param='4e-3/t_ramp_fast*1e-6'
 .meas tran slope_slow_mv_ns param='4e-3/t_ramp_slow*1e-6'
 
-* SLOW RAMPS, 0.2 MV/NS
-.meas tran switch_rise find v(diff) when v(out)={vdd/2} td=221n rise=1
-.meas tran switch_fall find v(diff) when v(out)={vdd/2} td=251n fall=1
+* SLOW RAMPS
+* The row takes the 0.1 mV/ns pair. At 0.2 mV/ns the delay at small overdrive adds a lag
+* of the slope times the delay to each trip point, which is printed beside it.
+.meas tran switch_rise_fast find v(diff) when v(out)={vdd/2} td=221n rise=1
+.meas tran switch_fall_fast find v(diff) when v(out)={vdd/2} td=251n fall=1
+.meas tran switch_rise find v(diff) when v(out)={vdd/2} td=281n rise=1
+.meas tran switch_fall find v(diff) when v(out)={vdd/2} td=341n fall=1
+.meas tran hysteresis_fast_mv param='abs(switch_rise_fast-switch_fall_fast)*1e3'
 .meas tran trip_difference_mv param='(switch_rise-switch_fall)*1e3'
 .meas tran hysteresis_mv param='abs(switch_rise-switch_fall)*1e3'
 .meas tran offset_mv param='(switch_rise+switch_fall)*0.5e3'
-.meas tran t_ramp_hyst trig v(diff) val=-1m td=221n rise=1 targ v(diff) val=1m td=221n rise=1
+.meas tran t_ramp_fast_hyst trig v(diff) val=-1m td=221n rise=1 targ v(diff) val=1m td=221n rise=1
+.meas tran t_ramp_hyst trig v(diff) val=-1m td=281n rise=1 targ v(diff) val=1m td=281n rise=1
+.meas tran slope_hyst_fast_mv_ns param='2e-3/t_ramp_fast_hyst*1e-6'
 .meas tran slope_hyst_mv_ns param='2e-3/t_ramp_hyst*1e-6'
 
 .end

@@ -312,10 +312,10 @@ proc top_of {names} {
 }
 
 # PLACEMENT PATTERN
-# Lower row: the input pair at the left edge, the stages in signal order, and the decision
-# and output stages near the right edge, past which only the trip reference lies. Upper row, across the channel: each stage's load
-# resistors over the stage, then the bias and hold devices. The two long bias resistors lie
-# on top.
+# Lower row: the input pair at the left edge, then the stages in signal order, with the
+# decision and output stages near the right edge and only the trip reference past them.
+# Upper row, across the channel: each stage's load resistors over the stage, then the bias
+# and hold devices. The two long bias resistors lie on top.
 set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
 set lower_devices {xtail1 xtail2 xmid_p xmid_n xtail3 xfin_p xfin_n xtail4 xse_a xse_b xmir_d xmir_o
     xdec_p xdec_n xdec_en xdec_up xout_p xout_n xtrip_p xtrip_n xtrip_en}

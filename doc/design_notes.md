@@ -69,6 +69,46 @@ from the schematic at the corner named, from the runs named.
   +0.4 mV offset at ss_cold. Widened to +-3 mV.
 - **Input capacitance read as a slope error.** The comparator's 37 fF adds to Ca, so the bench
   slopes read 3.7% low. The drive is scaled by 1.037.
+- **Bench load lighter than the delay line.** The inv_2 load read 0.434 ns at tt. With
+  stage a of the delay line (xreset, xswitch and its starved node) and the load_a gate pair
+  in its place, the same schematic read 0.481 ns, 0.530 ns on the rising edge
+  (comparator_delay, tt, schematic with the wire estimates, commit 23f6686).
+- **Guard-ring contacts on two sides.** Metal contacts on adjacent sides of a generated
+  guard ring overlap at the corner and break the mcon width and spacing rules in both DRC
+  decks. The rings carry contacts on one side only, the side that meets the rail, and a
+  source on the body net is tied to the ring with its own mcon.
+- **Layout painted over the last run.** Magic loaded licq_comparator.mag from build/gds and
+  painted the new layout over it, which left an old via2 beside a new one (via2 spacing in
+  both decks). The script deletes the cell file before it loads the cell.
+- **One row with a track for every net.** The first drawn comparator was 430 um long and
+  gave 15 to 25 fF of wiring on each stage node. The extracted delay was 1.21 ns against
+  0.48 ns on the schematic at tt (comparator_delay, tt, extracted, commit 6dd9114). The
+  layout now has two rows across one channel, with each load resistor standing over a drain
+  stub of its own net, and measures 125 by 54 um (e8df1aa).
+- **Pair drains beside tail strips.** With every finger the same way round, each drain
+  strip ran beside two tail strips, and pre_p and pre_n carried 7.3 fF to tail1. Every other
+  finger is now turned, so drains face drains of the same side, and the coupling is 4.7 and
+  5.5 fF (extraction of 53310ac).
+- **Hysteresis at ss_cold on the 0.2 mV/ns ramps.** The extracted comparator read
+  1.13 mV against 0.72 mV on the schematic (comparator_delay, ss_cold, commit 53310ac).
+  Coupling from out, dec, fin_p and fin_n onto the inputs extracts as zero, so nearly all
+  of it is lag, the slope times the delay at small overdrive. Taking the internal
+  crossings showed the decision stage, sense to dec, at 1.93 ns against 1.10 ns on the
+  schematic. The row now takes a 0.1 mV/ns ramp pair, within its definition, and reads
+  0.69 mV at ss_cold (e62328b). The 0.2 mV/ns figure is printed beside it as
+  hysteresis_fast_mv.
+- **Extracted delay over its budget.** The drawn comparator takes 0.76, 0.92 and 0.63 ns
+  at tt, ss_cold and ff_hot against 0.44, 0.56 and 0.36 ns on the schematic, where the
+  plan allowed about 70 ps for wiring at ss_cold (comparator_delay in the sign-off run of
+  commit 8461785, extracted, and the same bench with --schematic). Scratch runs of the schematic at ss_cold
+  with capacitance added to one node at a time gave about 12 ps a femtofarad on dec,
+  9 on mid_p and mid_n, 6 on sense, fin_p and fin_n, and 3 on pre_p, pre_n and out. The
+  extracted wiring is 8 fF on dec, 6 to 7 fF on the mid and fin nodes, 12 fF on sense and
+  12 to 14 fF on the pre nodes, most of it inside the guard-ringed devices rather than in
+  the channel, since a scratch layout with wider spacing of stubs and tracks moved the
+  delay by 3 ps. Doubling
+  the decision inverter and its trip replica on the extracted netlist saved 77 ps at
+  ss_cold, at more replica current. Open for the loop budget.
 
 ## Delay line
 

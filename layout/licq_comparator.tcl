@@ -82,9 +82,9 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Generates a device, places it with the lower left corner of its ring at (x, y), or its
-# ring centred on x,
-# and returns its terminals in top-cell um: strips, gate contacts, ring, resistor heads.
+# Generates a device, places the lower left corner of its ring at (x, y), or centres the
+# ring on x, and returns its terminals in top-cell um: strips, gate contacts, ring and
+# resistor heads.
 proc place {name generator parameters x y {orient 0} {anchor left}} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$parameters

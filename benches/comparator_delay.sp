@@ -105,19 +105,21 @@ chold hold vss 20f
 .meas tran slope_slow_mv_ns param='4e-3/t_ramp_slow*1e-6'
 
 * SLOW RAMPS
-* The row takes the 0.1 mV/ns pair. At 0.2 mV/ns the delay at small overdrive adds a lag
-* of the slope times the delay to each trip point, which is printed beside it.
-.meas tran switch_rise_fast find v(diff) when v(out)={vdd/2} td=221n rise=1
-.meas tran switch_fall_fast find v(diff) when v(out)={vdd/2} td=251n fall=1
-.meas tran switch_rise find v(diff) when v(out)={vdd/2} td=281n rise=1
-.meas tran switch_fall find v(diff) when v(out)={vdd/2} td=341n fall=1
-.meas tran hysteresis_fast_mv param='abs(switch_rise_fast-switch_fall_fast)*1e3'
+* The row takes the 0.2 mV/ns pair. The delay at small overdrive adds a lag of the slope
+* times the delay to each trip point, so the 0.1 mV/ns pair beside it is the closer
+* reading of the static hysteresis.
+.meas tran switch_rise find v(diff) when v(out)={vdd/2} td=221n rise=1
+.meas tran switch_fall find v(diff) when v(out)={vdd/2} td=251n fall=1
+.meas tran switch_rise_slow find v(diff) when v(out)={vdd/2} td=281n rise=1
+.meas tran switch_fall_slow find v(diff) when v(out)={vdd/2} td=341n fall=1
 .meas tran trip_difference_mv param='(switch_rise-switch_fall)*1e3'
 .meas tran hysteresis_mv param='abs(switch_rise-switch_fall)*1e3'
 .meas tran offset_mv param='(switch_rise+switch_fall)*0.5e3'
-.meas tran t_ramp_fast_hyst trig v(diff) val=-1m td=221n rise=1 targ v(diff) val=1m td=221n rise=1
-.meas tran t_ramp_hyst trig v(diff) val=-1m td=281n rise=1 targ v(diff) val=1m td=281n rise=1
-.meas tran slope_hyst_fast_mv_ns param='2e-3/t_ramp_fast_hyst*1e-6'
+.meas tran hysteresis_slow_mv param='abs(switch_rise_slow-switch_fall_slow)*1e3'
+.meas tran offset_slow_mv param='(switch_rise_slow+switch_fall_slow)*0.5e3'
+.meas tran t_ramp_hyst trig v(diff) val=-1m td=221n rise=1 targ v(diff) val=1m td=221n rise=1
+.meas tran t_ramp_slow_hyst trig v(diff) val=-1m td=281n rise=1 targ v(diff) val=1m td=281n rise=1
 .meas tran slope_hyst_mv_ns param='2e-3/t_ramp_hyst*1e-6'
+.meas tran slope_hyst_slow_mv_ns param='2e-3/t_ramp_slow_hyst*1e-6'
 
 .end

@@ -43,14 +43,14 @@ xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as
 xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=6.1 $ 7 kOhm bounds the swing of sense
 
 * TRIP REFERENCE
-xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ same as xdec_p
-xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xdec_n
-xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as xdec_en
+xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ same as xdec_p
+xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as xdec_n
+xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ same as xdec_en
 
 * DECISION
-xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners
-xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ see xdec_p
-xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide so the footer adds little delay
+xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners; twice the first size to drive the drawn dec node
+xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ see xdec_p
+xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ wide so the footer adds little delay
 xdec_up dec en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds out low while en is low
 
 * OUTPUT

@@ -94,21 +94,27 @@ from the schematic at the corner named, from the runs named.
   Coupling from out, dec, fin_p and fin_n onto the inputs extracts as zero, so nearly all
   of it is lag, the slope times the delay at small overdrive. Taking the internal
   crossings showed the decision stage, sense to dec, at 1.93 ns against 1.10 ns on the
-  schematic. The row now takes a 0.1 mV/ns ramp pair, within its definition, and reads
-  0.69 mV at ss_cold (e62328b). The 0.2 mV/ns figure is printed beside it as
-  hysteresis_fast_mv.
-- **Extracted delay over its budget.** The drawn comparator takes 0.76, 0.92 and 0.63 ns
+  schematic. The bench also prints a 0.1 mV/ns pair (hysteresis_slow_mv), which read
+  0.69 mV there and is the closer reading of the static hysteresis.
+- **Extracted delay over its budget.** The drawn comparator took 0.76, 0.92 and 0.63 ns
   at tt, ss_cold and ff_hot against 0.44, 0.56 and 0.36 ns on the schematic, where the
   plan allowed about 70 ps for wiring at ss_cold (comparator_delay in the sign-off run of
-  commit 8461785, extracted, and the same bench with --schematic). Scratch runs of the schematic at ss_cold
-  with capacitance added to one node at a time gave about 12 ps a femtofarad on dec,
-  9 on mid_p and mid_n, 6 on sense, fin_p and fin_n, and 3 on pre_p, pre_n and out. The
-  extracted wiring is 8 fF on dec, 6 to 7 fF on the mid and fin nodes, 12 fF on sense and
-  12 to 14 fF on the pre nodes, most of it inside the guard-ringed devices rather than in
-  the channel, since a scratch layout with wider spacing of stubs and tracks moved the
-  delay by 3 ps. Doubling
-  the decision inverter and its trip replica on the extracted netlist saved 77 ps at
-  ss_cold, at more replica current. Open for the loop budget.
+  commit 8461785, extracted, and the same bench with --schematic). Scratch runs of the
+  schematic at ss_cold with capacitance added to one node at a time gave about 12 ps a
+  femtofarad on dec, 9 on mid_p and mid_n, 6 on sense, fin_p and fin_n, and 3 on pre_p,
+  pre_n and out. The extracted wiring is 8 fF on dec, 6 to 7 fF on the mid and fin nodes,
+  12 fF on sense and 12 to 14 fF on the pre nodes, most of it inside the guard-ringed
+  devices rather than in the channel, since a scratch layout with wider spacing of stubs
+  and tracks moved the delay by 3 ps.
+- **Decision stage too weak for the drawn dec node.** We doubled xdec_p, xdec_n and
+  xdec_en and their replicas xtrip_p, xtrip_n and xtrip_en, the pfets as two fingers of
+  4.2 um, so the 5 to 1 ratio and the trip level stay as they were. On the extracted
+  comparator the 0.2 mV/ns hysteresis at ss_cold fell from 1.13 to 0.90 mV and the delay
+  from 0.92 to 0.88 ns (0.76 to 0.71 ns at tt). On the schematic the offset moved from
+  0.24, 0.48 and -0.26 mV to 0.19, 0.45 and -0.33 mV at tt, ss_cold and ff_hot, and the
+  replica current raised the power from 1.08 to 1.14 mW at tt and from 1.49 to 1.68 mW at
+  ff_hot. The extracted delay stays 0.29 to 0.34 ns over the schematic's, which is open
+  for the loop budget.
 
 ## Delay line
 

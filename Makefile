@@ -28,7 +28,7 @@ $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 
 # LAYOUT
 # Each script runs in build/gds and writes CELL.mag and CELL.gds there.
-LAYOUTS := licq_comparator licq_delay_line
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
@@ -51,7 +51,7 @@ test: all test-python signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # BLOCK RUNS AT THE THREE CORNERS

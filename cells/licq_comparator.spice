@@ -15,8 +15,13 @@ xref_off nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 145 uA
 xin_p pre_n cmpp tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm/ID near 18 for noise, four fingers for a common-centroid layout
 xin_n pre_p cmpn tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm/ID near 18 for noise, four fingers for a common-centroid layout
-xpre_rp vdd pre_p vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
-xpre_rn vdd pre_n vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
+* Each load is two segments in series, drawn interdigitated with the other side's. The
+* segment length gives the 2.6 kOhm of one 10.1 um body, its heads included, within 0.2%
+* at tt, ss_cold and ff_hot.
+xpre_rp1 vdd pre_p_half vss sky130_fd_pr__res_high_po w=1.41 l=4.445 $ 2.6 kOhm for a gain of 3.4, wide for matching
+xpre_rp2 pre_p_half pre_p vss sky130_fd_pr__res_high_po w=1.41 l=4.445
+xpre_rn1 vdd pre_n_half vss sky130_fd_pr__res_high_po w=1.41 l=4.445
+xpre_rn2 pre_n_half pre_n vss sky130_fd_pr__res_high_po w=1.41 l=4.445
 
 * SECOND STAGE
 xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, 77 uA

@@ -149,6 +149,7 @@ set gap 1.9                             ;# ring to ring, so that two stubs fit b
 set stub_offset 0.5                     ;# stub outside its device's ring
 set stub_clear 0.8                      ;# stub to stub of another net
 set unit_pitch 1.0                      ;# input pair fingers
+set segment_pitch 3.2                   ;# preamplifier load segments
 set bar 0.15                            ;# half width of a metal2 bar
 set stub 0.15                           ;# half width of a metal3 stub
 set track 0.1                           ;# half width of a track, narrow to keep the lines apart
@@ -409,16 +410,39 @@ set upper_rail [expr {$channel + 0.4}]
 
 # UPPER ROW
 # Each load resistor stands with its lower head right over a drain stub of its own net.
+# The preamplifier loads stand as segments in the order ABBA. Each outer head goes to the
+# channel, and the inner heads of a side are joined above the segments.
 set x [dict get $pair_stubs_x pre_p]
-standing_resistor xpre_rp [dict get $devices xpre_rp] $x $upper_rail
-standing_resistor xpre_rn [dict get $devices xpre_rn] [expr {$x + 3.65}] $upper_rail
+set upper_heads [dict create]
+foreach name {xpre_rp2 xpre_rn2 xpre_rn1 xpre_rp1} {
+    set sizes [dict get $devices $name]
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100] $x [expr {$upper_rail + $ring_lift}] 0 center]
+    dict set placed $name [dict get $terminals ring]
+    lassign [lsort -real -index 1 [dict get $terminals heads]] lower upper
+    foreach net [lrange [dict get $sizes nets] 0 1] {
+        if {[string match *_half $net]} {set half $net} else {set outer $net}
+    }
+    via12 {*}$lower
+    stub $outer {*}$lower
+    via12 {*}$upper
+    dict lappend upper_heads $half $upper
+    set x [expr {$x + $segment_pitch}]
+}
+lassign [dict get $upper_heads pre_n_half] first second
+area metal2 [lindex $first 0] [expr {[lindex $first 1] - $bar}] [lindex $second 0] [expr {[lindex $second 1] + $bar}]
+lassign [dict get $upper_heads pre_p_half] first second
+set jumper_y [expr {[lindex $first 1] + 0.8}]
+foreach head [list $first $second] {
+    area metal2 [expr {[lindex $head 0] - $bar}] [lindex $head 1] [expr {[lindex $head 0] + $bar}] [expr {$jumper_y + $bar}]
+}
+area metal2 [lindex $first 0] [expr {$jumper_y - $bar}] [lindex $second 0] [expr {$jumper_y + $bar}]
 foreach {resistor transistor} {xmid_rp xmid_n xmid_rn xmid_p xfin_rp xfin_n xfin_rn xfin_p} {
     standing_resistor $resistor [dict get $devices $resistor] [dict get $drains $transistor] $upper_rail
 }
 set x [standing_resistor xse_r [dict get $devices xse_r] [dict get $drains xse_b] $upper_rail]
 set x [row $bias_devices $x $upper_rail]
 set upper_right [expr {$x - $gap}]
-set upper_names [concat {xpre_rp xpre_rn xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
+set upper_names [concat {xpre_rp1 xpre_rp2 xpre_rn1 xpre_rn2 xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
 set lying_rail [expr {[top_of $upper_names] + 1.5}]
 set lying_x 3.0
 set x [lying_resistor xdet_r [dict get $devices xdet_r] $lying_x $lying_rail]

@@ -73,6 +73,11 @@ from the schematic at the corner named, from the runs named.
   stage a of the delay line (xreset, xswitch and its starved node) and the load_a gate pair
   in its place, the same schematic read 0.481 ns, 0.530 ns on the rising edge
   (comparator_delay, tt, schematic with the wire estimates, commit 23f6686).
+- **Load resistors of one body a side.** One body each can only stand side by side. Two
+  series halves of 5.05 um would have added a pair of heads, about 17% more resistance. Each
+  load is now two series segments of 4.445 um, which give the 2.6 kOhm of the 10.1 um body
+  within 0.2% at tt, ss_cold and ff_hot (scratch DC runs of the kit model), drawn in the
+  order ABBA.
 - **Guard-ring contacts on two sides.** Metal contacts on adjacent sides of a generated
   guard ring overlap at the corner and break the mcon width and spacing rules in both DRC
   decks. The rings carry contacts on one side only, the side that meets the rail, and a

@@ -53,7 +53,7 @@ xload_n1 load out load_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xload_n2 load_s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_p1 load out vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_p2 load en vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_r vddb bias vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ about 60 uA, so the node ramps in about 0.5 ns at code 16
+xbias_r vddb bias vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ about 45 uA, so the node crosses half supply 0.46 ns after out at tt
 xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, as xdiode
 rtrim0 trim0 vss 1k
 rtrim1 trim1 vss 1k

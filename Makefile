@@ -37,7 +37,7 @@ $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 
 # LAYOUT
 # Each script runs in build/gds and writes CELL.mag and CELL.gds there.
-LAYOUTS := licq_comparator licq_delay_line
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds) $(LAYOUTS:%=doc/%.png)
 
@@ -64,7 +64,7 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own log, printed in turn.
-signoff: all
+signoff: all layout
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

@@ -1,0 +1,571 @@
+set cell licq_comparator
+set netlist [file normalize [file join [file dirname [info script]] .. cells $cell.spice]]
+
+# UNITS
+# Magic runs on its internal grid of 5 nm. Every coordinate below is in um.
+proc grid {value} {return [expr {round($value * 200.0)}]}
+
+proc area {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A via on a vertical strip is drawn tall, elsewhere wide, for the 0.085 um end enclosure.
+proc via12 {x y {shape tall}} {
+    set dx [expr {$shape eq "tall" ? 0.13 : 0.16}]
+    set dy [expr {$shape eq "tall" ? 0.16 : 0.13}]
+    area metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    area metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via23 {x y} {
+    area metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    area metal3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Ties a metal2 bar to the local interconnect of a guard ring.
+proc ring_tie {x y} {
+    area viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via12 $x $y
+}
+
+# SIZES FROM THE SCHEMATIC
+proc read_devices {path} {
+    set devices [dict create]
+    set text [string map {"\n+" " "} [read [open $path]]]
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {![regexp {^x} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set sizes [dict create m 1 nf 1]
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.+)$} $word -> key value]} {
+                dict set sizes $key $value
+            } elseif {[string match sky130_* $word]} {
+                dict set sizes model $word
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set sizes nets $nets
+        dict set devices $name $sizes
+    }
+    return $devices
+}
+
+# Each generated cell is written out once and read back, so that the contacts of its
+# terminals can be found without repeating the generator's arithmetic.
+proc contacts {cellname} {
+    writeall force $cellname
+    set layers [dict create]
+    set layer ""
+    foreach line [split [read [open $cellname.mag]] "\n"] {
+        if {[regexp {^<< (\w+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    return $layers
+}
+
+proc extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Generates a device, places the lower left corner of its ring at (x, y), or centres the
+# ring on x, and returns its terminals in top-cell um: strips, gate contacts, ring and
+# resistor heads.
+proc place {name generator parameters x y {orient 0} {anchor left}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$parameters
+    select cell $name
+    set cellname [instance list celldef]
+    delete
+    set layers [contacts $cellname]
+    lassign [extent [dict get $layers [expr {[dict exists $layers psubdiffcont] || [dict exists $layers nsubdiffcont] ? "locali" : "metal1"}]]] a b c d
+    if {$anchor eq "center"} {
+        set x [expr {$x - ($orient == 90 ? $d - $b : $c - $a) / 2.0}]
+    }
+    if {$orient == 90} {
+        # A quarter turn puts child (u, v) at (v, -u), and the generated cells are symmetric.
+        set ring [list $x $y [expr {$x + $d - $b}] [expr {$y + $c - $a}]]
+        set origin_x [expr {$x - $b}]
+        set origin_y [expr {$y + $c}]
+    } else {
+        set ring [list $x $y [expr {$x + $c - $a}] [expr {$y + $d - $b}]]
+        set origin_x [expr {$x - $a}]
+        set origin_y [expr {$y - $b}]
+    }
+    getcell $cellname $orient child 0 0 parent [grid $origin_x] [grid $origin_y]
+    set strips {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $layers $layer]} {
+            foreach r [lsort -real -index 0 [dict get $layers $layer]] {
+                lassign $r a b c d
+                lappend strips [list [expr {$origin_x + ($a + $c) / 2}] [expr {$origin_y + $b}] [expr {$origin_y + $d}]]
+            }
+        }
+    }
+    set gates {}
+    if {[dict exists $layers polycont]} {
+        foreach r [dict get $layers polycont] {
+            lassign $r a b c d
+            lappend gates [list [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]]
+        }
+    }
+    set heads {}
+    if {[dict exists $layers xpolycontact]} {
+        foreach r [dict get $layers xpolycontact] {
+            lassign $r a b c d
+            if {$orient == 90} {
+                lappend heads [list [expr {$origin_x + ($b + $d) / 2}] $origin_y]
+            } else {
+                lappend heads [list $origin_x [expr {$origin_y + ($b + $d) / 2}]]
+            }
+        }
+    }
+    return [dict create strips $strips gates $gates heads $heads ring $ring]
+}
+
+set devices [read_devices $netlist]
+# Start from an empty cell, never from the last run's layout in the build folder.
+file delete -force $cell.mag
+load $cell
+snap internal
+box values 0 0 0 0
+
+# PITCHES
+set gap 1.9                             ;# ring to ring, so that two stubs fit between devices
+set stub_offset 0.5                     ;# stub outside its device's ring
+set stub_clear 0.8                      ;# stub to stub of another net
+set unit_pitch 1.0                      ;# input pair fingers
+set segment_pitch 3.2                   ;# preamplifier load segments
+set bar 0.15                            ;# half width of a metal2 bar
+set stub 0.15                           ;# half width of a metal3 stub
+set track 0.1                           ;# half width of a track, narrow to keep the lines apart
+set track_pitch 0.8
+set shield_lines {0.35 1.55 2.75}       ;# vss metal2 beside the input leads
+set lead_y [dict create cmpn 0.95 cmpp 2.15]
+set rail_bottom 3.3
+set rail_top 3.6
+set ring_lift 0.05                      ;# ring bottom above its rail's bottom edge
+set pfet_lift 0.9                       ;# pfet ring bottom above the rail
+set pair_bottom 3.3
+
+set stubs {}
+set placed [dict create]
+set drains [dict create]
+proc stub {net x y} {
+    global stubs
+    via23 $x $y
+    lappend stubs [list $net $x $y]
+}
+
+proc generator {sizes} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get $sizes w]]]
+}
+
+# A transistor with metal2 bars over its strips: source left, drain right, gate stub in
+# the middle. A source on the body net is tied to the ring instead of a stub of its own.
+proc transistor {name sizes x rail} {
+    global ring_lift pfet_lift bar stub_offset gap placed drains
+    lassign [dict get $sizes nets] drain gate source body
+    set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
+    set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
+    set model [dict get $sizes model]
+    set y [expr {$rail + ([string match *pfet* $model] ? $pfet_lift : $ring_lift)}]
+    set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y]
+    lassign [dict get $terminals ring] left bottom right top
+    dict set placed $name [dict get $terminals ring]
+    set strips [dict get $terminals strips]
+    lassign [lindex $strips 0] - low high
+    if {$fingers == 1} {
+        set source_y [expr {($low + $high) / 2}]
+        set drain_y $source_y
+    } else {
+        set source_y [expr {$low + 0.3 * ($high - $low)}]
+        set drain_y [expr {$high - 0.3 * ($high - $low)}]
+    }
+    set source_x [expr {$left - $stub_offset}]
+    set drain_x [expr {$right + $stub_offset}]
+    dict set drains $name $drain_x
+    set source_end $source_x
+    set drain_end $drain_x
+    set index 0
+    foreach strip $strips {
+        set strip_x [lindex $strip 0]
+        if {$index % 2 == 0} {
+            via12 $strip_x $source_y
+            set source_end [expr {max($source_end, $strip_x)}]
+        } else {
+            via12 $strip_x $drain_y
+            set drain_end [expr {min($drain_end, $strip_x)}]
+        }
+        incr index
+    }
+    area metal2 $source_x [expr {$source_y - $bar}] $source_end [expr {$source_y + $bar}]
+    area metal2 $drain_end [expr {$drain_y - $bar}] $drain_x [expr {$drain_y + $bar}]
+    if {$source eq $body} {
+        ring_tie [expr {$left + 0.085}] $source_y
+    }
+    if {$source ne $body || $body eq "vdd"} {
+        stub $source $source_x $source_y
+    }
+    stub $drain $drain_x $drain_y
+
+    # GATE BARS
+    set middle [expr {($low + $high) / 2}]
+    set center [expr {($left + $right) / 2}]
+    set upper {}
+    set lower {}
+    foreach g [dict get $terminals gates] {
+        if {[lindex $g 1] > $middle} {lappend upper $g} else {lappend lower $g}
+    }
+    set gate_y {}
+    foreach group [list $upper $lower] {
+        if {[llength $group] == 0} continue
+        lassign [extent $group] a b c d
+        area metal1 [expr {min($a - 0.06, $center - 0.16)}] [expr {$b - 0.03}] [expr {max($c + 0.06, $center + 0.16)}] [expr {$d + 0.03}]
+        via12 $center [expr {($b + $d) / 2}] wide
+        lappend gate_y [expr {($b + $d) / 2}]
+    }
+    # The stub lands above the upper contact, clear of the bars below it.
+    set gate_high [expr {[tcl::mathfunc::max {*}$gate_y] + 0.35}]
+    area metal2 [expr {$center - 0.2}] [expr {[tcl::mathfunc::max {*}$gate_y] - 0.13}] [expr {$center + 0.2}] $gate_high
+    if {[llength $gate_y] > 1} {
+        via23 $center $gate_high
+        stub $gate $center [tcl::mathfunc::min {*}$gate_y]
+    } else {
+        stub $gate $center $gate_high
+    }
+    return [expr {$right + $gap}]
+}
+
+# A standing resistor, centred on x: its lower head goes to the channel, an upper head on
+# vdd to the vdd line above the row, any other upper head down on the left of the ring.
+set vdd_heads {}
+proc standing_resistor {name sizes x rail} {
+    global ring_lift gap stub_offset vdd_heads placed
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100] $x [expr {$rail + $ring_lift}] 0 center]
+    lassign [dict get $terminals ring] left bottom right top
+    dict set placed $name [dict get $terminals ring]
+    lassign [dict get $sizes nets] first second
+    if {$first eq "vdd"} {lassign [list $second $first] first second}
+    lassign [lsort -real -index 1 [dict get $terminals heads]] lower upper
+    lassign $lower head_x head_y
+    via12 $head_x $head_y
+    stub $first $head_x $head_y
+    lassign $upper head_x head_y
+    via12 $head_x $head_y
+    if {$second eq "vdd"} {
+        lappend vdd_heads [list $head_x $head_y]
+    } else {
+        set side_x [expr {$left - $stub_offset}]
+        area metal2 $head_x [expr {$head_y - 0.15}] $side_x [expr {$head_y + 0.15}]
+        stub $second $side_x $head_y
+    }
+    return [expr {$right + $gap}]
+}
+
+# A lying resistor, turned a quarter turn, with a stub at each head.
+proc lying_resistor {name sizes x rail} {
+    global ring_lift gap placed
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagr 100] $x [expr {$rail + $ring_lift}] 90]
+    dict set placed $name [dict get $terminals ring]
+    lassign [dict get $sizes nets] first second
+    set heads [lsort -real -index 0 [dict get $terminals heads]]
+    foreach net [list $first $second] head $heads {
+        lassign $head head_x head_y
+        via12 $head_x $head_y wide
+        stub $net $head_x $head_y
+    }
+    return [expr {[lindex [dict get $terminals ring] 2] + $gap}]
+}
+
+proc row {names x rail} {
+    global devices
+    foreach name $names {
+        set sizes [dict get $devices $name]
+        if {[string match *res_high_po* [dict get $sizes model]]} {
+            set x [standing_resistor $name $sizes $x $rail]
+        } else {
+            set x [transistor $name $sizes $x $rail]
+        }
+    }
+    return $x
+}
+
+proc top_of {names} {
+    global placed
+    set y 0
+    foreach name $names {set y [expr {max($y, [lindex [dict get $placed $name] 3])}]}
+    return $y
+}
+
+# PLACEMENT PATTERN
+# Lower row: the input pair at the left edge, then the stages in signal order, with the
+# decision and output stages near the right edge and only the trip reference past them.
+# Upper row, across the channel: each stage's load resistors over the stage, then the bias
+# and hold devices. The two long bias resistors lie on top.
+set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
+set lower_devices {xtail1 xtail2 xmid_p xmid_n xtail3 xfin_p xfin_n xtail4 xse_a xse_b xmir_d xmir_o
+    xdec_p xdec_n xdec_en xdec_up xout_p xout_n xtrip_p xtrip_n xtrip_en}
+set bias_devices {xen_p xen_n xref_sw xref_d xref_off xdet_n xok_p xok_n
+    xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
+
+# INPUT PAIR
+# Common centroid ABBAABBA of single fingers, with a dummy at each end. Every gate
+# contact is at the bottom and drops straight onto its lead.
+set pair_left 1.5
+set pair [dict get $devices xin_p]
+set unit_width [expr {[dict get $pair w] / [dict get $pair nf]}]
+set unit_x $pair_left
+set index 0
+set bars [dict create]
+foreach unit $pair_pattern {
+    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l [dict get $pair l] nf 1 guard 0 topc 0 botc 1] $unit_x $pair_bottom]
+    # Every other finger is turned round, so that sources face sources and drains face
+    # drains of the same side, and no drain strip runs beside a tail strip of the next finger.
+    if {$index % 2 == 1} {
+        lassign [dict get $terminals strips] drain source
+    } else {
+        lassign [dict get $terminals strips] source drain
+    }
+    lassign $source source_x low high
+    set drain_x [lindex $drain 0]
+    lassign [lindex [dict get $terminals gates] 0] a b c d
+    set gate_x [expr {($a + $c) / 2}]
+    if {$unit eq "dummy"} {
+        area metal1 [expr {min($source_x, $drain_x) - 0.115}] [lindex $shield_lines 2] [expr {max($source_x, $drain_x) + 0.115}] [expr {$low + 0.4}]
+        via12 $gate_x [lindex $shield_lines 2]
+    } else {
+        lassign [dict get [dict get $devices $unit] nets] drain_net gate_net tail_net
+        set lead [dict get $lead_y $gate_net]
+        area metal1 [expr {$gate_x - 0.115}] [expr {$lead - 0.1}] [expr {$gate_x + 0.115}] [expr {$b + 0.05}]
+        via12 $gate_x $lead
+        set length [expr {$high - $low}]
+        set tail_y [expr {$low + 0.25 * $length}]
+        set drain_y [expr {$low + ($drain_net eq "pre_n" ? 0.5 : 0.75) * $length}]
+        via12 $source_x $tail_y
+        via12 $drain_x $drain_y
+        dict set bars $tail_net $tail_y
+        dict set bars $drain_net $drain_y
+        if {![info exists first_unit]} {set first_unit [expr {min($source_x, $drain_x)}]}
+    }
+    lassign [dict get $terminals ring] - - unit_right unit_top
+    set unit_x [expr {$unit_x + $unit_pitch}]
+    incr index
+}
+dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]
+set pair_right $unit_right
+set stub_x [expr {$pair_right + 0.6}]
+set pair_stubs_x [dict create]
+foreach net {tail1 pre_n pre_p} {
+    dict set pair_stubs_x $net $stub_x
+    set bar_y [dict get $bars $net]
+    area metal2 $first_unit [expr {$bar_y - $bar}] $stub_x [expr {$bar_y + $bar}]
+    stub $net $stub_x $bar_y
+    set stub_x [expr {$stub_x + $stub_clear}]
+}
+set x [row $lower_devices [expr {$stub_x + 0.8}] $rail_bottom]
+set right_edge [expr {$x - $gap + 2.0}]
+
+# CHANNEL
+# One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
+# The two halves of every stage are kept a row apart, with a quiet net between.
+set track_rows {
+    {pre_p fin_p dec}
+    {tail1 tail2 tail3 tail4 dec_foot trip_foot}
+    {pre_n fin_n out}
+    {mid_p mirror}
+    {vss}
+    {mid_n sense}
+    {trip}
+    {en}
+    {vdd}
+    {nbias}
+    {en_n ready}
+    {ref_top hold}
+    {detect hold_mid1}
+    {hold_mid2}
+    {bias_ok}
+}
+set channel [expr {[top_of [concat pair $lower_devices]] + 1.0}]
+set track_y [dict create]
+foreach names $track_rows {
+    foreach net $names {dict set track_y $net $channel}
+    set channel [expr {$channel + $track_pitch}]
+}
+set upper_rail [expr {$channel + 0.4}]
+
+# UPPER ROW
+# Each load resistor stands with its lower head right over a drain stub of its own net.
+# The preamplifier loads stand as segments in the order ABBA. Each outer head goes to the
+# channel, and the inner heads of a side are joined above the segments.
+set x [dict get $pair_stubs_x pre_p]
+set upper_heads [dict create]
+foreach name {xpre_rp2 xpre_rn2 xpre_rn1 xpre_rp1} {
+    set sizes [dict get $devices $name]
+    set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagb 100] $x [expr {$upper_rail + $ring_lift}] 0 center]
+    dict set placed $name [dict get $terminals ring]
+    lassign [lsort -real -index 1 [dict get $terminals heads]] lower upper
+    foreach net [lrange [dict get $sizes nets] 0 1] {
+        if {[string match *_half $net]} {set half $net} else {set outer $net}
+    }
+    via12 {*}$lower
+    stub $outer {*}$lower
+    via12 {*}$upper
+    dict lappend upper_heads $half $upper
+    set x [expr {$x + $segment_pitch}]
+}
+lassign [dict get $upper_heads pre_n_half] first second
+area metal2 [lindex $first 0] [expr {[lindex $first 1] - $bar}] [lindex $second 0] [expr {[lindex $second 1] + $bar}]
+lassign [dict get $upper_heads pre_p_half] first second
+set jumper_y [expr {[lindex $first 1] + 0.8}]
+foreach head [list $first $second] {
+    area metal2 [expr {[lindex $head 0] - $bar}] [lindex $head 1] [expr {[lindex $head 0] + $bar}] [expr {$jumper_y + $bar}]
+}
+area metal2 [lindex $first 0] [expr {$jumper_y - $bar}] [lindex $second 0] [expr {$jumper_y + $bar}]
+foreach {resistor transistor} {xmid_rp xmid_n xmid_rn xmid_p xfin_rp xfin_n xfin_rn xfin_p} {
+    standing_resistor $resistor [dict get $devices $resistor] [dict get $drains $transistor] $upper_rail
+}
+set x [standing_resistor xse_r [dict get $devices xse_r] [dict get $drains xse_b] $upper_rail]
+set x [row $bias_devices $x $upper_rail]
+set upper_right [expr {$x - $gap}]
+set upper_names [concat {xpre_rp1 xpre_rp2 xpre_rn1 xpre_rn2 xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
+set lying_rail [expr {[top_of $upper_names] + 1.5}]
+set lying_x 3.0
+set x [lying_resistor xdet_r [dict get $devices xdet_r] $lying_x $lying_rail]
+set second_rail [expr {[top_of xdet_r] + 0.6}]
+lying_resistor xref_r [dict get $devices xref_r] [expr {$lying_x + 2.5}] $second_rail
+set right_edge [expr {max($right_edge, $x - $gap + 2.0, $upper_right + 2.0)}]
+
+# VDD LINE
+# The vdd heads of the standing resistors meet on metal2 just under the lying resistors,
+# which reaches the channel through one stub at its left end.
+set vdd_y [expr {$lying_rail - 0.5}]
+set vdd_left 1e9
+set vdd_right -1e9
+foreach head $vdd_heads {
+    lassign $head head_x head_y
+    area metal2 [expr {$head_x - 0.15}] $head_y [expr {$head_x + 0.15}] $vdd_y
+    set vdd_left [expr {min($vdd_left, $head_x)}]
+    set vdd_right [expr {max($vdd_right, $head_x)}]
+}
+set vdd_left [expr {$vdd_left - 1.2}]
+area metal2 $vdd_left [expr {$vdd_y - 0.2}] $vdd_right [expr {$vdd_y + 0.2}]
+stub vdd $vdd_left $vdd_y
+
+# SHIELD AND RAILS
+# The leads run to the left edge between vss lines, under a vss metal3 plate, so nothing
+# from the output side reaches cmpp or cmpn. The lower rail is cut under the pair, where
+# the gate contacts drop onto the leads. A strap at the left edge joins the other rails.
+set shield_right [expr {$pair_right + 0.4}]
+foreach y $shield_lines {
+    area metal2 0 [expr {$y - $bar}] $shield_right [expr {$y + $bar}]
+}
+foreach net {cmpp cmpn} {
+    set y [dict get $lead_y $net]
+    area metal2 0 [expr {$y - $bar}] [expr {$pair_right - 0.6}] [expr {$y + $bar}]
+}
+area metal3 0 0.15 $shield_right 2.95
+set strap_x [expr {$pair_right + 0.15}]
+area metal1 [expr {$strap_x - 0.15}] [expr {[lindex $shield_lines 0] - 0.15}] [expr {$strap_x + 0.15}] $rail_top
+foreach y $shield_lines {
+    via12 $strap_x $y
+    via23 $strap_x $y
+}
+area metal1 [expr {$pair_right + 0.3}] $rail_bottom $right_edge $rail_top
+foreach rail [list $upper_rail $lying_rail $second_rail] {
+    area metal1 0.2 $rail $right_edge [expr {$rail + 0.3}]
+}
+area metal1 0.2 $upper_rail 0.5 [expr {$second_rail + 0.3}]
+set rail_x [expr {$right_edge - 0.3}]
+via12 $rail_x [expr {($rail_bottom + $rail_top) / 2}] wide
+area metal2 [expr {$rail_x - 0.2}] [expr {($rail_bottom + $rail_top) / 2}] [expr {$rail_x + 0.2}] [expr {$rail_top + 0.4}]
+stub vss $rail_x [expr {$rail_top + 0.4}]
+via12 $rail_x [expr {$upper_rail + 0.15}] wide
+stub vss $rail_x [expr {$upper_rail + 0.15}]
+
+# ROUTES
+# A metal3 stub from each terminal to its net's track, which runs between its outer stubs.
+set ports {vdd vss en ready out hold}
+set spans [dict create]
+foreach s $stubs {
+    lassign $s net stub_x stub_y
+    if {![dict exists $track_y $net]} {error "net $net has no track"}
+    set y [dict get $track_y $net]
+    area metal3 [expr {$stub_x - $stub}] $stub_y [expr {$stub_x + $stub}] $y
+    # Two stubs of one net closer than a via pitch share the first one's via.
+    set shared ""
+    foreach other [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}] {
+        if {abs($other - $stub_x) < $stub_clear} {set shared $other}
+    }
+    if {$shared eq ""} {
+        via23 $stub_x $y
+    } else {
+        area metal3 [expr {min($shared, $stub_x) - 0.23}] [expr {$y - 0.23}] [expr {max($shared, $stub_x) + 0.23}] [expr {$y + 0.23}]
+    }
+    dict lappend spans $net $stub_x
+}
+dict for {net xs} $spans {
+    set a [tcl::mathfunc::min {*}$xs]
+    set b [tcl::mathfunc::max {*}$xs]
+    if {[lsearch $ports $net] >= 0} {set b $right_edge}
+    dict set spans $net [list $a $b]
+    set y [dict get $track_y $net]
+    area metal2 [expr {$a - 0.2}] [expr {$y - $track}] [expr {$b + 0.2}] [expr {$y + $track}]
+}
+
+# Nets that share a row must not overlap, and stubs of different nets must not meet.
+foreach names $track_rows {
+    foreach first $names {
+        foreach second $names {
+            if {$first eq $second} continue
+            lassign [dict get $spans $first] a b
+            lassign [dict get $spans $second] c d
+            if {$c < $b + 1.0 && $a < $d + 1.0} {error "tracks $first and $second overlap"}
+        }
+    }
+}
+foreach first $stubs {
+    lassign $first net_a xa ya
+    set ta [dict get $track_y $net_a]
+    foreach second $stubs {
+        lassign $second net_b xb yb
+        if {$net_a eq $net_b || abs($xa - $xb) >= $stub_clear} continue
+        set tb [dict get $track_y $net_b]
+        if {min(max($ya, $ta), max($yb, $tb)) + 0.8 > max(min($ya, $ta), min($yb, $tb))} {
+            error "stubs of $net_a and $net_b meet at x $xa"
+        }
+    }
+}
+
+# PINS
+foreach net $ports {
+    set y [dict get $track_y $net]
+    box [grid [expr {$right_edge - 0.4}]] [grid [expr {$y - 0.15}]] [grid [expr {$right_edge + 0.15}]] [grid [expr {$y + 0.15}]]
+    label $net c metal2
+    port make
+}
+foreach net {cmpp cmpn} {
+    set y [dict get $lead_y $net]
+    box 0 [grid [expr {$y - 0.15}]] [grid 0.4] [grid [expr {$y + 0.15}]]
+    label $net c metal2
+    port make
+}
+
+select top cell
+writeall force
+gds write $cell.gds
+quit -noprompt

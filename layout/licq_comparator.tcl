@@ -83,9 +83,9 @@ proc extent {rects} {
 }
 
 # Generates a device, places the lower left corner of its ring at (x, y), or centres the
-# ring on x, and returns its terminals in top-cell um: strips, gate contacts, ring and
-# resistor heads.
-proc place {name generator parameters x y {orient 0} {anchor left}} {
+# ring on x, or hangs it from y, and returns its terminals in top-cell um: strips, gate
+# contacts, ring and resistor heads.
+proc place {name generator parameters x y {orient 0} {anchor left} {hang 0}} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$parameters
     select cell $name
@@ -95,6 +95,9 @@ proc place {name generator parameters x y {orient 0} {anchor left}} {
     lassign [extent [dict get $layers [expr {[dict exists $layers psubdiffcont] || [dict exists $layers nsubdiffcont] ? "locali" : "metal1"}]]] a b c d
     if {$anchor eq "center"} {
         set x [expr {$x - ($orient == 90 ? $d - $b : $c - $a) / 2.0}]
+    }
+    if {$hang} {
+        set y [expr {$y - ($d - $b)}]
     }
     if {$orient == 90} {
         # A quarter turn puts child (u, v) at (v, -u), and the generated cells are symmetric.
@@ -161,8 +164,12 @@ set rail_top 3.6
 set ring_lift 0.05                      ;# ring bottom above its rail's bottom edge
 set pfet_lift 0.9                       ;# pfet ring bottom above the rail
 set pair_bottom 3.3
+set tail_height 3.4                     ;# ring height of a tail with its gate stub
+set tail_half 4.6                       ;# half ring width of a tail
+set hang_margin 1.7                     ;# lower row top above the pair, for the tallest device
 
 set stubs {}
+set track_y [dict create]
 set placed [dict create]
 set drains [dict create]
 proc stub {net x y} {
@@ -177,15 +184,26 @@ proc generator {sizes} {
 
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
-proc transistor {name sizes x rail} {
+proc transistor {name sizes x rail {anchor left} {hang ""}} {
     global ring_lift pfet_lift bar stub_offset gap placed drains
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
     set model [dict get $sizes model]
-    set y [expr {$rail + ([string match *pfet* $model] ? $pfet_lift : $ring_lift)}]
-    set terminals [place $name $model [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y]
+    set lift [expr {[string match *pfet* $model] ? $pfet_lift : $ring_lift}]
+    set parameters [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100]
+    if {$hang eq ""} {
+        set terminals [place $name $model $parameters $x [expr {$rail + $lift}] 0 $anchor]
+    } else {
+        set terminals [place $name $model $parameters $x $hang 0 $anchor 1]
+    }
     lassign [dict get $terminals ring] left bottom right top
+    if {$bottom < $rail + $lift - 0.01} {error "$name does not fit under its row top"}
+    # A hung nfet reaches its rail through a metal1 strap from the contacted side of its ring.
+    if {$hang ne "" && ![string match *pfet* $model] && $bottom > $rail + $lift + 0.01} {
+        set middle [expr {($left + $right) / 2}]
+        area metal1 [expr {$middle - 0.2}] $rail [expr {$middle + 0.2}] [expr {$bottom + 0.2}]
+    }
     dict set placed $name [dict get $terminals ring]
     set strips [dict get $terminals strips]
     lassign [lindex $strips 0] - low high
@@ -277,9 +295,11 @@ proc standing_resistor {name sizes x rail} {
     return [expr {$right + $gap}]
 }
 
-# A lying resistor, turned a quarter turn, with a stub at each head.
+# A lying resistor, turned a quarter turn, with a stub at each head. A vdd head drops
+# onto the vdd line below instead.
+set vdd_drops {}
 proc lying_resistor {name sizes x rail} {
-    global ring_lift gap placed
+    global ring_lift gap placed vdd_drops
     set terminals [place $name [generator $sizes] [list w [dict get $sizes w] l [dict get $sizes l] guard 1 viagr 100] $x [expr {$rail + $ring_lift}] 90]
     dict set placed $name [dict get $terminals ring]
     lassign [dict get $sizes nets] first second
@@ -287,19 +307,23 @@ proc lying_resistor {name sizes x rail} {
     foreach net [list $first $second] head $heads {
         lassign $head head_x head_y
         via12 $head_x $head_y wide
-        stub $net $head_x $head_y
+        if {$net eq "vdd"} {
+            lappend vdd_drops $head
+        } else {
+            stub $net $head_x $head_y
+        }
     }
     return [expr {[lindex [dict get $terminals ring] 2] + $gap}]
 }
 
-proc row {names x rail} {
+proc row {names x rail {hang ""}} {
     global devices
     foreach name $names {
         set sizes [dict get $devices $name]
         if {[string match *res_high_po* [dict get $sizes model]]} {
             set x [standing_resistor $name $sizes $x $rail]
         } else {
-            set x [transistor $name $sizes $x $rail]
+            set x [transistor $name $sizes $x $rail left $hang]
         }
     }
     return $x
@@ -313,15 +337,17 @@ proc top_of {names} {
 }
 
 # PLACEMENT PATTERN
-# Lower row: the input pair at the left edge, then the stages in signal order, with the
-# decision and output stages near the right edge and only the trip reference past them.
-# Upper row, across the channel: each stage's load resistors over the stage, then the bias
-# and hold devices. The two long bias resistors lie on top.
+# Lower row: the input pair at the left edge, then the stages in signal order up to the
+# output inverter. The tails of the later stages stand in a row of their own under their
+# pairs, so that no tail lies between a drain and the gate it drives. Upper row, across the channel: each stage's load resistors over the
+# stage, then the trip reference, the bias and the hold devices. The two long bias
+# resistors lie on top, over a second channel for the slow nets.
 set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
-set lower_devices {xtail1 xtail2 xmid_p xmid_n xtail3 xfin_p xfin_n xtail4 xse_a xse_b xmir_d xmir_o
-    xdec_p xdec_n xdec_en xdec_up xout_p xout_n xtrip_p xtrip_n xtrip_en}
-set bias_devices {xen_p xen_n xref_sw xref_d xref_off xdet_n xok_p xok_n
-    xhold_pa xhold_pb xhold_pc xhold_na xhold_nb xhold_nc}
+set lower_devices {xtail1 xmid_p xmid_n xfin_p xfin_n xse_a xse_b xmir_d xmir_o
+    xdec_p xdec_n xdec_en xdec_up xout_p xout_n}
+set stage_tails {xtail2 {xmid_p xmid_n} xtail3 {xfin_p xfin_n} xtail4 {xse_a xse_b}}
+set bias_devices {xtrip_p xtrip_n xtrip_en xen_p xen_n xok_p xok_n xhold_pa xhold_pb xhold_pc
+    xhold_na xhold_nb xhold_nc xref_sw xref_d xref_off xdet_n}
 
 # INPUT PAIR
 # Common centroid ABBAABBA of single fingers, with a dummy at each end. Every gate
@@ -367,6 +393,7 @@ foreach unit $pair_pattern {
     incr index
 }
 dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]
+set pair_top [expr {$unit_top + $hang_margin}]
 set pair_right $unit_right
 set stub_x [expr {$pair_right + 0.6}]
 set pair_stubs_x [dict create]
@@ -377,31 +404,59 @@ foreach net {tail1 pre_n pre_p} {
     stub $net $stub_x $bar_y
     set stub_x [expr {$stub_x + $stub_clear}]
 }
-set x [row $lower_devices [expr {$stub_x + 0.8}] $rail_bottom]
+# Every device of the lower row hangs from the top of the pair, so that its terminals
+# sit close under the channel.
+set x [row $lower_devices [expr {$stub_x + 0.8}] $rail_bottom $pair_top]
 set right_edge [expr {$x - $gap + 2.0}]
 
-# CHANNEL
+# TAIL ROW
+# Below the lower rail, under a channel of two rows for the tails and nbias.
+set bottom_rows {
+    {nbias}
+    {tail2 tail4}
+    {tail3}
+}
+set tail_rail [expr {$rail_bottom - 0.6 - [llength $bottom_rows] * $track_pitch - $tail_height}]
+set x 0
+foreach {tail pair} $stage_tails {
+    lassign [dict get $placed [lindex $pair 0]] left
+    lassign [dict get $placed [lindex $pair 1]] - - right
+    set x [transistor $tail [dict get $devices $tail] [expr {max(($left + $right) / 2, $x + $tail_half)}] $tail_rail center]
+}
+set tail_names [dict keys $stage_tails]
+set tail_left [lindex [dict get $placed [lindex $tail_names 0]] 0]
+set bottom [expr {[top_of $tail_names] + 0.8}]
+foreach names $bottom_rows {
+    foreach net $names {dict set track_y $net $bottom}
+    set bottom [expr {$bottom + $track_pitch}]
+}
+if {$bottom - $track_pitch > $rail_bottom - 0.5} {error "tail row too high by [expr {$bottom - $track_pitch - $rail_bottom + 0.5}]"}
+
+# CHANNELS
 # One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
-# The two halves of every stage are kept a row apart, with a quiet net between.
+# The fast nets take the lowest rows of the channel between the two device rows, so that
+# their stubs stay short, and the halves of a stage are kept a row apart, with a quiet net
+# between. The slow nets of the bias and hold devices run in a channel of their own above
+# the upper row.
 set track_rows {
-    {pre_p fin_p dec}
-    {tail1 tail2 tail3 tail4 dec_foot trip_foot}
-    {pre_n fin_n out}
-    {mid_p mirror}
-    {vss}
-    {mid_n sense}
-    {trip}
+    {pre_p mid_n fin_p sense}
+    {tail1 dec_foot}
+    {pre_n mid_p fin_n dec}
+    {mirror out vss}
     {en}
     {vdd}
-    {nbias}
-    {en_n ready}
-    {ref_top hold}
-    {detect hold_mid1}
+}
+set slow_rows {
+    {trip hold_mid1}
+    {trip_foot en_n}
+    {ready}
+    {ref_top}
+    {hold}
+    {detect}
     {hold_mid2}
     {bias_ok}
 }
 set channel [expr {[top_of [concat pair $lower_devices]] + 1.0}]
-set track_y [dict create]
 foreach names $track_rows {
     foreach net $names {dict set track_y $net $channel}
     set channel [expr {$channel + $track_pitch}]
@@ -443,23 +498,40 @@ set x [standing_resistor xse_r [dict get $devices xse_r] [dict get $drains xse_b
 set x [row $bias_devices $x $upper_rail]
 set upper_right [expr {$x - $gap}]
 set upper_names [concat {xpre_rp1 xpre_rp2 xpre_rn1 xpre_rn2 xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
-set lying_rail [expr {[top_of $upper_names] + 1.5}]
-set lying_x 3.0
-set x [lying_resistor xdet_r [dict get $devices xdet_r] $lying_x $lying_rail]
+set vdd_y [expr {[top_of $upper_names] + 1.0}]
+set slow [expr {$vdd_y + $track_pitch}]
+foreach names $slow_rows {
+    foreach net $names {dict set track_y $net $slow}
+    set slow [expr {$slow + $track_pitch}]
+}
+set all_rows [concat $bottom_rows $track_rows $slow_rows]
+
+# The long resistors end past the right end of the upper row, so that the nbias head of
+# xref_r reaches the lower channel beside the row rather than through it.
+set lying_rail [expr {$slow + 0.4}]
+set sizes [dict get $devices xdet_r]
+lying_resistor xdet_r $sizes [expr {$upper_right - [dict get $sizes l] - 1.0}] $lying_rail
 set second_rail [expr {[top_of xdet_r] + 0.6}]
-lying_resistor xref_r [dict get $devices xref_r] [expr {$lying_x + 2.5}] $second_rail
-set right_edge [expr {max($right_edge, $x - $gap + 2.0, $upper_right + 2.0)}]
+set sizes [dict get $devices xref_r]
+lying_resistor xref_r $sizes [expr {$upper_right - [dict get $sizes l] + 2.0}] $second_rail
+set right_edge [expr {max($right_edge, [lindex [dict get $placed xref_r] 2] + 2.0, $upper_right + 2.0)}]
 
 # VDD LINE
-# The vdd heads of the standing resistors meet on metal2 just under the lying resistors,
-# which reaches the channel through one stub at its left end.
-set vdd_y [expr {$lying_rail - 0.5}]
+# The vdd heads of the resistors meet on metal2 just above the upper row, which reaches
+# the lower channel through one stub at its left end.
 set vdd_left 1e9
 set vdd_right -1e9
 foreach head $vdd_heads {
     lassign $head head_x head_y
     area metal2 [expr {$head_x - 0.15}] $head_y [expr {$head_x + 0.15}] $vdd_y
     set vdd_left [expr {min($vdd_left, $head_x)}]
+    set vdd_right [expr {max($vdd_right, $head_x)}]
+}
+foreach head $vdd_drops {
+    lassign $head head_x head_y
+    via23 $head_x $head_y
+    area metal3 [expr {$head_x - $stub}] $vdd_y [expr {$head_x + $stub}] $head_y
+    via23 $head_x $vdd_y
     set vdd_right [expr {max($vdd_right, $head_x)}]
 }
 set vdd_left [expr {$vdd_left - 1.2}]
@@ -486,6 +558,9 @@ foreach y $shield_lines {
     via23 $strap_x $y
 }
 area metal1 [expr {$pair_right + 0.3}] $rail_bottom $right_edge $rail_top
+set tail_right [lindex [dict get $placed [lindex $tail_names end]] 2]
+area metal1 [expr {$tail_left - 0.9}] $tail_rail [expr {$tail_right + 0.5}] [expr {$tail_rail + 0.3}]
+area metal1 [expr {$tail_left - 0.9}] $tail_rail [expr {$tail_left - 0.6}] $rail_top
 foreach rail [list $upper_rail $lying_rail $second_rail] {
     area metal1 0.2 $rail $right_edge [expr {$rail + 0.3}]
 }
@@ -499,7 +574,8 @@ stub vss $rail_x [expr {$upper_rail + 0.15}]
 
 # ROUTES
 # A metal3 stub from each terminal to its net's track, which runs between its outer stubs.
-set ports {vdd vss en ready out hold}
+# out ends at the output inverter, which is the right end of the lower row.
+set ports {vdd vss en ready hold}
 set spans [dict create]
 foreach s $stubs {
     lassign $s net stub_x stub_y
@@ -528,7 +604,7 @@ dict for {net xs} $spans {
 }
 
 # Nets that share a row must not overlap, and stubs of different nets must not meet.
-foreach names $track_rows {
+foreach names $all_rows {
     foreach first $names {
         foreach second $names {
             if {$first eq $second} continue
@@ -558,6 +634,11 @@ foreach net $ports {
     label $net c metal2
     port make
 }
+lassign [dict get $spans out] - out_end
+set y [dict get $track_y out]
+box [grid [expr {$out_end - 0.4}]] [grid [expr {$y - 0.15}]] [grid [expr {$out_end + 0.15}]] [grid [expr {$y + 0.15}]]
+label out c metal2
+port make
 foreach net {cmpp cmpn} {
     set y [dict get $lead_y $net]
     box 0 [grid [expr {$y - 0.15}]] [grid 0.4] [grid [expr {$y + 0.15}]]

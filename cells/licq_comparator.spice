@@ -40,12 +40,12 @@ xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.5
 * SINGLE-ENDED STAGE
 * xse_r returns sense to a shorted copy of the decision inverter, so sense rests at the
 * decision threshold and its swing stays bounded. No path in the comparator has positive feedback.
-xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
-xse_a mirror fin_p tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
-xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
-xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
-xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
-xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=6.1 $ 7 kOhm bounds the swing of sense
+xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units, 300 uA, so xse_r can be halved for the drawn sense node
+xse_a mirror fin_p tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept at w = 4 to spare the fin nodes, 150 uA
+xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept at w = 4 to spare the fin nodes, 150 uA
+xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm bounds the swing of sense
 
 * TRIP REFERENCE
 xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ same as xdec_p

@@ -165,7 +165,7 @@ set ring_lift 0.05                      ;# ring bottom above its rail's bottom e
 set pfet_lift 0.9                       ;# pfet ring bottom above the rail
 set pair_bottom 3.3
 set tail_height 3.4                     ;# ring height of a tail with its gate stub
-set tail_half 4.6                       ;# half ring width of a tail
+set tail_pitch 0.79                     ;# finger pitch of a tail
 set hang_margin 1.7                     ;# lower row top above the pair, for the tallest device
 
 set stubs {}
@@ -185,7 +185,7 @@ proc generator {sizes} {
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
 proc transistor {name sizes x rail {anchor left} {hang ""}} {
-    global ring_lift pfet_lift bar stub_offset gap placed drains
+    global ring_lift pfet_lift bar stub_offset gap placed drains flipped
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
@@ -214,27 +214,30 @@ proc transistor {name sizes x rail {anchor left} {hang ""}} {
         set source_y [expr {$low + 0.3 * ($high - $low)}]
         set drain_y [expr {$high - 0.3 * ($high - $low)}]
     }
-    set source_x [expr {$left - $stub_offset}]
-    set drain_x [expr {$right + $stub_offset}]
+    # A flipped device has its drain stub on the left. With one finger its strips swap too.
+    set flip [expr {[lsearch $flipped $name] >= 0}]
+    set parity [expr {$flip && [llength $strips] % 2 == 0}]
+    set source_x [expr {$flip ? $right + $stub_offset : $left - $stub_offset}]
+    set drain_x [expr {$flip ? $left - $stub_offset : $right + $stub_offset}]
     dict set drains $name $drain_x
-    set source_end $source_x
-    set drain_end $drain_x
+    set source_span [list $source_x]
+    set drain_span [list $drain_x]
     set index 0
     foreach strip $strips {
         set strip_x [lindex $strip 0]
-        if {$index % 2 == 0} {
+        if {($index + $parity) % 2 == 0} {
             via12 $strip_x $source_y
-            set source_end [expr {max($source_end, $strip_x)}]
+            lappend source_span $strip_x
         } else {
             via12 $strip_x $drain_y
-            set drain_end [expr {min($drain_end, $strip_x)}]
+            lappend drain_span $strip_x
         }
         incr index
     }
-    area metal2 $source_x [expr {$source_y - $bar}] $source_end [expr {$source_y + $bar}]
-    area metal2 $drain_end [expr {$drain_y - $bar}] $drain_x [expr {$drain_y + $bar}]
+    area metal2 [tcl::mathfunc::min {*}$source_span] [expr {$source_y - $bar}] [tcl::mathfunc::max {*}$source_span] [expr {$source_y + $bar}]
+    area metal2 [tcl::mathfunc::min {*}$drain_span] [expr {$drain_y - $bar}] [tcl::mathfunc::max {*}$drain_span] [expr {$drain_y + $bar}]
     if {$source eq $body} {
-        ring_tie [expr {$left + 0.085}] $source_y
+        ring_tie [expr {$flip ? $right - 0.085 : $left + 0.085}] $source_y
     }
     if {$source ne $body || $body eq "vdd"} {
         stub $source $source_x $source_y
@@ -296,7 +299,7 @@ proc standing_resistor {name sizes x rail} {
 }
 
 # A lying resistor, turned a quarter turn, with a stub at each head. A vdd head drops
-# onto the vdd line below instead.
+# onto the vdd line instead.
 set vdd_drops {}
 proc lying_resistor {name sizes x rail} {
     global ring_lift gap placed vdd_drops
@@ -331,21 +334,26 @@ proc row {names x rail {hang ""}} {
 
 proc top_of {names} {
     global placed
-    set y 0
+    set y -1e9
     foreach name $names {set y [expr {max($y, [lindex [dict get $placed $name] 3])}]}
     return $y
 }
 
 # PLACEMENT PATTERN
-# Lower row: the input pair at the left edge, then the stages in signal order up to the
-# output inverter. The tails of the later stages stand in a row of their own under their
-# pairs, so that no tail lies between a drain and the gate it drives. Upper row, across the channel: each stage's load resistors over the
-# stage, then the trip reference, the bias and the hold devices. The two long bias
-# resistors lie on top, over a second channel for the slow nets.
+# Lower row: the input pair at the left edge, then the stages in signal order. In the
+# decision stage a flipped device turns its drain towards the drain before it, so that
+# sense, dec and out each start in one gap. The mirror diode goes to the end, because
+# its node has a low impedance. The tails of the later stages stand in a row of their
+# own under their pairs, and the first tail beside the shield, so that no tail lies
+# between a drain and the gate it drives.
+# Upper row, across the channel: each stage's load resistors over the stage, then the
+# trip reference, the bias and the hold devices. The two long bias resistors lie on
+# top, over a second channel for the slow nets.
 set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
-set lower_devices {xtail1 xmid_p xmid_n xfin_p xfin_n xse_a xse_b xmir_d xmir_o
-    xdec_p xdec_n xdec_en xdec_up xout_p xout_n}
-set stage_tails {xtail2 {xmid_p xmid_n} xtail3 {xfin_p xfin_n} xtail4 {xse_a xse_b}}
+set lower_devices {xmid_p xmid_n xfin_p xfin_n xse_a xse_b xmir_o xdec_p xdec_n xdec_en xdec_up
+    xout_p xout_n xmir_d}
+set flipped {xmir_o xdec_n xdec_en xdec_up xout_n}
+set stage_tails {xtail1 {} xtail2 {xmid_p xmid_n} xtail3 {xfin_p xfin_n} xtail4 {xse_a xse_b}}
 set bias_devices {xtrip_p xtrip_n xtrip_en xen_p xen_n xok_p xok_n xhold_pa xhold_pb xhold_pc
     xhold_na xhold_nb xhold_nc xref_sw xref_d xref_off xdet_n}
 
@@ -395,9 +403,11 @@ foreach unit $pair_pattern {
 dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]
 set pair_top [expr {$unit_top + $hang_margin}]
 set pair_right $unit_right
+set shield_right [expr {$pair_right + 0.4}]
 set stub_x [expr {$pair_right + 0.6}]
 set pair_stubs_x [dict create]
-foreach net {tail1 pre_n pre_p} {
+# The tail stub comes last, because it goes down past the shield plate.
+foreach net {pre_n pre_p tail1} {
     dict set pair_stubs_x $net $stub_x
     set bar_y [dict get $bars $net]
     area metal2 $first_unit [expr {$bar_y - $bar}] $stub_x [expr {$bar_y + $bar}]
@@ -410,18 +420,29 @@ set x [row $lower_devices [expr {$stub_x + 0.8}] $rail_bottom $pair_top]
 set right_edge [expr {$x - $gap + 2.0}]
 
 # TAIL ROW
-# Below the lower rail, under a channel of two rows for the tails and nbias.
+# Below the lower rail, under a channel for the tails, the bias and the supply, so that
+# the channel above the lower row holds the signal nets alone.
 set bottom_rows {
     {nbias}
-    {tail2 tail4}
+    {tail1}
+    {tail2 tail4 vss}
     {tail3}
+    {vdd}
+    {en}
 }
 set tail_rail [expr {$rail_bottom - 0.6 - [llength $bottom_rows] * $track_pitch - $tail_height}]
 set x 0
 foreach {tail pair} $stage_tails {
-    lassign [dict get $placed [lindex $pair 0]] left
-    lassign [dict get $placed [lindex $pair 1]] - - right
-    set x [transistor $tail [dict get $devices $tail] [expr {max(($left + $right) / 2, $x + $tail_half)}] $tail_rail center]
+    set sizes [dict get $devices $tail]
+    set half [expr {$tail_pitch * [dict get $sizes m] / 2 + 0.65}]
+    if {[llength $pair] == 0} {
+        set center [expr {$shield_right + 1.5 + $half}]
+    } else {
+        lassign [dict get $placed [lindex $pair 0]] left
+        lassign [dict get $placed [lindex $pair 1]] - - right
+        set center [expr {($left + $right) / 2}]
+    }
+    set x [transistor $tail $sizes [expr {max($center, $x + $half)}] $tail_rail center]
 }
 set tail_names [dict keys $stage_tails]
 set tail_left [lindex [dict get $placed [lindex $tail_names 0]] 0]
@@ -439,12 +460,9 @@ if {$bottom - $track_pitch > $rail_bottom - 0.5} {error "tail row too high by [e
 # between. The slow nets of the bias and hold devices run in a channel of their own above
 # the upper row.
 set track_rows {
-    {pre_p mid_n fin_p sense}
-    {tail1 dec_foot}
+    {pre_p mid_n fin_p sense dec_foot out}
+    {mirror}
     {pre_n mid_p fin_n dec}
-    {mirror out vss}
-    {en}
-    {vdd}
 }
 set slow_rows {
     {trip hold_mid1}
@@ -466,8 +484,11 @@ set upper_rail [expr {$channel + 0.4}]
 # UPPER ROW
 # Each load resistor stands with its lower head right over a drain stub of its own net.
 # The preamplifier loads stand as segments in the order ABBA. Each outer head goes to the
-# channel, and the inner heads of a side are joined above the segments.
-set x [dict get $pair_stubs_x pre_p]
+# channel or, on vdd, straight up to the vdd line, and the inner heads of a side are
+# joined above the segments.
+# The segments stand over the pair, so that the second stage and its loads can follow
+# the pair stubs closely.
+set x [expr {($pair_left + $pair_right) / 2 - 1.5 * $segment_pitch}]
 set upper_heads [dict create]
 foreach name {xpre_rp2 xpre_rn2 xpre_rn1 xpre_rp1} {
     set sizes [dict get $devices $name]
@@ -478,7 +499,11 @@ foreach name {xpre_rp2 xpre_rn2 xpre_rn1 xpre_rp1} {
         if {[string match *_half $net]} {set half $net} else {set outer $net}
     }
     via12 {*}$lower
-    stub $outer {*}$lower
+    if {$outer eq "vdd"} {
+        lappend vdd_drops $lower
+    } else {
+        stub $outer {*}$lower
+    }
     via12 {*}$upper
     dict lappend upper_heads $half $upper
     set x [expr {$x + $segment_pitch}]
@@ -495,7 +520,10 @@ foreach {resistor transistor} {xmid_rp xmid_n xmid_rn xmid_p xfin_rp xfin_n xfin
     standing_resistor $resistor [dict get $devices $resistor] [dict get $drains $transistor] $upper_rail
 }
 set x [standing_resistor xse_r [dict get $devices xse_r] [dict get $drains xse_b] $upper_rail]
-set x [row $bias_devices $x $upper_rail]
+# The bias devices start past the end of the lower row, so that their stubs down to the
+# channel never meet the stubs of the decision stage coming up.
+set lower_end [lindex [dict get $placed [lindex $lower_devices end]] 2]
+set x [row $bias_devices [expr {max($x, $lower_end + $gap)}] $upper_rail]
 set upper_right [expr {$x - $gap}]
 set upper_names [concat {xpre_rp1 xpre_rp2 xpre_rn1 xpre_rn2 xmid_rp xmid_rn xfin_rp xfin_rn xse_r} $bias_devices]
 set vdd_y [expr {[top_of $upper_names] + 1.0}]
@@ -518,7 +546,7 @@ set right_edge [expr {max($right_edge, [lindex [dict get $placed xref_r] 2] + 2.
 
 # VDD LINE
 # The vdd heads of the resistors meet on metal2 just above the upper row, which reaches
-# the lower channel through one stub at its left end.
+# its track below the lower row through one stub past the right end of the rows.
 set vdd_left 1e9
 set vdd_right -1e9
 foreach head $vdd_heads {
@@ -530,19 +558,18 @@ foreach head $vdd_heads {
 foreach head $vdd_drops {
     lassign $head head_x head_y
     via23 $head_x $head_y
-    area metal3 [expr {$head_x - $stub}] $vdd_y [expr {$head_x + $stub}] $head_y
+    area metal3 [expr {$head_x - $stub}] [expr {min($vdd_y, $head_y)}] [expr {$head_x + $stub}] [expr {max($vdd_y, $head_y)}]
     via23 $head_x $vdd_y
-    set vdd_right [expr {max($vdd_right, $head_x)}]
+    set vdd_left [expr {min($vdd_left, $head_x)}]
 }
-set vdd_left [expr {$vdd_left - 1.2}]
-area metal2 $vdd_left [expr {$vdd_y - 0.2}] $vdd_right [expr {$vdd_y + 0.2}]
-stub vdd $vdd_left $vdd_y
+set vdd_right [expr {$right_edge - 1.3}]
+area metal2 [expr {$vdd_left - 0.2}] [expr {$vdd_y - 0.2}] $vdd_right [expr {$vdd_y + 0.2}]
+stub vdd $vdd_right $vdd_y
 
 # SHIELD AND RAILS
 # The leads run to the left edge between vss lines, under a vss metal3 plate, so nothing
 # from the output side reaches cmpp or cmpn. The lower rail is cut under the pair, where
 # the gate contacts drop onto the leads. A strap at the left edge joins the other rails.
-set shield_right [expr {$pair_right + 0.4}]
 foreach y $shield_lines {
     area metal2 0 [expr {$y - $bar}] $shield_right [expr {$y + $bar}]
 }

@@ -48,14 +48,14 @@ xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as
 xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm bounds the swing of sense
 
 * TRIP REFERENCE
-xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ same as xdec_p
-xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as xdec_n
-xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ same as xdec_en
+xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.7405 pd=13.76 ps=20.64 $ same as xdec_p
+xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as xdec_n
+xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ same as xdec_en
 
 * DECISION
-xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners; twice the first size to drive the drawn dec node
-xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ see xdec_p
-xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ wide so the footer adds little delay
+xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.7405 pd=13.76 ps=20.64 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners; three times the first size to drive the drawn dec node, four fingers to stay low
+xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ see xdec_p
+xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ wide so the footer adds little delay
 xdec_up dec en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds out low while en is low
 
 * OUTPUT

@@ -185,7 +185,7 @@ proc generator {sizes} {
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
 proc transistor {name sizes x rail {anchor left} {hang ""}} {
-    global ring_lift pfet_lift bar stub_offset gap placed drains flipped
+    global ring_lift pfet_lift bar stub stub_offset gap placed drains flipped
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
@@ -264,8 +264,12 @@ proc transistor {name sizes x rail {anchor left} {hang ""}} {
     set gate_high [expr {[tcl::mathfunc::max {*}$gate_y] + 0.35}]
     area metal2 [expr {$center - 0.2}] [expr {[tcl::mathfunc::max {*}$gate_y] - 0.13}] [expr {$center + 0.2}] $gate_high
     if {[llength $gate_y] > 1} {
+        # Alternate fingers have their contacts below, joined to the upper ones on metal3.
+        set gate_low [tcl::mathfunc::min {*}$gate_y]
         via23 $center $gate_high
-        stub $gate $center [tcl::mathfunc::min {*}$gate_y]
+        via23 $center $gate_low
+        area metal3 [expr {$center - $stub}] $gate_low [expr {$center + $stub}] $gate_high
+        stub $gate $center $gate_low
     } else {
         stub $gate $center $gate_high
     }
@@ -349,7 +353,7 @@ proc top_of {names} {
 # Upper row, across the channel: each stage's load resistors over the stage, then the
 # trip reference, the bias and the hold devices. The two long bias resistors lie on
 # top, over a second channel for the slow nets.
-set pair_pattern {dummy xin_p xin_n xin_n xin_p xin_p xin_n xin_n xin_p dummy}
+set pair_pattern {dummy xin_p xin_n xin_n xin_p dummy}
 set lower_devices {xmid_p xmid_n xfin_p xfin_n xse_a xse_b xmir_o xdec_p xdec_n xdec_en xdec_up
     xout_p xout_n xmir_d}
 set flipped {xmir_o xdec_n xdec_en xdec_up xout_n}
@@ -358,46 +362,64 @@ set bias_devices {xtrip_p xtrip_n xtrip_en xen_p xen_n xok_p xok_n xhold_pa xhol
     xhold_na xhold_nb xhold_nc xref_sw xref_d xref_off xdet_n}
 
 # INPUT PAIR
-# Common centroid ABBAABBA of single fingers, with a dummy at each end. Every gate
-# contact is at the bottom and drops straight onto its lead.
+# Common centroid ABBA of two-finger units, with a dummy at each end. A unit shares its
+# drain between its fingers, so that each side has the drain area of the schematic.
+# Units abutted on a shared source failed LVS with a drain extracted on vss, so they
+# stand apart. At this length the kit's generator puts the gate contact of every other
+# finger at the top, so a poly bridge under the drain joins that finger to the bottom
+# contact, and every gate drops straight onto its lead.
 set pair_left 1.5
 set pair [dict get $devices xin_p]
+set unit_fingers 2
 set unit_width [expr {[dict get $pair w] / [dict get $pair nf]}]
+set l [dict get $pair l]
 set unit_x $pair_left
 set index 0
 set bars [dict create]
 foreach unit $pair_pattern {
-    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l [dict get $pair l] nf 1 guard 0 topc 0 botc 1] $unit_x $pair_bottom]
-    # Every other finger is turned round, so that sources face sources and drains face
-    # drains of the same side, and no drain strip runs beside a tail strip of the next finger.
-    if {$index % 2 == 1} {
-        lassign [dict get $terminals strips] drain source
-    } else {
-        lassign [dict get $terminals strips] source drain
-    }
-    lassign $source source_x low high
-    set drain_x [lindex $drain 0]
-    lassign [lindex [dict get $terminals gates] 0] a b c d
+    set fingers [expr {$unit eq "dummy" ? 1 : $unit_fingers}]
+    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l $l nf $fingers guard 0 topc 0 botc 1] $unit_x $pair_bottom]
+    set strips [dict get $terminals strips]
+    lassign [lindex $strips 0] first_x low high
+    set last_x [lindex $strips end 0]
+    lassign [lindex [lsort -real -index 1 [dict get $terminals gates]] 0] a b c d
     set gate_x [expr {($a + $c) / 2}]
     if {$unit eq "dummy"} {
-        area metal1 [expr {min($source_x, $drain_x) - 0.115}] [lindex $shield_lines 2] [expr {max($source_x, $drain_x) + 0.115}] [expr {$low + 0.4}]
+        area metal1 [expr {$first_x - 0.115}] [lindex $shield_lines 2] [expr {$last_x + 0.115}] [expr {$low + 0.4}]
         via12 $gate_x [lindex $shield_lines 2]
+        set unit_x [expr {$unit_x + $unit_pitch}]
     } else {
+        # BRIDGE
+        foreach g [dict get $terminals gates] {
+            lassign $g - top_b - -
+            if {$top_b < $b + 0.01} continue
+            set finger_x [expr {([lindex $g 0] + [lindex $g 2]) / 2}]
+            area poly [expr {$finger_x - $l / 2}] [expr {$b - 0.08}] [expr {$finger_x + $l / 2}] [expr {$low - 0.13}]
+            area poly [expr {$c + 0.05}] [expr {$b - 0.08}] [expr {$finger_x + $l / 2}] [expr {$b + 0.07}]
+            # The generator leaves the top contact with less than the minimum metal1 area.
+            set contact_y [expr {([lindex $g 1] + [lindex $g 3]) / 2}]
+            area metal1 [expr {$finger_x - 0.26}] [expr {$contact_y - 0.085}] [expr {$finger_x + 0.26}] [expr {$contact_y + 0.085}]
+        }
         lassign [dict get [dict get $devices $unit] nets] drain_net gate_net tail_net
         set lead [dict get $lead_y $gate_net]
         area metal1 [expr {$gate_x - 0.115}] [expr {$lead - 0.1}] [expr {$gate_x + 0.115}] [expr {$b + 0.05}]
         via12 $gate_x $lead
         set length [expr {$high - $low}]
-        set tail_y [expr {$low + 0.25 * $length}]
-        set drain_y [expr {$low + ($drain_net eq "pre_n" ? 0.5 : 0.75) * $length}]
-        via12 $source_x $tail_y
-        via12 $drain_x $drain_y
+        # The tail bar runs between the two drain bars.
+        set tail_y [expr {$low + 0.5 * $length}]
+        set drain_y [expr {$low + ($drain_net eq "pre_n" ? 0.25 : 0.75) * $length}]
+        set strip_index 0
+        foreach strip $strips {
+            set strip_x [lindex $strip 0]
+            via12 $strip_x [expr {$strip_index % 2 == 0 ? $tail_y : $drain_y}]
+            incr strip_index
+        }
         dict set bars $tail_net $tail_y
         dict set bars $drain_net $drain_y
-        if {![info exists first_unit]} {set first_unit [expr {min($source_x, $drain_x)}]}
+        if {![info exists first_unit]} {set first_unit $first_x}
+        set unit_x [expr {$unit_x + ($last_x - $first_x) + $unit_pitch}]
     }
     lassign [dict get $terminals ring] - - unit_right unit_top
-    set unit_x [expr {$unit_x + $unit_pitch}]
     incr index
 }
 dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]

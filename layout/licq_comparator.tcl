@@ -166,7 +166,8 @@ set pfet_lift 0.9                       ;# pfet ring bottom above the rail
 set pair_bottom 3.3
 set tail_height 3.4                     ;# ring height of a tail with its gate stub
 set tail_pitch 0.79                     ;# finger pitch of a tail
-set hang_margin 1.7                     ;# lower row top above the pair, for the tallest device
+set strip_cover 60                      ;# percent of a strip under metal1, which still takes the vias at 0.3 and 0.7 of its length
+set hang_margin 1.7                     ;# lower row top above the pair diffusion, for the tallest device
 
 set stubs {}
 set track_y [dict create]
@@ -185,13 +186,13 @@ proc generator {sizes} {
 # A transistor with metal2 bars over its strips: source left, drain right, gate stub in
 # the middle. A source on the body net is tied to the ring instead of a stub of its own.
 proc transistor {name sizes x rail {anchor left} {hang ""}} {
-    global ring_lift pfet_lift bar stub stub_offset gap placed drains flipped
+    global ring_lift pfet_lift bar stub stub_offset gap placed drains flipped strip_cover
     lassign [dict get $sizes nets] drain gate source body
     set fingers [expr {[dict get $sizes nf] * [dict get $sizes m]}]
     set width [expr {[dict get $sizes w] / [dict get $sizes nf]}]
     set model [dict get $sizes model]
     set lift [expr {[string match *pfet* $model] ? $pfet_lift : $ring_lift}]
-    set parameters [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100]
+    set parameters [list w $width l [dict get $sizes l] nf $fingers guard 1 topc 1 botc 0 viagb 100 viasrc $strip_cover viadrn $strip_cover]
     if {$hang eq ""} {
         set terminals [place $name $model $parameters $x [expr {$rail + $lift}] 0 $anchor]
     } else {
@@ -344,17 +345,18 @@ proc top_of {names} {
 }
 
 # PLACEMENT PATTERN
-# Lower row: the input pair at the left edge, then the stages in signal order. In the
-# decision stage a flipped device turns its drain towards the drain before it, so that
-# sense, dec and out each start in one gap. The mirror diode goes to the end, because
-# its node has a low impedance. The tails of the later stages stand in a row of their
-# own under their pairs, and the first tail beside the shield, so that no tail lies
-# between a drain and the gate it drives.
+# Lower row: the input pair at the left edge, then one half of each later stage in signal
+# order (xmid_p, xfin_n, xse_a) and then the other half (xmid_n, xfin_p, xse_b), so that
+# every load node runs from its drain to the gate beside it. In the decision stage a
+# flipped device turns its drain towards the drain before it, so that sense, dec and out
+# each start in one gap. The mirror diode goes to the end, because its node has a low
+# impedance. The tails stand in a row of their own below, the first one beside the
+# shield, so that no tail lies between a drain and the gate it drives.
 # Upper row, across the channel: each stage's load resistors over the stage, then the
 # trip reference, the bias and the hold devices. The two long bias resistors lie on
 # top, over a second channel for the slow nets.
 set pair_pattern {dummy xin_p xin_n xin_n xin_p dummy}
-set lower_devices {xmid_p xmid_n xfin_p xfin_n xse_a xse_b xmir_o xdec_p xdec_n xdec_en xdec_up
+set lower_devices {xmid_p xfin_n xse_a xmid_n xfin_p xse_b xmir_o xdec_p xdec_n xdec_en xdec_up
     xout_p xout_n xmir_d}
 set flipped {xmir_o xdec_n xdec_en xdec_up xout_n}
 set stage_tails {xtail1 {} xtail2 {xmid_p xmid_n} xtail3 {xfin_p xfin_n} xtail4 {xse_a xse_b}}
@@ -378,14 +380,14 @@ set index 0
 set bars [dict create]
 foreach unit $pair_pattern {
     set fingers [expr {$unit eq "dummy" ? 1 : $unit_fingers}]
-    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l $l nf $fingers guard 0 topc 0 botc 1] $unit_x $pair_bottom]
+    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l $l nf $fingers guard 0 topc 0 botc 1 viasrc $strip_cover viadrn $strip_cover] $unit_x $pair_bottom]
     set strips [dict get $terminals strips]
     lassign [lindex $strips 0] first_x low high
     set last_x [lindex $strips end 0]
     lassign [lindex [lsort -real -index 1 [dict get $terminals gates]] 0] a b c d
     set gate_x [expr {($a + $c) / 2}]
     if {$unit eq "dummy"} {
-        area metal1 [expr {$first_x - 0.115}] [lindex $shield_lines 2] [expr {$last_x + 0.115}] [expr {$low + 0.4}]
+        area metal1 [expr {$first_x - 0.115}] [lindex $shield_lines 2] [expr {$last_x + 0.115}] [expr {$low + 0.3 * ($high - $low)}]
         via12 $gate_x [lindex $shield_lines 2]
         set unit_x [expr {$unit_x + $unit_pitch}]
     } else {
@@ -423,7 +425,7 @@ foreach unit $pair_pattern {
     incr index
 }
 dict set placed pair [list $pair_left $pair_bottom $unit_right $unit_top]
-set pair_top [expr {$unit_top + $hang_margin}]
+set pair_top [expr {$high + $hang_margin}]
 set pair_right $unit_right
 set shield_right [expr {$pair_right + 0.4}]
 set stub_x [expr {$pair_right + 0.6}]
@@ -446,9 +448,10 @@ set right_edge [expr {$x - $gap + 2.0}]
 # the channel above the lower row holds the signal nets alone.
 set bottom_rows {
     {nbias}
-    {tail1}
-    {tail2 tail4 vss}
+    {tail1 vss}
+    {tail2}
     {tail3}
+    {tail4}
     {vdd}
     {en}
 }
@@ -477,14 +480,14 @@ if {$bottom - $track_pitch > $rail_bottom - 0.5} {error "tail row too high by [e
 
 # CHANNELS
 # One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
-# The fast nets take the lowest rows of the channel between the two device rows, so that
-# their stubs stay short, and the halves of a stage are kept a row apart, with a quiet net
-# between. The slow nets of the bias and hold devices run in a channel of their own above
+# The fast nets take the channel between the two device rows, and the halves of a stage
+# are kept a row apart, with a quiet net between. dec, whose stubs all come from below,
+# takes the lowest row. The slow nets of the bias and hold devices run in a channel of their own above
 # the upper row.
 set track_rows {
-    {pre_p mid_n fin_p sense dec_foot out}
+    {pre_p mid_n fin_p dec}
     {mirror}
-    {pre_n mid_p fin_n dec}
+    {pre_n mid_p fin_n sense dec_foot out}
 }
 set slow_rows {
     {trip hold_mid1}

@@ -24,18 +24,18 @@ xpre_rn1 vdd pre_n_half vss sky130_fd_pr__res_high_po w=1.41 l=4.445
 xpre_rn2 pre_n_half pre_n vss sky130_fd_pr__res_high_po w=1.41 l=4.445
 
 * SECOND STAGE
-xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, 77 uA
-xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
-xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
-xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
-xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 154 uA
+xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first width and current, so the drawn mid nodes charge through half the load
+xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first width and current, so the drawn mid nodes charge through half the load
+xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=9.19 $ 4.86 kOhm for a gain of 4
+xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=9.19 $ 4.86 kOhm for a gain of 4
 
 * THIRD STAGE
-xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
-xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
-xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
-xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
-xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve units, 225 uA
+xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion for bandwidth, 1.5 times the first width and current
+xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion for bandwidth, 1.5 times the first width and current
+xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=4.08 $ 5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=4.08 $ 5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
 
 * SINGLE-ENDED STAGE
 * xse_r returns sense to a shorted copy of the decision inverter, so sense rests at the

@@ -374,13 +374,13 @@ set pair_left 1.5
 set pair [dict get $devices xin_p]
 set unit_fingers 2
 set unit_width [expr {[dict get $pair w] / [dict get $pair nf]}]
-set l [dict get $pair l]
+set pair_length [dict get $pair l]
 set unit_x $pair_left
 set index 0
 set bars [dict create]
 foreach unit $pair_pattern {
     set fingers [expr {$unit eq "dummy" ? 1 : $unit_fingers}]
-    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l $l nf $fingers guard 0 topc 0 botc 1 viasrc $strip_cover viadrn $strip_cover] $unit_x $pair_bottom]
+    set terminals [place ${unit}_$index sky130_fd_pr__nfet_01v8 [list w $unit_width l $pair_length nf $fingers guard 0 topc 0 botc 1 viasrc $strip_cover viadrn $strip_cover] $unit_x $pair_bottom]
     set strips [dict get $terminals strips]
     lassign [lindex $strips 0] first_x low high
     set last_x [lindex $strips end 0]
@@ -391,13 +391,13 @@ foreach unit $pair_pattern {
         via12 $gate_x [lindex $shield_lines 2]
         set unit_x [expr {$unit_x + $unit_pitch}]
     } else {
-        # BRIDGE
+        # poly bridge to the bottom contact
         foreach g [dict get $terminals gates] {
             lassign $g - top_b - -
             if {$top_b < $b + 0.01} continue
             set finger_x [expr {([lindex $g 0] + [lindex $g 2]) / 2}]
-            area poly [expr {$finger_x - $l / 2}] [expr {$b - 0.08}] [expr {$finger_x + $l / 2}] [expr {$low - 0.13}]
-            area poly [expr {$c + 0.05}] [expr {$b - 0.08}] [expr {$finger_x + $l / 2}] [expr {$b + 0.07}]
+            area poly [expr {$finger_x - $pair_length / 2}] [expr {$b - 0.08}] [expr {$finger_x + $pair_length / 2}] [expr {$low - 0.13}]
+            area poly [expr {$c + 0.05}] [expr {$b - 0.08}] [expr {$finger_x + $pair_length / 2}] [expr {$b + 0.07}]
             # The generator leaves the top contact with less than the minimum metal1 area.
             set contact_y [expr {([lindex $g 1] + [lindex $g 3]) / 2}]
             area metal1 [expr {$finger_x - 0.26}] [expr {$contact_y - 0.085}] [expr {$finger_x + 0.26}] [expr {$contact_y + 0.085}]
@@ -481,9 +481,9 @@ if {$bottom - $track_pitch > $rail_bottom - 0.5} {error "tail row too high by [e
 # CHANNELS
 # One metal2 track row for each line below, from the bottom. Nets on a row do not overlap.
 # The fast nets take the channel between the two device rows, and the halves of a stage
-# are kept a row apart, with a quiet net between. dec, whose stubs all come from below,
-# takes the lowest row. The slow nets of the bias and hold devices run in a channel of their own above
-# the upper row.
+# are kept a row apart, with the mirror between. dec, whose stubs all come from below,
+# takes the lowest row. The slow nets of the bias and hold devices run in a channel of
+# their own above the upper row.
 set track_rows {
     {pre_p mid_n fin_p dec}
     {mirror}
@@ -508,11 +508,10 @@ set upper_rail [expr {$channel + 0.4}]
 
 # UPPER ROW
 # Each load resistor stands with its lower head right over a drain stub of its own net.
-# The preamplifier loads stand as segments in the order ABBA. Each outer head goes to the
-# channel or, on vdd, straight up to the vdd line, and the inner heads of a side are
+# The preamplifier loads stand over the pair as segments in the order ABBA, so that the
+# second stage and its loads can follow the pair stubs closely. Each outer head goes to
+# the channel or, on vdd, straight up to the vdd line, and the inner heads of a side are
 # joined above the segments.
-# The segments stand over the pair, so that the second stage and its loads can follow
-# the pair stubs closely.
 set x [expr {($pair_left + $pair_right) / 2 - 1.5 * $segment_pitch}]
 set upper_heads [dict create]
 foreach name {xpre_rp2 xpre_rn2 xpre_rn1 xpre_rp1} {

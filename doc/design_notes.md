@@ -120,6 +120,59 @@ from the schematic at the corner named, from the runs named.
   replica current raised the power from 1.08 to 1.14 mW at tt and from 1.49 to 1.68 mW at
   ff_hot. The extracted delay stays 0.29 to 0.34 ns over the schematic's, which is open
   for the loop budget.
+- **Wire length in the drawn comparator.** Magic extracts about 0.17 fF a micrometre for
+  a lone metal2 or metal3 wire, so the stubs through the fifteen-row channel were most of
+  the wiring (40 um of wire on dec, 61 um on sense, in the layout of 1e24d98). We hung the
+  lower row from the top of the pair, moved the slow nets into a channel of their own above
+  the upper row and the tails into a row under the lower row. The delay at ss_cold fell
+  from 0.881 to 0.795 ns (comparator_delay, ss_cold, extracted, commit 7792c8c).
+- **Bias stubs through the decision stage.** Stubs of en, vdd and nbias coming down from
+  the bias devices met the stubs of the decision stage coming up, and the script stopped.
+  The bias devices now start past the end of the lower row, which makes the block longer.
+- **Tail channel on a zero floor.** top_of started from 0, so the tail row, which lies
+  below the origin, read as 0 and its channel landed in the lower rail. It starts from
+  -1e9 now.
+- **Sense node through 7 kOhm.** Stage timing at ss_cold put the largest share of the
+  extra delay in the decision stage, whose input sense charged through the 7 kOhm return
+  resistor and carried 11 to 13 fF of wiring besides the decision gates. We doubled tail4
+  and the mirror, halved xse_r to 3.5 kOhm and turned the decision devices drain to drain.
+  Delay 0.738 ns at ss_cold and 0.583 ns at tt (comparator_delay, extracted, commit
+  acc7b7b). Tripling the sense current instead gained only 10 ps more in a scratch run,
+  because sense then swings less and the decision stage slows.
+- **Pair drains not shared.** The single-finger pair units gave each side four drains, 1.45
+  um2 a finger against 0.725 in the schematic. The pair is now drawn as two-finger units
+  with a shared drain. At l = 0.15 the generator puts every other gate contact at the top,
+  so a poly bridge joins that finger to the bottom contact. With the decision stage and its
+  replica at three times the first size, the delay was 0.713 ns at ss_cold and 0.561 ns at
+  tt (comparator_delay, extracted, commit 5428a53).
+- **Abutted pair units.** Units abutted on a shared source failed LVS with the drains of one
+  side extracted on vss. We did not find the cause, so the units stand apart.
+- **Floating footer finger.** At two fingers xdec_en has one gate contact at the bottom.
+  With en routed below the row, the stub left the upper contact open, which showed as a
+  metal3 area error and an LVS mismatch. Both contact rows are now joined on metal3.
+- **Dummies on shorter strip metal.** With metal1 over 60% of each strip, which cuts the
+  coupling between neighbouring strips by about a quarter (0.54 to 0.41 fF on a 3.5 um
+  finger), the dummy ties ended below the strip metal and LVS found the dummies floating.
+  The ties now reach 0.3 of the strip. With one half of each later stage beside the
+  other's gate as well, the delay was 0.700 ns at ss_cold and 0.550 ns at tt
+  (comparator_delay, extracted, commit 7bd5d7d).
+- **Mirror routed under the lower row.** It took 1 fF of coupling off sense, but the delay
+  rose by 2 ps at ss_cold and 5 ps at tt (comparator_delay, extracted, scratch), so we kept
+  the mirror between the two signal rows.
+- **Second and third stages on drawn nodes.** On the layout of 7bd5d7d the second stage took
+  39 ps and the third 26 ps more than on the schematic at ss_cold, from only 3 to 4 fF a
+  node, because the loads were 9.7 and 7.5 kOhm. Halving a load at twice the current loses
+  gain and gained at most 6 ps. Twice the width and current with half the load on the second
+  stage (gain kept) gave -39 ps, and 1.5 times on the third stage -18 ps more, in scratch
+  runs. Delay 0.646 ns at ss_cold and 0.506 ns at tt (comparator_delay, extracted, commit
+  6b5572a).
+- **Change of the power split.** The comparator now takes 1.76 mW at tt (2.59 mW at ff_hot,
+  schematic) against 1.2 mW in the plan's split. With the first comparator at 1.14 mW the
+  whole quantizer measured 2.81 mW at tt, so it comes to about 3.4 mW, under the 7 mW
+  limit.
+- **Slower bias start.** nbias now drives 44 tail units and 37 fF of track, and hold falls
+  19.9 ns after en at ss_cold against 17.9 ns before (hold_en_ns, comparator_delay,
+  extracted). The startup row has 60 ns.
 
 ## Delay line
 

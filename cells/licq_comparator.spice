@@ -24,38 +24,38 @@ xpre_rn1 vdd pre_n_half vss sky130_fd_pr__res_high_po w=1.41 l=4.445
 xpre_rn2 pre_n_half pre_n vss sky130_fd_pr__res_high_po w=1.41 l=4.445
 
 * SECOND STAGE
-xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, 77 uA
-xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
-xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
-xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
-xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 154 uA
+xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first width and current, so the drawn mid nodes charge through half the load
+xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first width and current, so the drawn mid nodes charge through half the load
+xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=9.19 $ 4.86 kOhm for a gain of 4
+xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=9.19 $ 4.86 kOhm for a gain of 4
 
 * THIRD STAGE
-xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
-xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
-xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
-xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
-xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve units, 225 uA
+xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion for bandwidth, 1.5 times the first width and current
+xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion for bandwidth, 1.5 times the first width and current
+xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=4.08 $ 5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
+xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=4.08 $ 5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
 
 * SINGLE-ENDED STAGE
 * xse_r returns sense to a shorted copy of the decision inverter, so sense rests at the
 * decision threshold and its swing stays bounded. No path in the comparator has positive feedback.
-xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
-xse_a mirror fin_p tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
-xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 75 uA
-xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
-xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
-xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=6.1 $ 7 kOhm bounds the swing of sense
+xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units, 300 uA, so xse_r can be halved for the drawn sense node
+xse_a mirror fin_p tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept at w = 4 to spare the fin nodes, 150 uA
+xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept at w = 4 to spare the fin nodes, 150 uA
+xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
+xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm bounds the swing of sense
 
 * TRIP REFERENCE
-xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ same as xdec_p
-xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as xdec_n
-xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ same as xdec_en
+xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.7405 pd=13.76 ps=20.64 $ same as xdec_p
+xtrip_n trip trip trip_foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as xdec_n
+xtrip_en trip_foot en vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ same as xdec_en
 
 * DECISION
-xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners; twice the first size to drive the drawn dec node
-xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ see xdec_p
-xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ wide so the footer adds little delay
+xdec_p dec sense vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.7405 pd=13.76 ps=20.64 $ 5 to 1 ratio makes the trip level follow the mirror diode over corners; three times the first size to drive the drawn dec node, four fingers to stay low
+xdec_n dec sense dec_foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ see xdec_p
+xdec_en dec_foot en vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ wide so the footer adds little delay
 xdec_up dec en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds out low while en is low
 
 * OUTPUT

@@ -31,9 +31,9 @@ xtrim4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
 .save v(en) v(pq) v(done) v(error) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .tran 50p 1.35u
 .control
-* XSPICE devices drop trtol to 1 for the whole circuit, which cost about 30 CPU minutes a
-* run. The time step of the analog loop at the default trtol keeps every ph0 edge within
-* the 100 ps precision of the trim logic.
+* XSPICE devices drop trtol to 1 for the whole circuit. The other benches run at the
+* default of 7, and so does this one: a run at tt took 20 CPU minutes instead of 30, and
+* the Icarus shim reported no time reversal.
 set xtrtol=7
 
 * The run stops 150 ns after done, which holds the 10 cycles that the frequency needs down to

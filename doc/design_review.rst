@@ -187,3 +187,122 @@ schematics of commit 3da0e1b (``make comparator-delay``, ``make delay-line-codes
        0.87; ff_hot 0.41, 0.47.
      - above the plan's 0.35 ns at tt
      - recorded for the model; speed open
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read netlist by netlist and run again from a fresh clone. RV-1 to
+RV-11 and RV-15 came from those runs and files, RV-12 to RV-14 concern the model and the
+flow. Each repair below names the test or run that covers it and its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - ID
+     - Failing case
+     - Repair
+     - Test or run and result
+     - Status
+   * - RV-1
+     - settle_ns counted the toggling under hold as the limit cycle.
+     - settle_ns runs from en to the first rising edge of pq after hold falls from which
+       every whole period to 250 ns is within 10% of the median of the last four; nan if
+       hold never falls or fewer than four periods follow.
+     - ``tests/test_measure.py``: fast toggling under hold then a settling record (48 ns
+       expected and read), hold that never falls (nan), a stopped cycle and too few
+       settled periods (both refused). startup row: RESULT_RV1
+     - STATUS_RV1
+   * - RV-2
+     - The search ended at code 31 at ff_hot and 4 at ss_cold, and the line spanned only
+       -31% and +30% about code 16.
+     - RESULT_RV2_REPAIR
+     - RESULT_RV2
+     - STATUS_RV2
+   * - RV-3
+     - The comparator bench loaded out with an inv_2.
+     - comparator_delay loads out with licq_delay_line_stage itself and a copy of the
+       load_a gate pair at its own sizes.
+     - comparator_delay, schematic, tt: 0.434 ns with the inv_2, 0.481 ns with the stage
+       (commit 23f6686 of the comparator work).
+     - done
+   * - RV-4
+     - CI took 34 to 40 minutes before the layouts were added.
+     - convert runs one input a run, the trim run stops 150 ns after done and has its own
+       60-minute setting, block benches with no row stay out of CI (signoff runs no bench
+       that no row uses), the configurations run side by side, and ``.ci/run`` prints the
+       wall time and the CPU minutes of each line of the plan.
+     - RESULT_RV4
+     - STATUS_RV4
+   * - RV-5
+     - This document did not render.
+     - The two result rows pasted into the first table were dropped there; they stand in
+       the results table.
+     - ``tests/test_docs.py`` renders it with docutils and fails on any warning (it failed
+       before the repair).
+     - done
+   * - RV-6
+     - delay_line_codes redrew the F ladder with other sizes.
+     - The bench instantiates licq_ladders_f for both F ladders.
+     - delay_line_codes at the three corners, trim_span row.
+     - done
+   * - RV-7
+     - The gain of LICQ follows vdd through the pq swing.
+     - To be stated in the datasheet.
+     - The datasheet is not written yet.
+     - open
+   * - RV-8
+     - The revised budget still came to about 41 minutes of wall time.
+     - As RV-4; the trim run is the one run over 8 CPU minutes alone, with an explicit
+       minutes setting.
+     - RESULT_RV8
+     - STATUS_RV8
+   * - RV-9
+     - The drawn core's wiring was expected to cost about 3 codes at ss_cold and dilute the
+       span.
+     - RESULT_RV9_REPAIR
+     - RESULT_RV9
+     - STATUS_RV9
+   * - RV-10
+     - Coupling from the rail-to-rail side onto an input is hysteresis.
+     - The inputs are shielded with vss metal up to the pair's gates, out and dec leave on
+       the far side, the row bounds the magnitude, and the bench prints the extracted
+       coupling from out, dec, fin_p and fin_n onto cmpp and cmpn (``licq/coupling.py``,
+       with its tests).
+     - RESULT_RV10
+     - STATUS_RV10
+   * - RV-11
+     - ngspice lowers the case of the d_cosim path, so a clone in a folder with capitals
+       hung.
+     - The trim bench reaches the .vvp by a lower-case path relative to its run folder,
+       and ``make rtl`` fails if the path, with $ROOT put in, holds capitals or does not
+       reach the .vvp.
+     - The trim bench at tt from a clone under /tmp/CapTest/Licq: search_us 0.973,
+       freq_mhz 99.80, final code 21, no error (schematic, commit 4caa8d9).
+       ``make rtl`` in the same clone fails with the $ROOT path.
+     - done
+   * - RV-12
+     - The trim logic's decode and stall override may not close at ss_n40C_1v60.
+     - Belongs to the flow.
+     - Not built yet.
+     - open
+   * - RV-13
+     - .noise off the trip point reads a collapsed gain.
+     - Belongs to the model.
+     - Not built yet.
+     - open
+   * - RV-14
+     - A free fit of the F ladder is not unique.
+     - Belongs to the model.
+     - Not built yet.
+     - open
+   * - RV-15
+     - The sampler's rising and falling output delays differ, which the G ladders see and
+       the bitstream does not.
+     - sampler_delay prints the rising and falling delays of pq and pqb and their mean
+       skew as G sees it. The last MAJ3 gate, which drives the output NOR, has 1.26 um and
+       3.36 um devices.
+     - sampler_delay, schematic: G skew -69.7 ps at tt before; after, -5.1 ps at tt,
+       +26.6 ps at ss_cold, -5.1 ps at ff_hot, pq 0.52 and 0.52 ns at tt, sampler power
+       0.42 mW at tt unchanged.
+     - done

@@ -151,7 +151,6 @@ xkick reference early_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as
 * BIAS FILTER
 xfilter gate bias vss sky130_fd_pr__res_high_po w=0.69 l=24.3 $ 12 kOhm
 xbias_cap bias vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 0.35 pF takes the switching kick of the starving devices
-cwbias bias vss 10f
 
 * START PRECHARGE
 * The clamp source is lifted to vdd when start ends. A floating source would keep the
@@ -236,8 +235,6 @@ xdetect_bn detect_b node_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 xdetect_bp detect_b load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
 xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwnode_a node_a vss 5f
-cwnode_b node_b vss 5f
 
 * OUTPUTS
 xpbn1 pb drive_b pb_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the ladder and the inverter for p

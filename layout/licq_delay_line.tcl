@@ -10,8 +10,9 @@ set channel_margin 0.6
 set spine_margin 1.0
 set spine_pitch 0.5
 set item_gap 1.5
-set unit_pitch_x 4.5        ;# leaves a 1.06 um metal4 lane between unit columns
-set unit_pitch_y 3.0
+set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
+set unit_pitch_y 3.6
+set plate_clearance 1.4     ;# bottom plate to other metal3, capm.2b_a
 set plate_track_pitch 0.4
 set bar_pitch 0.8
 set array_columns 10
@@ -103,6 +104,9 @@ proc flatten {subckts name prefix netmap} {
     }
     return $devices
 }
+
+# Cells left by an earlier run would be read back in place of new ones.
+file delete {*}[glob -nocomplain $cell.mag sky130_fd_pr__*.mag]
 
 set subckts [read_netlist $source]
 set ports [dict get $subckts $cell ports]
@@ -273,7 +277,7 @@ proc centroid_pattern {nets rows columns} {
 # metal2 tracks under their row and then to one metal3 bar for each net. Dummies have their
 # top shorted to their bottom and both on vss.
 proc array_geometry {stage} {
-    global array_units array_columns unit_pitch_x unit_pitch_y bar_pitch bar_side
+    global array_units array_columns unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
     set units [dict get $array_units $stage]
     set total [llength $units]
     set columns $array_columns
@@ -291,20 +295,21 @@ proc array_geometry {stage} {
     set width [expr {($columns + 1) * $px + 3.86}]
     set bars [llength $bottoms]
     set side [dict get $bar_side $stage]
-    set margin [expr {0.8 + ($bars - 1) * $bar_pitch + 0.9 + 0.5}]
+    set margin [expr {$plate_clearance + ($bars - 1) * $bar_pitch + 0.9 + 0.5}]
     if {$side eq "left"} { set x0 [expr {$margin + 1.93}] } else { set x0 1.93 }
-    set y0 [expr {2.1 + 1.2}]
+    set y0 [expr {2.8 + 1.2}]
     return [dict create rows $rows columns $columns pattern $pattern bottoms $bottoms output $output \
         x0 $x0 y0 $y0 side $side width [expr {$width + $margin}] \
-        height [expr {2.1 + ($rows + 1) * $py + 2.4 + 0.3}]]
+        height [expr {2.8 + ($rows + 1) * $py + 2.4 + 0.3}]]
 }
 
 proc draw_array {stage ax ay def} {
-    global unit_pitch_x unit_pitch_y plate_track_pitch bar_pitch
+    global unit_pitch_x unit_pitch_y plate_track_pitch bar_pitch plate_clearance
     set g [array_geometry $stage]
     dict with g {}
     set px $unit_pitch_x
     set py $unit_pitch_y
+    set lane_offset [expr {-1.535 - ($px - 3.445) / 2}]
     set x0 [expr {$ax + $x0}]
     set y0 [expr {$ay + $y0}]
     set left [expr {$x0 - 1.93}]
@@ -338,12 +343,13 @@ proc draw_array {stage ax ay def} {
             set net [dict get $grid $r,$c]
             set active [expr {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]}]
             if {$active} {
-                rect metal4 [expr {$ux - 2.2625}] [expr {$uy - 0.2}] [expr {$ux - 1.52}] [expr {$uy + 0.2}]
+                rect metal4 [expr {$ux + $lane_offset - 0.2}] [expr {$uy - 0.2}] [expr {$ux - 1.52}] [expr {$uy + 0.2}]
             } else {
                 rect metal4 [expr {$ux - 1.535}] [expr {$uy - 0.3}] [expr {$ux + 1.91}] [expr {$uy + 0.3}]
             }
             set ty [dict get $track_y $r,$net]
             rect via2 [expr {$ux + 0.71}] [expr {$ty - 0.14}] [expr {$ux + 0.99}] [expr {$ty + 0.14}]
+            rect metal2 [expr {$ux + 0.665}] [expr {$ty - 0.14}] [expr {$ux + 1.035}] [expr {$ty + 0.14}]
             if {![dict exists $reach $r,$net] || ($side eq "left" && $ux > [dict get $reach $r,$net]) ||
                 ($side eq "right" && $ux < [dict get $reach $r,$net])} {
                 dict set reach $r,$net $ux
@@ -351,20 +357,20 @@ proc draw_array {stage ax ay def} {
         }
     }
     # top plate lanes and bus
-    set bus_y [expr {$bottom - 1.0}]
+    set bus_y [expr {$bottom - 1.7}]
     for {set c 1} {$c <= $columns} {incr c} {
-        set lane [expr {$x0 + $c * $px - 2.0625}]
+        set lane [expr {$x0 + $c * $px + $lane_offset}]
         rect metal4 [expr {$lane - 0.2}] [expr {$bus_y - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $rows * $py + 0.2}]
     }
-    set first_lane [expr {$x0 + $px - 2.0625}]
-    set last_lane [expr {$x0 + $columns * $px - 2.0625}]
+    set first_lane [expr {$x0 + $px + $lane_offset}]
+    set last_lane [expr {$x0 + $columns * $px + $lane_offset}]
     # bottom plate bars
     set drops {}
-    set bar_bottom [expr {$bottom - 1.85}]
+    set bar_bottom [expr {$bus_y - 0.85}]
     set index -1
     foreach net $bottoms {
         incr index
-        if {$side eq "left"} { set bx [expr {$left - 0.8 - $index * $bar_pitch}] } else { set bx [expr {$right + 0.8 + $index * $bar_pitch}] }
+        if {$side eq "left"} { set bx [expr {$left - $plate_clearance - $index * $bar_pitch}] } else { set bx [expr {$right + $plate_clearance + $index * $bar_pitch}] }
         set top_y $bar_bottom
         dict for {key ty} $track_y {
             lassign [split $key ,] r n
@@ -377,9 +383,11 @@ proc draw_array {stage ax ay def} {
                 rect metal2 [expr {$far + 0.65}] [expr {$ty - 0.07}] [expr {$bx + 0.2}] [expr {$ty + 0.07}]
             }
             rect via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
+            rect metal2 [expr {$bx - 0.185}] [expr {$ty - 0.14}] [expr {$bx + 0.185}] [expr {$ty + 0.14}]
         }
         rect metal3 [expr {$bx - 0.2}] $bar_bottom [expr {$bx + 0.2}] $top_y
         rect via2 [expr {$bx - 0.14}] [expr {$bar_bottom + 0.05}] [expr {$bx + 0.14}] [expr {$bar_bottom + 0.33}]
+        rect metal2 [expr {$bx - 0.14}] [expr {$bar_bottom + 0.005}] [expr {$bx + 0.14}] [expr {$bar_bottom + 0.375}]
         lappend drops [list $net $bx [expr {$bar_bottom + 0.375}] down]
         set outer $bx
     }
@@ -394,6 +402,7 @@ proc draw_array {stage ax ay def} {
     rect metal3 [expr {$ox - 0.25}] [expr {$bus_y - 1.0}] [expr {$ox + 0.25}] [expr {$bus_y + 0.25}]
     rect via3 [expr {$ox - 0.16}] [expr {$bus_y - 0.16}] [expr {$ox + 0.16}] [expr {$bus_y + 0.16}]
     rect via2 [expr {$ox - 0.14}] [expr {$bus_y - 0.95}] [expr {$ox + 0.14}] [expr {$bus_y - 0.67}]
+    rect metal2 [expr {$ox - 0.14}] [expr {$bus_y - 0.995}] [expr {$ox + 0.14}] [expr {$bus_y - 0.625}]
     lappend drops [list $output $ox [expr {$bus_y - 0.625}] down]
     return $drops
 }
@@ -412,7 +421,7 @@ proc single_size {name} {
     global singles
     lassign [dict get $singles $name] kind
     lassign [dict get [cell_shapes [single_def $name]] bbox] x1 y1 x2 y2
-    if {$kind eq "mim"} { return [list [expr {$x2 - $x1}] [expr {$y2 - $y1 + 2.0}]] }
+    if {$kind eq "mim"} { return [list [expr {$x2 - $x1}] [expr {$y2 - $y1 + 2.7}]] }
     return [list [expr {$x2 - $x1 + 1.5}] [expr {$y2 - $y1}]]
 }
 
@@ -424,21 +433,23 @@ proc draw_single {name ix iy} {
     lassign [dict get $shape bbox] bx1 by1 bx2 by2
     if {$kind eq "mim"} {
         set x [expr {$ix - $bx1}]
-        set y [expr {$iy + 2.0 - $by1}]
-        place $def $name $ix [expr {$iy + 2.0}]
+        set y [expr {$iy + 2.7 - $by1}]
+        place $def $name $ix [expr {$iy + 2.7}]
         lassign $nets top bottomnet
         lassign [lindex [dict get $shape mimcapcontact] 0] cx1 cy1 cx2
         lassign [bounds [dict get $shape mimcap]] mx1 my1 mx2
         lassign [bounds [dict get $shape via3]] vx1
         set plate_y [expr {$y + $by1}]
         set tx [expr {$x + ($cx1 + $cx2) / 2}]
-        rect metal4 [expr {$tx - 0.2}] [expr {$plate_y - 0.9}] [expr {$tx + 0.2}] [expr {$y + $cy1 + 0.1}]
-        rect metal3 [expr {$tx - 0.25}] [expr {$plate_y - 1.9}] [expr {$tx + 0.25}] [expr {$plate_y - 0.5}]
-        rect via3 [expr {$tx - 0.16}] [expr {$plate_y - 0.88}] [expr {$tx + 0.16}] [expr {$plate_y - 0.56}]
-        rect via2 [expr {$tx - 0.14}] [expr {$plate_y - 1.85}] [expr {$tx + 0.14}] [expr {$plate_y - 1.57}]
+        rect metal4 [expr {$tx - 0.2}] [expr {$plate_y - 1.7}] [expr {$tx + 0.2}] [expr {$y + $cy1 + 0.1}]
+        rect metal3 [expr {$tx - 0.25}] [expr {$plate_y - 2.6}] [expr {$tx + 0.25}] [expr {$plate_y - 1.3}]
+        rect via3 [expr {$tx - 0.16}] [expr {$plate_y - 1.68}] [expr {$tx + 0.16}] [expr {$plate_y - 1.36}]
+        rect via2 [expr {$tx - 0.14}] [expr {$plate_y - 2.55}] [expr {$tx + 0.14}] [expr {$plate_y - 2.27}]
+        rect metal2 [expr {$tx - 0.14}] [expr {$plate_y - 2.595}] [expr {$tx + 0.14}] [expr {$plate_y - 2.225}]
         set bx [expr {$x + ($mx2 + $vx1) / 2}]
         rect via2 [expr {$bx - 0.14}] [expr {$plate_y + 0.05}] [expr {$bx + 0.14}] [expr {$plate_y + 0.33}]
-        return [list [list $top $tx [expr {$plate_y - 1.525}] down] [list $bottomnet $bx [expr {$plate_y + 0.375}] down]]
+        rect metal2 [expr {$bx - 0.14}] [expr {$plate_y + 0.005}] [expr {$bx + 0.14}] [expr {$plate_y + 0.375}]
+        return [list [list $top $tx [expr {$plate_y - 2.225}] down] [list $bottomnet $bx [expr {$plate_y + 0.375}] down]]
     }
     set x [expr {$ix - $bx1}]
     set y [expr {$iy - $by1}]
@@ -621,6 +632,7 @@ foreach row $row_items base $bases {
             lassign $t net tx ty dir
             if {$dir eq "down"} {
                 rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
+                rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$ty + 0.29}]
                 lappend terminals [list $net $tx [expr {$ty + 0.29}] down $base]
             } else {
                 rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]

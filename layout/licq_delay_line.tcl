@@ -3,54 +3,64 @@ set source [file normalize [file join [file dirname [info script]] .. cells $cel
 
 # PITCHES
 set finger_max 4.0          ;# widest single finger, um
-set device_gap 0.4
-set track_pitch 0.42
-set group_gap 0.42
+set device_gap 0.8          ;# room for a metal2 spine between devices
+set track_pitch 0.5
+set track_end_gap 0.4
+set group_gap 0.5
 set channel_margin 0.6
-set spine_margin 1.0
+set spine_clearance 0.45    ;# spine centre to riser centre
 set spine_pitch 0.5
 set item_gap 1.5
 set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
 set unit_pitch_y 3.6
-set plate_clearance 1.4     ;# bottom plate to other metal3, capm.2b_a
+set plate_clearance 1.4     ;# bottom plate to other metal3 (capm.2b_a)
 set plate_track_pitch 0.4
 set bar_pitch 0.8
 set array_columns 10
 
-# Spines nearest the core, in this order
-set near_nets {xstage_a/output xstage_b/output node_a node_b xstage_a/plate0 xstage_a/plate1
-    xstage_a/plate2 xstage_a/plate3 xstage_a/plate4 xstage_b/plate0 xstage_b/plate1
-    xstage_b/plate2 xstage_b/plate3 xstage_b/plate4 detect_a detect_b drive_a drive_b}
+# Nets routed first, onto the nearest tracks and spines
+set near_nets {node_a node_b xstage_a/plate0 xstage_a/plate1 xstage_a/plate2 xstage_a/plate3
+    xstage_a/plate4 xstage_b/plate0 xstage_b/plate1 xstage_b/plate2 xstage_b/plate3
+    xstage_b/plate4 xstage_a/tail xstage_b/tail detect_a detect_b load_a load_b drive_a drive_b}
 
 # PLACEMENT PATTERN
 # Rows of transistors from the capacitors downwards. A row names its devices in order, and
-# a row of "*" takes the devices of its type that no row names, split evenly in netlist order.
+# devices after "|" are aligned to the right edge, under the second array. Pairs of shared
+# rows take the remaining devices group by group, each group starting level in both rows.
 set row_plan {
-    {pfet {xstage_a/xreset xload_ap1 xload_ap2 xdetect_ap xdrive_ap xpbp1 xpbp2 xpp
-           xdrive_bp xdetect_bp xload_bp2 xload_bp1 xstage_b/xreset}}
+    {pfet {xstage_a/xreset xdetect_ap xload_ap1 xload_ap2 xdrive_ap xpbp1 xpbp2 xpp
+           | xdrive_bp xload_bp2 xload_bp1 xdetect_bp xstage_b/xreset}}
     {nfet {xstage_a/xplate4 xstage_a/xplate3 xstage_a/xplate2 xstage_a/xplate1 xstage_a/xplate0
-           xstage_a/xswitch xstage_a/xstarve xload_an1 xload_an2 xdetect_an xdrive_an
-           xpbn1 xpbn2 xpn xdrive_bn xdetect_bn xload_bn2 xload_bn1 xstage_b/xstarve
+           xstage_a/xswitch xdetect_an xstage_a/xstarve xload_an1 xload_an2 xdrive_an
+           xpbn1 xpbn2 xpn | xdrive_bn xload_bn2 xload_bn1 xstage_b/xstarve xdetect_bn
            xstage_b/xswitch xstage_b/xplate0 xstage_b/xplate1 xstage_b/xplate2 xstage_b/xplate3
            xstage_b/xplate4}}
-    {pfet *}
-    {nfet *}
-    {pfet *}
-    {nfet *}
 }
+set shared_pairs 2
 set passive_plan {array:xstage_a xunit_a1 xunit_a2 xunit_b1 xunit_b2 xhold xbias_cap xfilter
     array:xstage_b}
 set bar_side {xstage_a left xstage_b right}
 
 # HELPERS
+# With drawing off, the drawing procedures only report where their terminals fall.
+set drawing 1
 proc um {value} { return [expr {int(round($value * 200.0))}] }
 proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
 
 # NETLIST
 proc read_netlist {path} {
@@ -61,24 +71,33 @@ proc read_netlist {path} {
         set line [string trim [string tolower $line]]
         if {[string index $line 0] eq "+"} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+        } elseif {$line ne ""} {
             lappend lines $line
         }
     }
     close $handle
     set subckts [dict create]
+    set section ""
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [lindex $words 0] {
-            .subckt { set name [lindex $words 1]; dict set subckts $name ports [lrange $words 2 end]; dict set subckts $name elements {} }
+            .subckt {
+                set name [lindex $words 1]
+                set section ""
+                dict set subckts $name ports [lrange $words 2 end]
+                dict set subckts $name elements {}
+            }
             .ends { set name "" }
+            \\** {
+                if {[llength $words] <= 4 && [string length $line] < 40} { set section [string trim [string range $line 1 end]] }
+            }
             x* {
                 set params [dict create]
                 set nodes {}
                 foreach word [lrange $words 1 end] {
                     if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} { dict set params $key $value } else { lappend nodes $word }
                 }
-                dict with subckts $name { lappend elements [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params] }
+                dict with subckts $name { lappend elements [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params $section] }
             }
             default { error "element the layout cannot draw: $line" }
         }
@@ -89,7 +108,7 @@ proc read_netlist {path} {
 proc flatten {subckts name prefix netmap} {
     set devices {}
     foreach element [dict get $subckts $name elements] {
-        lassign $element instance nodes model params
+        lassign $element instance nodes model params section
         set nets {}
         foreach node $nodes {
             if {[dict exists $netmap $node]} { lappend nets [dict get $netmap $node] } else { lappend nets $prefix$node }
@@ -99,7 +118,8 @@ proc flatten {subckts name prefix netmap} {
             foreach port [dict get $subckts $model ports] net $nets { dict set inner $port $net }
             lappend devices {*}[flatten $subckts $model $prefix$instance/ $inner]
         } else {
-            lappend devices [list $prefix$instance $model $nets $params]
+            set group [expr {$prefix eq "" ? $section : [lindex [split $prefix /] 0]}]
+            lappend devices [list $prefix$instance $model $nets $params $group]
         }
     }
     return $devices
@@ -138,19 +158,9 @@ proc cell_shapes {def} {
     dict set shapes $def $found
     return $found
 }
-proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
 
 proc place {def name x y} {
-    set shape [cell_shapes $def]
-    lassign [dict get $shape bbox] bx1 by1
+    if {!$::drawing} return
     box values 0 0 0 0
     getcell $def
     identify $name
@@ -159,13 +169,17 @@ proc place {def name x y} {
     move [expr {[um $x] - $px1}] [expr {[um $y] - $py1}]
     select clear
 }
+proc width_of {def} {
+    lassign [dict get [cell_shapes $def] bbox] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
 
 # UNITS
 set mos_units {}
 set array_units [dict create]
 set singles [dict create]
 foreach device $devices {
-    lassign $device name model nets params
+    lassign $device name model nets params group
     switch -glob -- $model {
         sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
             set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
@@ -176,7 +190,7 @@ foreach device $devices {
             set def [magic::gencell_makecell sky130::$model w $width l [dict get $params l] nf 1 \
                 topc 1 botc 0 guard 1 viagl 100]
             for {set index 0} {$index < $copies * $fingers} {incr index} {
-                lappend mos_units [list $name ${name}_$index $type $def $nets]
+                lappend mos_units [list $name ${name}_$index $type $def $nets $group]
             }
         }
         sky130_fd_pr__cap_mim_m3_1 {
@@ -196,6 +210,8 @@ foreach device $devices {
     }
 }
 
+# Terminals of a transistor at origin (x, y): the ring and both diffusions leave downwards
+# from a via1 at the foot of their contact, the gate upwards from its top contact.
 proc mos_terminals {unit x y} {
     lassign $unit name instance type def nets
     lassign $nets drain gate sourcenet body
@@ -272,10 +288,9 @@ proc centroid_pattern {nets rows columns} {
 }
 
 # CAPACITOR ARRAY
-# Unit (c, r) of the ring-inclusive grid sits at x0 + c px, y0 + r py. Active top plates join
-# metal4 lanes left of their column and a bus under the array; bottom plates drop by via2 to
-# metal2 tracks under their row and then to one metal3 bar for each net. Dummies have their
-# top shorted to their bottom and both on vss.
+# Unit (c, r) of the ring-inclusive grid sits at x0 + c px, y0 + r py. Bottom plates drop by
+# via2 to metal2 tracks under their row and then to one metal3 bar for each net. Dummies have
+# their top shorted to their bottom and both on vss.
 proc array_geometry {stage} {
     global array_units array_columns unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
     set units [dict get $array_units $stage]
@@ -309,7 +324,6 @@ proc draw_array {stage ax ay def} {
     dict with g {}
     set px $unit_pitch_x
     set py $unit_pitch_y
-    set lane_offset [expr {-1.535 - ($px - 3.445) / 2}]
     set x0 [expr {$ax + $x0}]
     set y0 [expr {$ay + $y0}]
     set left [expr {$x0 - 1.93}]
@@ -342,9 +356,7 @@ proc draw_array {stage ax ay def} {
             place $def ${stage}_unit_${r}_$c [expr {$ux + $ux1}] [expr {$uy + $uy1}]
             set net [dict get $grid $r,$c]
             set active [expr {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]}]
-            if {$active} {
-                rect metal4 [expr {$ux + $lane_offset - 0.2}] [expr {$uy - 0.2}] [expr {$ux - 1.52}] [expr {$uy + 0.2}]
-            } else {
+            if {!$active} {
                 rect metal4 [expr {$ux - 1.535}] [expr {$uy - 0.3}] [expr {$ux + 1.91}] [expr {$uy + 0.3}]
             }
             set ty [dict get $track_y $r,$net]
@@ -356,17 +368,29 @@ proc draw_array {stage ax ay def} {
             }
         }
     }
-    # top plate lanes and bus
-    set bus_y [expr {$bottom - 1.7}]
+    # top plates
+    # Metal4 lanes run over the active units of each column, where the bottom plates shield
+    # them, and meet one collector in the middle row gap.
+    set middle [expr {($rows + 1) / 2}]
+    set collector_y [expr {$y0 + ($middle + 0.5) * $py}]
     for {set c 1} {$c <= $columns} {incr c} {
-        set lane [expr {$x0 + $c * $px + $lane_offset}]
-        rect metal4 [expr {$lane - 0.2}] [expr {$bus_y - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $rows * $py + 0.2}]
+        set active_rows {}
+        for {set r 1} {$r <= $rows} {incr r} {
+            if {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]} { lappend active_rows $r }
+        }
+        set low [tcl::mathfunc::min {*}$active_rows]
+        set high [tcl::mathfunc::max {*}$active_rows]
+        if {[llength $active_rows] != $high - $low + 1 || $low > $middle || $high <= $middle} {
+            error "column $c of $stage has a dummy inside its lane"
+        }
+        set lane [expr {$x0 + $c * $px - 0.73}]
+        rect metal4 [expr {$lane - 0.2}] [expr {$y0 + $low * $py - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $high * $py + 0.2}]
     }
-    set first_lane [expr {$x0 + $px + $lane_offset}]
-    set last_lane [expr {$x0 + $columns * $px + $lane_offset}]
+    set first_lane [expr {$x0 + $px - 0.73}]
+    set last_lane [expr {$x0 + $columns * $px - 0.73}]
     # bottom plate bars
     set drops {}
-    set bar_bottom [expr {$bus_y - 0.85}]
+    set bar_bottom [expr {$bottom - 1.5}]
     set index -1
     foreach net $bottoms {
         incr index
@@ -392,18 +416,19 @@ proc draw_array {stage ax ay def} {
         set outer $bx
     }
     # output drop beyond the outermost bar
+    set cy $collector_y
     if {$side eq "left"} {
         set ox [expr {$outer - 0.9}]
-        rect metal4 [expr {$ox - 0.2}] [expr {$bus_y - 0.2}] [expr {$last_lane + 0.2}] [expr {$bus_y + 0.2}]
+        rect metal4 [expr {$ox - 0.2}] [expr {$cy - 0.2}] [expr {$last_lane + 0.2}] [expr {$cy + 0.2}]
     } else {
         set ox [expr {$outer + 0.9}]
-        rect metal4 [expr {$first_lane - 0.2}] [expr {$bus_y - 0.2}] [expr {$ox + 0.2}] [expr {$bus_y + 0.2}]
+        rect metal4 [expr {$first_lane - 0.2}] [expr {$cy - 0.2}] [expr {$ox + 0.2}] [expr {$cy + 0.2}]
     }
-    rect metal3 [expr {$ox - 0.25}] [expr {$bus_y - 1.0}] [expr {$ox + 0.25}] [expr {$bus_y + 0.25}]
-    rect via3 [expr {$ox - 0.16}] [expr {$bus_y - 0.16}] [expr {$ox + 0.16}] [expr {$bus_y + 0.16}]
-    rect via2 [expr {$ox - 0.14}] [expr {$bus_y - 0.95}] [expr {$ox + 0.14}] [expr {$bus_y - 0.67}]
-    rect metal2 [expr {$ox - 0.14}] [expr {$bus_y - 0.995}] [expr {$ox + 0.14}] [expr {$bus_y - 0.625}]
-    lappend drops [list $output $ox [expr {$bus_y - 0.625}] down]
+    rect metal3 [expr {$ox - 0.25}] [expr {$cy - 1.0}] [expr {$ox + 0.25}] [expr {$cy + 0.25}]
+    rect via3 [expr {$ox - 0.16}] [expr {$cy - 0.16}] [expr {$ox + 0.16}] [expr {$cy + 0.16}]
+    rect via2 [expr {$ox - 0.14}] [expr {$cy - 0.95}] [expr {$ox + 0.14}] [expr {$cy - 0.67}]
+    rect metal2 [expr {$ox - 0.14}] [expr {$cy - 0.995}] [expr {$ox + 0.14}] [expr {$cy - 0.625}]
+    lappend drops [list $output $ox [expr {$cy - 0.625}] down]
     return $drops
 }
 
@@ -466,78 +491,7 @@ proc draw_single {name ix iy} {
     return [list [list $lower $rx [expr {$y + $ay1 + 0.29}] down] [list $upper [expr {$rx + 1.0}] [expr {$vy + 0.26}] down]]
 }
 
-# ROW CONTENTS
-set named {}
-foreach row $row_plan {
-    foreach pattern [lindex $row 1] { if {$pattern ne "*"} { lappend named $pattern } }
-}
-set rows {}
-foreach row $row_plan {
-    lassign $row type patterns
-    set members {}
-    if {$patterns eq "*"} {
-        foreach unit $mos_units {
-            if {[lindex $unit 2] eq $type && [lindex $unit 0] ni $named} { lappend members $unit }
-        }
-    } else {
-        foreach pattern $patterns {
-            foreach unit $mos_units {
-                if {[lindex $unit 0] eq $pattern} {
-                    if {[lindex $unit 2] ne $type} { error "[lindex $unit 0] is not a $type" }
-                    lappend members $unit
-                }
-            }
-        }
-    }
-    lappend rows [list $type $patterns $members]
-}
-# split the shared rows evenly
-foreach type {pfet nfet} {
-    set slots {}
-    set pool {}
-    set index 0
-    foreach row $rows {
-        if {[lindex $row 0] eq $type && [lindex $row 1] eq "*"} { lappend slots $index; set pool [lindex $row 2] }
-        incr index
-    }
-    if {[llength $slots] == 0} continue
-    set total 0.0
-    foreach unit $pool { set total [expr {$total + [lindex [dict get [cell_shapes [lindex $unit 3]] bbox] 2] - [lindex [dict get [cell_shapes [lindex $unit 3]] bbox] 0]}] }
-    set share [expr {$total / [llength $slots]}]
-    set slot 0
-    set sum 0.0
-    set parts [lrepeat [llength $slots] {}]
-    foreach unit $pool {
-        lassign [dict get [cell_shapes [lindex $unit 3]] bbox] x1 y1 x2 y2
-        if {$sum >= $share * ($slot + 1) && $slot < [llength $slots] - 1} { incr slot }
-        lset parts $slot [concat [lindex $parts $slot] [list $unit]]
-        set sum [expr {$sum + $x2 - $x1}]
-    }
-    foreach slot_row $slots part $parts { lset rows $slot_row 2 $part }
-}
-set placed_units 0
-foreach row $rows { incr placed_units [llength [lindex $row 2]] }
-if {$placed_units != [llength $mos_units]} { error "rows place $placed_units of [llength $mos_units] transistor units" }
-
-# PLACEMENT
-load $cell
-box values 0 0 0 0
-
-# row contents in x, heights for the stack
-set row_items {}
-foreach row $rows {
-    lassign $row type patterns members
-    set x 0.0
-    set items {}
-    set height 0.0
-    foreach unit $members {
-        lassign [dict get [cell_shapes [lindex $unit 3]] bbox] x1 y1 x2 y2
-        lappend items [list $unit $x]
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
-        set height [expr {max($height, $y2 - $y1)}]
-    }
-    lappend row_items [list $type $items $height $x]
-}
+# PASSIVE ROW
 set passive_items {}
 set x 0.0
 set passive_height 0.0
@@ -545,7 +499,9 @@ foreach name $passive_plan {
     if {[string match array:* $name]} {
         set stage [string range $name 6 end]
         set g [array_geometry $stage]
-        lappend passive_items [list array $stage $x]
+        set unit_def [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+            w [lindex [dict get $array_units $stage:size] 0] l [lindex [dict get $array_units $stage:size] 1]]
+        lappend passive_items [list array $stage $x $unit_def]
         set x [expr {$x + [dict get $g width] + $item_gap}]
         set passive_height [expr {max($passive_height, [dict get $g height])}]
     } else {
@@ -555,206 +511,325 @@ foreach name $passive_plan {
         set passive_height [expr {max($passive_height, $h)}]
     }
 }
-set passive_width $x
+set passive_width [expr {$x - $item_gap}]
 
-# nets each row brings down and up
-proc row_nets {terms dir} {
-    set nets {}
-    foreach t $terms { if {[lindex $t 3] eq $dir && [lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
-    return $nets
-}
-proc mos_row_terms {items y} {
-    set terms {}
-    foreach item $items {
-        lassign $item unit x
-        lassign [dict get [cell_shapes [lindex $unit 3]] bbox] x1 y1
-        lappend terms {*}[mos_terminals $unit [expr {$x - $x1}] [expr {$y - $y1}]]
+proc passive_drops {base} {
+    global passive_items
+    set drops {}
+    foreach item $passive_items {
+        lassign $item kind name x unit_def
+        if {$kind eq "array"} {
+            lappend drops {*}[draw_array $name $x $base $unit_def]
+        } else {
+            lappend drops {*}[draw_single $name $x $base]
+        }
     }
-    return $terms
+    return $drops
 }
 
-# stack from the bottom: channel, row, channel, row, ..., capacitors
-set row_count [llength $row_items]
-set y 0.0
-set channels {}
-set bases [lrepeat $row_count 0]
-set below_up {}
-for {set index [expr {$row_count - 1}]} {$index >= 0} {incr index -1} {
-    lassign [lindex $row_items $index] type items height
-    set down [row_nets [mos_row_terms $items 0] down]
-    set start [expr {$y + $channel_margin}]
-    set lower [expr {[llength $below_up]}]
-    set upper_start [expr {$start + $lower * $track_pitch + ($lower > 0 ? $group_gap : 0)}]
-    set top [expr {$upper_start + ([llength $down] - 1) * $track_pitch + $channel_margin + 0.3}]
-    lappend channels [list $start $below_up $upper_start $down]
-    lset bases $index $top
-    set y [expr {$top + $height}]
-    set below_up [row_nets [mos_row_terms $items 0] up]
+# ROW CONTENTS
+set named {}
+foreach row $row_plan {
+    foreach pattern [lindex $row 1] { if {$pattern ne "|"} { lappend named $pattern } }
 }
-set start [expr {$y + $channel_margin}]
-set lower [llength $below_up]
-set upper_start [expr {$start + $lower * $track_pitch + $group_gap}]
-# the capacitor drops are known only once drawn, so their group is sized from the nets
-set passive_down {}
-foreach item $passive_items {
-    lassign $item kind name
-    if {$kind eq "array"} {
-        set g [array_geometry $name]
-        foreach net [concat [dict get $g output] [dict get $g bottoms]] { if {$net ni $passive_down} { lappend passive_down $net } }
-    } else {
-        foreach net [lrange [lindex [dict get $singles $name] 1] 0 1] { if {$net ni $passive_down} { lappend passive_down $net } }
+set rows {}
+foreach row $row_plan {
+    lassign $row type patterns
+    set groups {left {} right {}}
+    set side left
+    foreach pattern $patterns {
+        if {$pattern eq "|"} { set side right; continue }
+        set hits 0
+        foreach unit $mos_units {
+            if {[lindex $unit 0] eq $pattern} {
+                if {[lindex $unit 2] ne $type} { error "[lindex $unit 0] is not a $type" }
+                dict lappend groups $side $unit
+                incr hits
+            }
+        }
+        if {!$hits} { error "no device $pattern in the cell" }
     }
+    set items {}
+    set cursor 0.0
+    foreach unit [dict get $groups left] {
+        lappend items [list $unit $cursor]
+        set cursor [expr {$cursor + [width_of [lindex $unit 3]] + $device_gap}]
+    }
+    set right_width 0.0
+    foreach unit [dict get $groups right] { set right_width [expr {$right_width + [width_of [lindex $unit 3]] + $device_gap}] }
+    set start [expr {$passive_width - $right_width + $device_gap}]
+    if {$start < $cursor} { error "row of $type is wider than the capacitors" }
+    foreach unit [dict get $groups right] {
+        lappend items [list $unit $start]
+        set start [expr {$start + [width_of [lindex $unit 3]] + $device_gap}]
+    }
+    lappend rows [list $type $items]
 }
-set passive_base [expr {$upper_start + ([llength $passive_down] - 1) * $track_pitch + $channel_margin + 0.3}]
-lappend channels [list $start $below_up $upper_start $passive_down]
 
-# draw the transistors
-set terminals {}
-array set wells {}
-foreach row $row_items base $bases {
+# shared pairs, filled group by group
+set group_order {}
+set group_units [dict create]
+foreach unit $mos_units {
+    if {[lindex $unit 0] in $named} continue
+    set group [lindex $unit 5]
+    if {$group ni $group_order} { lappend group_order $group }
+    dict lappend group_units $group $unit
+}
+set total 0.0
+foreach group $group_order {
+    set widths {pfet 0.0 nfet 0.0}
+    foreach unit [dict get $group_units $group] {
+        dict set widths [lindex $unit 2] [expr {[dict get $widths [lindex $unit 2]] + [width_of [lindex $unit 3]] + $device_gap}]
+    }
+    dict set group_width $group [expr {max([dict get $widths pfet], [dict get $widths nfet])}]
+    set total [expr {$total + [dict get $group_width $group]}]
+}
+set share [expr {$total / $shared_pairs}]
+set pair 0
+set cursor 0.0
+set pair_items [lrepeat $shared_pairs {pfet {} nfet {}}]
+foreach group $group_order {
+    if {$cursor > 0 && $cursor + [dict get $group_width $group] / 2 > $share && $pair < $shared_pairs - 1} {
+        incr pair
+        set cursor 0.0
+    }
+    set at [dict create pfet $cursor nfet $cursor]
+    foreach unit [dict get $group_units $group] {
+        set type [lindex $unit 2]
+        set entry [lindex $pair_items $pair]
+        dict lappend entry $type [list $unit [dict get $at $type]]
+        lset pair_items $pair $entry
+        dict set at $type [expr {[dict get $at $type] + [width_of [lindex $unit 3]] + $device_gap}]
+    }
+    set cursor [expr {max([dict get $at pfet], [dict get $at nfet])}]
+}
+foreach entry $pair_items {
+    lappend rows [list pfet [dict get $entry pfet]]
+    lappend rows [list nfet [dict get $entry nfet]]
+}
+set placed_units 0
+foreach row $rows { incr placed_units [llength [lindex $row 1]] }
+if {$placed_units != [llength $mos_units]} { error "rows place $placed_units of [llength $mos_units] transistor units" }
+
+# Rows from the bottom up; row k sits on channel k, and channel n lies under the capacitors.
+set rows [lreverse $rows]
+set row_count [llength $rows]
+set row_terms {}
+set row_heights {}
+foreach row $rows {
     lassign $row type items
+    set terms {}
+    set height 0.0
     foreach item $items {
         lassign $item unit x
-        lassign $unit name instance utype def
+        lassign [dict get [cell_shapes [lindex $unit 3]] bbox] x1 y1 x2 y2
+        lappend terms {*}[mos_terminals $unit [expr {$x - $x1}] [expr {-$y1}]]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    lappend row_terms $terms
+    lappend row_heights $height
+}
+set drawing 0
+lappend row_terms [passive_drops 0.0]
+set drawing 1
+
+# ROUTES
+# Each channel has a lower group of metal1 tracks for the gates of the row below and an upper
+# group for the diffusions and rings of the row above. Metal2 risers meet their track, and a
+# metal2 spine joins the tracks of a net that appears in more than one group, placed where
+# no riser of the rows it crosses is near.
+set group_terms [dict create]
+for {set k 0} {$k <= $row_count} {incr k} {
+    foreach t [lindex $row_terms $k] {
+        lassign $t net tx ty dir
+        if {$dir eq "down"} { set id $k,upper,$net } else { set id [expr {$k + 1}],lower,$net }
+        dict lappend group_terms $id $tx
+        dict lappend net_groups $net $id
+    }
+}
+set x_low 0.0
+set x_high $passive_width
+set spines [dict create]
+set spine_list {}
+set edge_left 0
+set edge_right 0
+set nets_by_priority {}
+foreach net $near_nets { if {[dict exists $net_groups $net]} { lappend nets_by_priority $net } }
+foreach net [lsort [dict keys $net_groups]] { if {$net ni $nets_by_priority} { lappend nets_by_priority $net } }
+foreach net $nets_by_priority {
+    set ids [lsort -unique [dict get $net_groups $net]]
+    if {[llength $ids] < 2} continue
+    set channels [lmap id $ids {lindex [split $id ,] 0}]
+    set kmin [tcl::mathfunc::min {*}$channels]
+    set kmax [tcl::mathfunc::max {*}$channels]
+    set blocked {}
+    for {set k [expr {max(0, $kmin - 1)}]} {$k <= $kmax} {incr k} {
+        foreach t [lindex $row_terms $k] { lappend blocked [lindex $t 1] }
+    }
+    foreach spine $spine_list {
+        lassign $spine sx a b
+        if {$a <= $kmax && $b >= $kmin} { lappend blocked $sx }
+    }
+    set xs {}
+    foreach id $ids { lappend xs {*}[dict get $group_terms $id] }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set blocked [lsort -real [concat $blocked [list [expr {$x_low - $spine_clearance}] [expr {$x_high + $spine_clearance}]]]]
+    set best ""
+    for {set i 0} {$i < [llength $blocked] - 1} {incr i} {
+        set lo [expr {[lindex $blocked $i] + $spine_clearance}]
+        set hi [expr {[lindex $blocked [expr {$i + 1}]] - $spine_clearance}]
+        if {$lo > $hi} continue
+        set candidate [expr {min(max($mean, $lo), $hi)}]
+        if {$best eq "" || abs($candidate - $mean) < abs($best - $mean)} { set best $candidate }
+    }
+    if {$best eq ""} {
+        if {$mean < ($x_low + $x_high) / 2} {
+            set best [expr {$x_low - 1.0 - $edge_left * $spine_pitch}]
+            incr edge_left
+        } else {
+            set best [expr {$x_high + 1.0 + $edge_right * $spine_pitch}]
+            incr edge_right
+        }
+    }
+    set best [expr {round($best * 200) / 200.0}]
+    dict set spines $net $best
+    lappend spine_list [list $best $kmin $kmax]
+    foreach id $ids { dict lappend group_terms $id $best }
+}
+
+# tracks packed from the edge next to their row, the nets routed first taking the nearest
+set track_of [dict create]
+set group_tracks [dict create]
+dict for {id xs} $group_terms {
+    lassign [split $id ,] k group
+    dict lappend group_members $k,$group $id
+}
+dict for {key ids} $group_members {
+    set spans {}
+    foreach id $ids {
+        set net [join [lrange [split $id ,] 2 end] ,]
+        set xs [dict get $group_terms $id]
+        set rank [lsearch $near_nets $net]
+        if {$rank < 0} { set rank 1000 }
+        lappend spans [list $id [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $rank]
+    }
+    set spans [lsort -integer -index 3 [lsort -real -index 1 $spans]]
+    set ends {}
+    foreach span $spans {
+        lassign $span id lo hi
+        set slot -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            set free 1
+            foreach used [lindex $ends $t] {
+                if {$lo < [lindex $used 1] + $track_end_gap && $hi > [lindex $used 0] - $track_end_gap} { set free 0; break }
+            }
+            if {$free} { set slot $t; break }
+        }
+        if {$slot < 0} { lappend ends {}; set slot [expr {[llength $ends] - 1}] }
+        lset ends $slot [concat [lindex $ends $slot] [list [list $lo $hi]]]
+        dict set track_of $id [list $slot $lo $hi]
+    }
+    dict set group_tracks $key [llength $ends]
+}
+proc tracks_in {key} {
+    global group_tracks
+    return [expr {[dict exists $group_tracks $key] ? [dict get $group_tracks $key] : 0}]
+}
+
+# channel and row heights, from the bottom
+set y 0.0
+set row_base {}
+set channel_lower {}
+set channel_upper {}
+for {set k 0} {$k <= $row_count} {incr k} {
+    set lower [tracks_in $k,lower]
+    set upper [tracks_in $k,upper]
+    set start [expr {$y + $channel_margin}]
+    set upper_start [expr {$start + $lower * $track_pitch + ($lower > 0 ? $group_gap : 0)}]
+    set top [expr {$upper_start + max($upper - 1, 0) * $track_pitch + $channel_margin + 0.3}]
+    lappend channel_lower $start
+    lappend channel_upper [expr {$upper_start + max($upper - 1, 0) * $track_pitch}]
+    lappend row_base $top
+    if {$k < $row_count} { set y [expr {$top + [lindex $row_heights $k]}] }
+}
+proc track_y {id} {
+    global track_of channel_lower channel_upper track_pitch
+    lassign [split $id ,] k group
+    set slot [lindex [dict get $track_of $id] 0]
+    if {$group eq "lower"} { return [expr {[lindex $channel_lower $k] + $slot * $track_pitch}] }
+    return [expr {[lindex $channel_upper $k] - $slot * $track_pitch}]
+}
+
+# PLACEMENT
+load $cell
+box values 0 0 0 0
+array set wells {}
+for {set k 0} {$k < $row_count} {incr k} {
+    lassign [lindex $rows $k] type items
+    set base [lindex $row_base $k]
+    foreach item $items {
+        lassign $item unit x
+        set def [lindex $unit 3]
         set shape [cell_shapes $def]
         lassign [dict get $shape bbox] x1 y1
-        place $def [string map {/ _} $instance] $x $base
-        set ox [expr {$x - $x1}]
-        set oy [expr {$base - $y1}]
+        place $def [string map {/ _} [lindex $unit 1]] $x $base
         if {[dict exists $shape nwell]} {
             foreach r [dict get $shape nwell] {
                 lassign $r a b c d
-                lappend wells($base) [list [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}]]
+                lappend wells($k) [list [expr {$a + $x - $x1}] [expr {$b + $base - $y1}] [expr {$c + $x - $x1}] [expr {$d + $base - $y1}]]
             }
         }
-        set unit_terms [mos_terminals $unit $ox $oy]
-        foreach t $unit_terms {
-            lassign $t net tx ty dir
-            if {$dir eq "down"} {
+    }
+}
+foreach k [array names wells] { rect nwell {*}[bounds $wells($k)] }
+set passive_terms [passive_drops [lindex $row_base $row_count]]
+
+# risers and the vias at their terminals
+for {set k 0} {$k <= $row_count} {incr k} {
+    if {$k < $row_count} {
+        set base [lindex $row_base $k]
+        set terms [lindex $row_terms $k]
+    } else {
+        set base 0.0
+        set terms $passive_terms
+    }
+    foreach t $terms {
+        lassign $t net tx ty dir
+        set ty [expr {$ty + $base}]
+        if {$dir eq "down"} {
+            set track [track_y $k,upper,$net]
+            if {$k < $row_count} {
                 rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
                 rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$ty + 0.29}]
-                lappend terminals [list $net $tx [expr {$ty + 0.29}] down $base]
-            } else {
-                rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
-                rect metal1 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.26}]
-                lappend terminals [list $net $tx [expr {$ty - 0.03}] up $base]
+                set ty [expr {$ty + 0.29}]
             }
+            rect metal2 [expr {$tx - 0.13}] [expr {$track - 0.16}] [expr {$tx + 0.13}] $ty
+        } else {
+            set track [track_y [expr {$k + 1}],lower,$net]
+            rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
+            rect metal1 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.26}]
+            rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$track + 0.16}]
         }
+        rect via1 [expr {$tx - 0.13}] [expr {$track - 0.13}] [expr {$tx + 0.13}] [expr {$track + 0.13}]
     }
 }
-foreach base [array names wells] { rect nwell {*}[bounds $wells($base)] }
 
-# draw the capacitors and the resistor
-foreach item $passive_items {
-    lassign $item kind name x
-    if {$kind eq "array"} {
-        set unit_def [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-            w [lindex [dict get $array_units $name:size] 0] l [lindex [dict get $array_units $name:size] 1]]
-        set drops [draw_array $name $x $passive_base $unit_def]
-    } else {
-        set drops [draw_single $name $x $passive_base]
-    }
-    foreach drop $drops { lappend terminals [concat $drop passive] }
-}
-
-# ROUTES
-# Every channel holds one metal1 track for each net in each of its two groups: the lower
-# group takes the gates of the row below, the upper group the drains, sources and rings of
-# the row above. Metal2 risers meet their track, and metal2 spines at either side join the
-# tracks of a net.
-set tracks {}
-set index 0
-set keys_above [concat [lreverse $bases] passive]
-foreach channel $channels {
-    lassign $channel start lower_nets upper_start upper_nets
-    set above [lindex $keys_above $index]
-    set below [expr {$index > 0 ? [lindex $keys_above [expr {$index - 1}]] : "none"}]
-    set position 0
-    foreach net $lower_nets {
-        dict set tracks $below,up,$net [expr {$start + $position * $track_pitch}]
-        incr position
-    }
-    set position 0
-    foreach net $upper_nets {
-        dict set tracks $above,down,$net [expr {$upper_start + $position * $track_pitch}]
-        incr position
-    }
-    incr index
-}
-
-set extent [dict create]
-set x_min 1e9
-set x_max -1e9
-foreach t $terminals {
-    lassign $t net tx ty dir key
-    set x_min [expr {min($x_min, $tx)}]
-    set x_max [expr {max($x_max, $tx)}]
-}
-foreach row $row_items { set x_max [expr {max($x_max, [lindex $row 3])}] }
-set x_min [expr {min($x_min, 0.0)}]
-set x_max [expr {max($x_max, $passive_width)}]
-
-# risers
-foreach t $terminals {
-    lassign $t net tx ty dir key
-    set track [dict get $tracks $key,$dir,$net]
-    if {$dir eq "down"} {
-        rect metal2 [expr {$tx - 0.13}] [expr {$track - 0.16}] [expr {$tx + 0.13}] $ty
-    } else {
-        rect metal2 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$track + 0.16}]
-    }
-    rect via1 [expr {$tx - 0.13}] [expr {$track - 0.13}] [expr {$tx + 0.13}] [expr {$track + 0.13}]
-    dict lappend extent $key,$dir,$net $tx
-}
-
-# spines
-set net_tracks [dict create]
-dict for {id y} $tracks {
+# tracks and spines
+set spine_span [dict create]
+dict for {id placement} $track_of {
+    lassign $placement slot lo hi
     set net [join [lrange [split $id ,] 2 end] ,]
-    dict lappend net_tracks $net $id
-}
-set spine_nets {}
-dict for {net ids} $net_tracks {
-    if {[llength $ids] > 1} { lappend spine_nets $net }
-}
-set ordered {}
-foreach net $near_nets { if {$net in $spine_nets} { lappend ordered $net } }
-foreach net [lsort $spine_nets] { if {$net ni $ordered} { lappend ordered $net } }
-set middle [expr {($x_min + $x_max) / 2}]
-set left_count 0
-set right_count 0
-set spine_x [dict create]
-foreach net $ordered {
-    set xs {}
-    foreach id [dict get $net_tracks $net] { if {[dict exists $extent $id]} { lappend xs {*}[dict get $extent $id] } }
-    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    if {$mean < $middle} {
-        dict set spine_x $net [expr {$x_min - $spine_margin - $left_count * $spine_pitch}]
-        incr left_count
-    } else {
-        dict set spine_x $net [expr {$x_max + $spine_margin + $right_count * $spine_pitch}]
-        incr right_count
-    }
-}
-
-# tracks
-dict for {id y} $tracks {
-    if {![dict exists $extent $id]} continue
-    set net [join [lrange [split $id ,] 2 end] ,]
-    set xs [dict get $extent $id]
-    if {[dict exists $spine_x $net]} {
-        set sx [dict get $spine_x $net]
-        lappend xs $sx
+    set y [track_y $id]
+    rect metal1 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
+    if {[dict exists $spines $net]} {
+        set sx [dict get $spines $net]
         rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+        dict lappend spine_span $net $y
     }
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    rect metal1 $low [expr {$y - 0.13}] $high [expr {$y + 0.13}]
-    dict set track_span $id [list $low $y]
+    dict lappend net_tracks $net [list $lo $y]
 }
-dict for {net sx} $spine_x {
-    set ys {}
-    foreach id [dict get $net_tracks $net] { if {[dict exists $extent $id]} { lappend ys [dict get $tracks $id] } }
+dict for {net ys} $spine_span {
+    set sx [dict get $spines $net]
     rect metal2 [expr {$sx - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$sx + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
 }
 
@@ -762,10 +837,8 @@ dict for {net sx} $spine_x {
 set order 0
 foreach port $ports {
     incr order
-    set found ""
-    foreach id [dict get $net_tracks $port] { if {[dict exists $track_span $id]} { set found $id; break } }
-    if {$found eq ""} { error "port $port has no track" }
-    lassign [dict get $track_span $found] lx ly
+    if {![dict exists $net_tracks $port]} { error "port $port has no track" }
+    lassign [lindex [dict get $net_tracks $port] 0] lx ly
     box values [um [expr {$lx + 0.05}]] [um [expr {$ly - 0.13}]] [um [expr {$lx + 0.25}]] [um [expr {$ly + 0.13}]]
     label $port c metal1
     port make $order

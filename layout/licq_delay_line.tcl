@@ -3,7 +3,8 @@ set source [file normalize [file join [file dirname [info script]] .. cells $cel
 
 # PITCHES
 set finger_max 4.0          ;# widest single finger, um
-set device_gap 0.8          ;# room for a metal2 spine between devices
+set device_gap 0.7          ;# room for a metal2 spine between devices, 0.38 um between implants
+set strip_height 0.8        ;# substrate or well tap under each row
 set track_pitch 0.5
 set track_end_gap 0.4
 set group_gap 0.5
@@ -16,7 +17,7 @@ set unit_pitch_y 3.6
 set plate_clearance 1.4     ;# bottom plate to other metal3 (capm.2b_a)
 set plate_track_pitch 0.4
 set bar_pitch 0.8
-set array_columns 10
+set array_columns {12 11 10 9 8 7 6}  ;# the first with fewest spare places is taken
 
 # Nets routed first, onto the nearest tracks and spines
 set near_nets {node_a node_b xstage_a/plate0 xstage_a/plate1 xstage_a/plate2 xstage_a/plate3
@@ -188,7 +189,7 @@ foreach device $devices {
             set copies [expr {[dict exists $params m] ? [dict get $params m] : 1}]
             set width [format %.3f [expr {$w / $fingers}]]
             set def [magic::gencell_makecell sky130::$model w $width l [dict get $params l] nf 1 \
-                topc 1 botc 0 guard 1 viagl 100]
+                topc 1 botc 0 guard 0]
             for {set index 0} {$index < $copies * $fingers} {incr index} {
                 lappend mos_units [list $name ${name}_$index $type $def $nets $group]
             }
@@ -210,26 +211,19 @@ foreach device $devices {
     }
 }
 
-# Terminals of a transistor at origin (x, y): the ring and both diffusions leave downwards
-# from a via1 at the foot of their contact, the gate upwards from its top contact.
+# Terminals of a transistor at origin (x, y): both diffusions leave downwards from a via1 at
+# the foot of their contact, the gate upwards from its top contact. The body is the row tap.
 proc mos_terminals {unit x y} {
     lassign $unit name instance type def nets
     lassign $nets drain gate sourcenet body
+    set expected [expr {$type eq "nfet" ? "vss" : "vdd"}]
+    if {$body ne $expected} { error "$name has its body on $body, but its row tap is $expected" }
     set shape [cell_shapes $def]
-    set contacts [lsort -real -index 0 [dict get $shape viali]]
-    set ring_x [lindex $contacts 0 0]
-    set ring {}
-    set inner {}
-    foreach c $contacts {
-        if {[lindex $c 0] == $ring_x} { lappend ring $c } else { lappend inner $c }
-    }
-    set inner [lsort -real -index 1 $inner]
+    set inner [lsort -real -index 1 [dict get $shape viali]]
     set gate_contact [lindex $inner end]
     set columns [lsort -real -index 0 [lrange $inner 0 end-1]]
     if {[llength $columns] != 2} { error "unexpected contacts in $def" }
     set terminals {}
-    lassign [bounds $ring] rx1 ry1 rx2
-    lappend terminals [list $body [expr {$x + ($rx1 + $rx2) / 2}] [expr {$y + $ry1}] down]
     foreach column $columns net [list $drain $sourcenet] {
         lassign $column cx1 cy1 cx2
         lappend terminals [list $net [expr {$x + ($cx1 + $cx2) / 2}] [expr {$y + $cy1}] down]
@@ -295,7 +289,11 @@ proc array_geometry {stage} {
     global array_units array_columns unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
     set units [dict get $array_units $stage]
     set total [llength $units]
-    set columns $array_columns
+    set columns ""
+    foreach candidate $array_columns {
+        set spare [expr {int(ceil(double($total) / $candidate)) * $candidate - $total}]
+        if {$columns eq "" || $spare < $best_spare} { set columns $candidate; set best_spare $spare }
+    }
     set rows [expr {int(ceil(double($total) / $columns))}]
     set tops {}
     set netlist {}
@@ -372,12 +370,15 @@ proc draw_array {stage ax ay def} {
     # Metal4 lanes run over the active units of each column, where the bottom plates shield
     # them, and meet one collector in the middle row gap.
     set middle [expr {($rows + 1) / 2}]
+    set lanes {}
     set collector_y [expr {$y0 + ($middle + 0.5) * $py}]
     for {set c 1} {$c <= $columns} {incr c} {
         set active_rows {}
         for {set r 1} {$r <= $rows} {incr r} {
             if {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]} { lappend active_rows $r }
         }
+        if {$active_rows eq ""} continue
+        lappend lanes [expr {$x0 + $c * $px - 0.73}]
         set low [tcl::mathfunc::min {*}$active_rows]
         set high [tcl::mathfunc::max {*}$active_rows]
         if {[llength $active_rows] != $high - $low + 1 || $low > $middle || $high <= $middle} {
@@ -386,8 +387,8 @@ proc draw_array {stage ax ay def} {
         set lane [expr {$x0 + $c * $px - 0.73}]
         rect metal4 [expr {$lane - 0.2}] [expr {$y0 + $low * $py - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $high * $py + 0.2}]
     }
-    set first_lane [expr {$x0 + $px - 0.73}]
-    set last_lane [expr {$x0 + $columns * $px - 0.73}]
+    set first_lane [lindex $lanes 0]
+    set last_lane [lindex $lanes end]
     # bottom plate bars
     set drops {}
     set bar_bottom [expr {$bottom - 1.5}]
@@ -611,6 +612,29 @@ set placed_units 0
 foreach row $rows { incr placed_units [llength [lindex $row 1]] }
 if {$placed_units != [llength $mos_units]} { error "rows place $placed_units of [llength $mos_units] transistor units" }
 
+# Each row stands on a tap strip that runs its whole length, tapped at its left end.
+proc row_strip {items} {
+    set x1 1e9
+    set x2 -1e9
+    foreach item $items {
+        lassign $item unit x
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x + [width_of [lindex $unit 3]])}]
+    }
+    return [list [expr {$x1 - 0.9}] [expr {$x2 + 0.3}]]
+}
+proc draw_strip {type items base} {
+    lassign [row_strip $items] x1 x2
+    set diff [expr {$type eq "nfet" ? "psubdiff" : "nsubdiff"}]
+    set cont [expr {$type eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diff $x1 [expr {$base + 0.08}] $x2 [expr {$base + 0.5}]
+    rect $cont [expr {$x1 + 0.13}] [expr {$base + 0.205}] [expr {$x2 - 0.13}] [expr {$base + 0.375}]
+    rect locali [expr {$x1 + 0.05}] [expr {$base + 0.125}] [expr {$x2 - 0.05}] [expr {$base + 0.455}]
+    rect viali [expr {$x1 + 0.13}] [expr {$base + 0.205}] [expr {$x2 - 0.13}] [expr {$base + 0.375}]
+    rect metal1 [expr {$x1 + 0.07}] [expr {$base + 0.175}] [expr {$x2 - 0.07}] [expr {$base + 0.405}]
+    return [list $x1 [expr {$base + 0.08}] $x2 [expr {$base + 0.5}]]
+}
+
 # Rows from the bottom up; row k sits on channel k, and channel n lies under the capacitors.
 set rows [lreverse $rows]
 set row_count [llength $rows]
@@ -623,9 +647,11 @@ foreach row $rows {
     foreach item $items {
         lassign $item unit x
         lassign [dict get [cell_shapes [lindex $unit 3]] bbox] x1 y1 x2 y2
-        lappend terms {*}[mos_terminals $unit [expr {$x - $x1}] [expr {-$y1}]]
-        set height [expr {max($height, $y2 - $y1)}]
+        lappend terms {*}[mos_terminals $unit [expr {$x - $x1}] [expr {$strip_height - $y1}]]
+        set height [expr {max($height, $y2 - $y1 + $strip_height)}]
     }
+    lassign [row_strip $items] strip_x1 strip_x2
+    lappend terms [list [expr {$type eq "nfet" ? "vss" : "vdd"}] [expr {$strip_x1 + 0.3}] 0.16 down]
     lappend row_terms $terms
     lappend row_heights $height
 }
@@ -772,14 +798,17 @@ for {set k 0} {$k < $row_count} {incr k} {
         set def [lindex $unit 3]
         set shape [cell_shapes $def]
         lassign [dict get $shape bbox] x1 y1
-        place $def [string map {/ _} [lindex $unit 1]] $x $base
+        set y [expr {$base + $strip_height}]
+        place $def [string map {/ _} [lindex $unit 1]] $x $y
         if {[dict exists $shape nwell]} {
             foreach r [dict get $shape nwell] {
                 lassign $r a b c d
-                lappend wells($k) [list [expr {$a + $x - $x1}] [expr {$b + $base - $y1}] [expr {$c + $x - $x1}] [expr {$d + $base - $y1}]]
+                lappend wells($k) [list [expr {$a + $x - $x1}] [expr {$b + $y - $y1}] [expr {$c + $x - $x1}] [expr {$d + $y - $y1}]]
             }
         }
     }
+    lassign [draw_strip $type $items $base] sx1 sy1 sx2 sy2
+    if {$type eq "pfet"} { lappend wells($k) [list [expr {$sx1 - 0.2}] [expr {$sy1 - 0.2}] [expr {$sx2 + 0.2}] [expr {$sy2 + 0.2}]] }
 }
 foreach k [array names wells] { rect nwell {*}[bounds $wells($k)] }
 set passive_terms [passive_drops [lindex $row_base $row_count]]

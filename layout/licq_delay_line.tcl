@@ -3,7 +3,7 @@ set source [file normalize [file join [file dirname [info script]] .. cells $cel
 
 # PITCHES
 set finger_max 4.0          ;# widest single finger, um
-set device_gap 0.7          ;# room for a metal2 spine between devices, 0.38 um between implants
+set slot_pitch 1.5          ;# transistors sit on slots; spines run on the slot edges
 set strip_height 0.8        ;# substrate or well tap under each row
 set track_pitch 0.5
 set track_end_gap 0.4
@@ -173,6 +173,35 @@ proc place {def name x y} {
 proc width_of {def} {
     lassign [dict get [cell_shapes $def] bbox] x1 y1 x2 y2
     return [expr {$x2 - $x1}]
+}
+
+# A transistor takes enough slots to keep 0.35 um to the slot edge for its implant, and its
+# risers 0.45 um from the edge for a spine.
+proc core_of {def} {
+    set rects {}
+    dict for {layer found} [cell_shapes $def] {
+        if {$layer ni {nwell bbox}} { lappend rects {*}$found }
+    }
+    return [bounds $rects]
+}
+proc slots_of {def} {
+    global slot_pitch
+    lassign [core_of $def] x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2}]
+    set half [expr {($x2 - $x1) / 2}]
+    set reach 0.0
+    foreach c [dict get [cell_shapes $def] viali] {
+        set reach [expr {max($reach, abs(([lindex $c 0] + [lindex $c 2]) / 2 - $centre))}]
+    }
+    set count 1
+    while {$half + 0.35 > $count * $slot_pitch / 2 || $reach + 0.45 > $count * $slot_pitch / 2} { incr count }
+    return $count
+}
+proc item_x {def slot} {
+    global slot_pitch
+    lassign [core_of $def] x1 y1 x2 y2
+    lassign [dict get [cell_shapes $def] bbox] bx1
+    return [expr {($slot + [slots_of $def] / 2.0) * $slot_pitch - ($x1 + $x2) / 2 + $bx1}]
 }
 
 # UNITS
@@ -551,18 +580,18 @@ foreach row $row_plan {
         if {!$hits} { error "no device $pattern in the cell" }
     }
     set items {}
-    set cursor 0.0
+    set cursor 0
     foreach unit [dict get $groups left] {
-        lappend items [list $unit $cursor]
-        set cursor [expr {$cursor + [width_of [lindex $unit 3]] + $device_gap}]
+        lappend items [list $unit [item_x [lindex $unit 3] $cursor]]
+        incr cursor [slots_of [lindex $unit 3]]
     }
-    set right_width 0.0
-    foreach unit [dict get $groups right] { set right_width [expr {$right_width + [width_of [lindex $unit 3]] + $device_gap}] }
-    set start [expr {$passive_width - $right_width + $device_gap}]
+    set right_slots 0
+    foreach unit [dict get $groups right] { incr right_slots [slots_of [lindex $unit 3]] }
+    set start [expr {int(floor($passive_width / $slot_pitch)) - $right_slots}]
     if {$start < $cursor} { error "row of $type is wider than the capacitors" }
     foreach unit [dict get $groups right] {
-        lappend items [list $unit $start]
-        set start [expr {$start + [width_of [lindex $unit 3]] + $device_gap}]
+        lappend items [list $unit [item_x [lindex $unit 3] $start]]
+        incr start [slots_of [lindex $unit 3]]
     }
     lappend rows [list $type $items]
 }
@@ -576,31 +605,31 @@ foreach unit $mos_units {
     if {$group ni $group_order} { lappend group_order $group }
     dict lappend group_units $group $unit
 }
-set total 0.0
+set total 0
 foreach group $group_order {
-    set widths {pfet 0.0 nfet 0.0}
+    set widths {pfet 0 nfet 0}
     foreach unit [dict get $group_units $group] {
-        dict set widths [lindex $unit 2] [expr {[dict get $widths [lindex $unit 2]] + [width_of [lindex $unit 3]] + $device_gap}]
+        dict set widths [lindex $unit 2] [expr {[dict get $widths [lindex $unit 2]] + [slots_of [lindex $unit 3]]}]
     }
     dict set group_width $group [expr {max([dict get $widths pfet], [dict get $widths nfet])}]
     set total [expr {$total + [dict get $group_width $group]}]
 }
-set share [expr {$total / $shared_pairs}]
+set share [expr {double($total) / $shared_pairs}]
 set pair 0
-set cursor 0.0
+set cursor 0
 set pair_items [lrepeat $shared_pairs {pfet {} nfet {}}]
 foreach group $group_order {
-    if {$cursor > 0 && $cursor + [dict get $group_width $group] / 2 > $share && $pair < $shared_pairs - 1} {
+    if {$cursor > 0 && $cursor + [dict get $group_width $group] / 2.0 > $share && $pair < $shared_pairs - 1} {
         incr pair
-        set cursor 0.0
+        set cursor 0
     }
     set at [dict create pfet $cursor nfet $cursor]
     foreach unit [dict get $group_units $group] {
         set type [lindex $unit 2]
         set entry [lindex $pair_items $pair]
-        dict lappend entry $type [list $unit [dict get $at $type]]
+        dict lappend entry $type [list $unit [item_x [lindex $unit 3] [dict get $at $type]]]
         lset pair_items $pair $entry
-        dict set at $type [expr {[dict get $at $type] + [width_of [lindex $unit 3]] + $device_gap}]
+        dict set at $type [expr {[dict get $at $type] + [slots_of [lindex $unit 3]]}]
     }
     set cursor [expr {max([dict get $at pfet], [dict get $at nfet])}]
 }
@@ -699,14 +728,17 @@ foreach net $nets_by_priority {
     set xs {}
     foreach id $ids { lappend xs {*}[dict get $group_terms $id] }
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set blocked [lsort -real [concat $blocked [list [expr {$x_low - $spine_clearance}] [expr {$x_high + $spine_clearance}]]]]
+    set blocked [lsort -real $blocked]
     set best ""
-    for {set i 0} {$i < [llength $blocked] - 1} {incr i} {
-        set lo [expr {[lindex $blocked $i] + $spine_clearance}]
-        set hi [expr {[lindex $blocked [expr {$i + 1}]] - $spine_clearance}]
-        if {$lo > $hi} continue
-        set candidate [expr {min(max($mean, $lo), $hi)}]
-        if {$best eq "" || abs($candidate - $mean) < abs($best - $mean)} { set best $candidate }
+    for {set lane 0} {$lane * $slot_pitch <= $x_high} {incr lane} {
+        set candidate [expr {$lane * $slot_pitch}]
+        if {$best ne "" && abs($candidate - $mean) >= abs($best - $mean)} continue
+        set at [lsearch -sorted -real -bisect $blocked $candidate]
+        set clear 1
+        foreach near [list [lindex $blocked $at] [lindex $blocked [expr {$at + 1}]]] {
+            if {$near ne "" && abs($near - $candidate) < $spine_clearance} { set clear 0 }
+        }
+        if {$clear} { set best $candidate }
     }
     if {$best eq ""} {
         if {$mean < ($x_low + $x_high) / 2} {

@@ -9,8 +9,8 @@ set track_pitch 0.5
 set track_end_gap 0.4
 set group_gap 0.5
 set channel_margin 0.6
-set spine_clearance 0.45    ;# spine centre to riser centre
-set spine_pitch 0.5
+set spine_clearance 0.5     ;# spine via stack to riser, centre to centre
+set spine_pitch 0.7         ;# metal3 spines
 set item_gap 1.5
 set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
 set unit_pitch_y 3.6
@@ -690,9 +690,9 @@ set drawing 1
 
 # ROUTES
 # Each channel has a lower group of metal1 tracks for the gates of the row below and an upper
-# group for the diffusions and rings of the row above. Metal2 risers meet their track, and a
-# metal2 spine joins the tracks of a net that appears in more than one group, placed where
-# no riser of the rows it crosses is near.
+# group for the diffusions and taps of the row above. Metal2 risers meet their track, and a
+# metal3 spine joins the tracks of a net that appears in more than one group, placed next to
+# its terminals where its via stacks clear the risers.
 set group_terms [dict create]
 for {set k 0} {$k <= $row_count} {incr k} {
     foreach t [lindex $row_terms $k] {
@@ -706,8 +706,6 @@ set x_low 0.0
 set x_high $passive_width
 set spines [dict create]
 set spine_list {}
-set edge_left 0
-set edge_right 0
 set nets_by_priority {}
 foreach net $near_nets { if {[dict exists $net_groups $net]} { lappend nets_by_priority $net } }
 foreach net [lsort [dict keys $net_groups]] { if {$net ni $nets_by_priority} { lappend nets_by_priority $net } }
@@ -718,37 +716,35 @@ foreach net $nets_by_priority {
     set kmin [tcl::mathfunc::min {*}$channels]
     set kmax [tcl::mathfunc::max {*}$channels]
     set blocked {}
-    for {set k [expr {max(0, $kmin - 1)}]} {$k <= $kmax} {incr k} {
+    foreach k [lsort -unique -integer $channels] {
+        if {$k > 0} { foreach t [lindex $row_terms [expr {$k - 1}]] { lappend blocked [lindex $t 1] } }
         foreach t [lindex $row_terms $k] { lappend blocked [lindex $t 1] }
     }
+    set blocked [lsort -real $blocked]
+    set neighbours {}
     foreach spine $spine_list {
         lassign $spine sx a b
-        if {$a <= $kmax && $b >= $kmin} { lappend blocked $sx }
+        if {$a <= $kmax && $b >= $kmin} { lappend neighbours $sx }
     }
     set xs {}
     foreach id $ids { lappend xs {*}[dict get $group_terms $id] }
-    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set blocked [lsort -real $blocked]
+    set mean [expr {round([tcl::mathop::+ {*}$xs] / [llength $xs] * 20) / 20.0}]
     set best ""
-    for {set lane 0} {$lane * $slot_pitch <= $x_high} {incr lane} {
-        set candidate [expr {$lane * $slot_pitch}]
-        if {$best ne "" && abs($candidate - $mean) >= abs($best - $mean)} continue
-        set at [lsearch -sorted -real -bisect $blocked $candidate]
-        set clear 1
-        foreach near [list [lindex $blocked $at] [lindex $blocked [expr {$at + 1}]]] {
-            if {$near ne "" && abs($near - $candidate) < $spine_clearance} { set clear 0 }
-        }
-        if {$clear} { set best $candidate }
-    }
-    if {$best eq ""} {
-        if {$mean < ($x_low + $x_high) / 2} {
-            set best [expr {$x_low - 1.0 - $edge_left * $spine_pitch}]
-            incr edge_left
-        } else {
-            set best [expr {$x_high + 1.0 + $edge_right * $spine_pitch}]
-            incr edge_right
+    for {set step 0} {$step < 1600 && $best eq ""} {incr step} {
+        foreach candidate [list [expr {$mean + $step * 0.05}] [expr {$mean - $step * 0.05}]] {
+            if {$candidate < $x_low - 1.0 || $candidate > $x_high + 1.0} continue
+            set at [lsearch -sorted -real -bisect $blocked $candidate]
+            set clear 1
+            foreach near [list [lindex $blocked $at] [lindex $blocked [expr {$at + 1}]]] {
+                if {$near ne "" && abs($near - $candidate) < $spine_clearance} { set clear 0 }
+            }
+            foreach near $neighbours {
+                if {abs($near - $candidate) < $spine_pitch} { set clear 0 }
+            }
+            if {$clear} { set best $candidate; break }
         }
     }
+    if {$best eq ""} { error "no room for the spine of $net" }
     set best [expr {round($best * 200) / 200.0}]
     dict set spines $net $best
     lappend spine_list [list $best $kmin $kmax]
@@ -885,13 +881,15 @@ dict for {id placement} $track_of {
     if {[dict exists $spines $net]} {
         set sx [dict get $spines $net]
         rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+        rect metal2 [expr {$sx - 0.185}] [expr {$y - 0.185}] [expr {$sx + 0.185}] [expr {$y + 0.185}]
+        rect via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
         dict lappend spine_span $net $y
     }
     dict lappend net_tracks $net [list $lo $y]
 }
 dict for {net ys} $spine_span {
     set sx [dict get $spines $net]
-    rect metal2 [expr {$sx - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$sx + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+    rect metal3 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # PINS

@@ -5,12 +5,11 @@ set source [file normalize [file join [file dirname [info script]] .. cells $cel
 set finger_max 4.0          ;# widest single finger, um
 set slot_pitch 1.5          ;# transistors sit on slots; spines run on the slot edges
 set strip_height 0.8        ;# substrate or well tap under each row
-set track_pitch 0.5
+set track_pitch 0.7          ;# metal3, 0.4 wide for the via2 enclosure
 set track_end_gap 0.4
 set group_gap 0.5
 set channel_margin 0.6
-set spine_clearance 0.5     ;# spine via stack to riser, centre to centre
-set spine_pitch 0.7         ;# metal3 spines
+set spine_pitch 0.7         ;# metal4 spines
 set item_gap 1.5
 set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
 set unit_pitch_y 3.6
@@ -515,6 +514,7 @@ proc draw_single {name ix iy} {
     lassign [lindex $pads end] cx1 cy1 cx2 cy2
     set rx [expr {$x + ($ax1 + $ax2) / 2}]
     rect via1 [expr {$rx - 0.13}] [expr {$y + $ay1}] [expr {$rx + 0.13}] [expr {$y + $ay1 + 0.26}]
+    rect metal2 [expr {$rx - 0.13}] [expr {$y + $ay1 - 0.03}] [expr {$rx + 0.13}] [expr {$y + $ay1 + 0.29}]
     set vy [expr {$y + $cy2 - 0.26}]
     rect via1 [expr {$rx - 0.13}] $vy [expr {$rx + 0.13}] [expr {$vy + 0.26}]
     rect metal2 [expr {$rx - 0.16}] $vy [expr {$rx + 1.13}] [expr {$vy + 0.26}]
@@ -689,10 +689,10 @@ lappend row_terms [passive_drops 0.0]
 set drawing 1
 
 # ROUTES
-# Each channel has a lower group of metal1 tracks for the gates of the row below and an upper
+# Each channel has a lower group of metal3 tracks for the gates of the row below and an upper
 # group for the diffusions and taps of the row above. Metal2 risers meet their track, and a
-# metal3 spine joins the tracks of a net that appears in more than one group, placed next to
-# its terminals where its via stacks clear the risers.
+# metal4 spine joins the tracks of a net that appears in more than one group. Tracks are
+# packed first, then each spine is put where all of its tracks can reach it.
 set group_terms [dict create]
 for {set k 0} {$k <= $row_count} {incr k} {
     foreach t [lindex $row_terms $k] {
@@ -702,58 +702,11 @@ for {set k 0} {$k <= $row_count} {incr k} {
         dict lappend net_groups $net $id
     }
 }
-set x_low 0.0
-set x_high $passive_width
-set spines [dict create]
-set spine_list {}
-set nets_by_priority {}
-foreach net $near_nets { if {[dict exists $net_groups $net]} { lappend nets_by_priority $net } }
-foreach net [lsort [dict keys $net_groups]] { if {$net ni $nets_by_priority} { lappend nets_by_priority $net } }
-foreach net $nets_by_priority {
-    set ids [lsort -unique [dict get $net_groups $net]]
-    if {[llength $ids] < 2} continue
-    set channels [lmap id $ids {lindex [split $id ,] 0}]
-    set kmin [tcl::mathfunc::min {*}$channels]
-    set kmax [tcl::mathfunc::max {*}$channels]
-    set blocked {}
-    foreach k [lsort -unique -integer $channels] {
-        if {$k > 0} { foreach t [lindex $row_terms [expr {$k - 1}]] { lappend blocked [lindex $t 1] } }
-        foreach t [lindex $row_terms $k] { lappend blocked [lindex $t 1] }
-    }
-    set blocked [lsort -real $blocked]
-    set neighbours {}
-    foreach spine $spine_list {
-        lassign $spine sx a b
-        if {$a <= $kmax && $b >= $kmin} { lappend neighbours $sx }
-    }
-    set xs {}
-    foreach id $ids { lappend xs {*}[dict get $group_terms $id] }
-    set mean [expr {round([tcl::mathop::+ {*}$xs] / [llength $xs] * 20) / 20.0}]
-    set best ""
-    for {set step 0} {$step < 1600 && $best eq ""} {incr step} {
-        foreach candidate [list [expr {$mean + $step * 0.05}] [expr {$mean - $step * 0.05}]] {
-            if {$candidate < $x_low - 1.0 || $candidate > $x_high + 1.0} continue
-            set at [lsearch -sorted -real -bisect $blocked $candidate]
-            set clear 1
-            foreach near [list [lindex $blocked $at] [lindex $blocked [expr {$at + 1}]]] {
-                if {$near ne "" && abs($near - $candidate) < $spine_clearance} { set clear 0 }
-            }
-            foreach near $neighbours {
-                if {abs($near - $candidate) < $spine_pitch} { set clear 0 }
-            }
-            if {$clear} { set best $candidate; break }
-        }
-    }
-    if {$best eq ""} { error "no room for the spine of $net" }
-    set best [expr {round($best * 200) / 200.0}]
-    dict set spines $net $best
-    lappend spine_list [list $best $kmin $kmax]
-    foreach id $ids { dict lappend group_terms $id $best }
-}
 
 # tracks packed from the edge next to their row, the nets routed first taking the nearest
 set track_of [dict create]
 set group_tracks [dict create]
+set slot_spans [dict create]
 dict for {id xs} $group_terms {
     lassign [split $id ,] k group
     dict lappend group_members $k,$group $id
@@ -783,7 +736,90 @@ dict for {key ids} $group_members {
         lset ends $slot [concat [lindex $ends $slot] [list [list $lo $hi]]]
         dict set track_of $id [list $slot $lo $hi]
     }
+    dict set slot_spans $key $ends
     dict set group_tracks $key [llength $ends]
+}
+
+# spines, each inside the room that its tracks leave on their slots
+set spines [dict create]
+set spine_list {}
+set nets_by_priority {}
+foreach net $near_nets { if {[dict exists $net_groups $net]} { lappend nets_by_priority $net } }
+foreach net [lsort [dict keys $net_groups]] { if {$net ni $nets_by_priority} { lappend nets_by_priority $net } }
+foreach net $nets_by_priority {
+    set ids [lsort -unique [dict get $net_groups $net]]
+    if {[llength $ids] < 2} continue
+    set channels [lmap id $ids {lindex [split $id ,] 0}]
+    set kmin [tcl::mathfunc::min {*}$channels]
+    set kmax [tcl::mathfunc::max {*}$channels]
+    set rooms [dict create]
+    set xs {}
+    foreach id $ids {
+        lassign [split $id ,] k group
+        lassign [dict get $track_of $id] slot lo hi
+        set room_low -1e9
+        set room_high 1e9
+        foreach used [lindex [dict get $slot_spans $k,$group] $slot] {
+            lassign $used ulo uhi
+            if {$uhi <= $lo} { set room_low [expr {max($room_low, $uhi + $track_end_gap + 0.3)}] }
+            if {$ulo >= $hi} { set room_high [expr {min($room_high, $ulo - $track_end_gap - 0.3)}] }
+        }
+        dict set rooms $id [list $room_low $room_high]
+        lappend xs {*}[dict get $group_terms $id]
+    }
+    set neighbours {}
+    foreach spine $spine_list {
+        lassign $spine sx a b
+        if {$a <= $kmax && $b >= $kmin} { lappend neighbours $sx }
+    }
+    set mean [expr {round([tcl::mathop::+ {*}$xs] / [llength $xs] * 20) / 20.0}]
+    # the place that most tracks reach, nearest the terminals
+    set best ""
+    set best_count -1
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach candidate [list [expr {$mean + $step * 0.05}] [expr {$mean - $step * 0.05}]] {
+            if {$candidate < -1.0 || $candidate > $passive_width + 1.0} continue
+            set clear 1
+            foreach near $neighbours {
+                if {abs($near - $candidate) < $spine_pitch} { set clear 0; break }
+            }
+            if {!$clear} continue
+            set count 0
+            dict for {id room} $rooms {
+                if {$candidate >= [lindex $room 0] && $candidate <= [lindex $room 1]} { incr count }
+            }
+            if {$count > $best_count} { set best $candidate; set best_count $count }
+        }
+        if {$best_count == [dict size $rooms]} break
+    }
+    if {$best eq ""} { error "no room for the spine of $net" }
+    # a track that cannot reach the spine moves to a slot of its own beyond the others
+    dict for {id room} $rooms {
+        if {$best >= [lindex $room 0] && $best <= [lindex $room 1]} continue
+        lassign [split $id ,] k group
+        lassign [dict get $track_of $id] slot lo hi
+        set ends [dict get $slot_spans $k,$group]
+        set old [lindex $ends $slot]
+        lset ends $slot [lsearch -all -inline -not -exact $old [list $lo $hi]]
+        set slot [llength $ends]
+        lappend ends [list [list $lo $hi]]
+        dict set slot_spans $k,$group $ends
+        dict set group_tracks $k,$group [llength $ends]
+        dict set track_of $id [list $slot $lo $hi]
+    }
+    set best [expr {round($best * 200) / 200.0}]
+    dict set spines $net $best
+    lappend spine_list [list $best $kmin $kmax]
+    foreach id $ids {
+        lassign [split $id ,] k group
+        lassign [dict get $track_of $id] slot lo hi
+        set wider [list [expr {min($lo, $best - 0.3)}] [expr {max($hi, $best + 0.3)}]]
+        set ends [dict get $slot_spans $k,$group]
+        set old [lindex $ends $slot]
+        lset ends $slot [concat [lsearch -all -inline -not -exact $old [list $lo $hi]] [list $wider]]
+        dict set slot_spans $k,$group $ends
+        dict set track_of $id [concat $slot $wider]
+    }
 }
 proc tracks_in {key} {
     global group_tracks
@@ -858,16 +894,19 @@ for {set k 0} {$k <= $row_count} {incr k} {
             if {$k < $row_count} {
                 rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
                 rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$ty + 0.29}]
+                rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$ty + 0.29}]
                 set ty [expr {$ty + 0.29}]
             }
-            rect metal2 [expr {$tx - 0.13}] [expr {$track - 0.16}] [expr {$tx + 0.13}] $ty
+            rect metal2 [expr {$tx - 0.07}] $track [expr {$tx + 0.07}] $ty
         } else {
             set track [track_y [expr {$k + 1}],lower,$net]
             rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.26}]
             rect metal1 [expr {$tx - 0.16}] $ty [expr {$tx + 0.16}] [expr {$ty + 0.26}]
-            rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$track + 0.16}]
+            rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.03}] [expr {$tx + 0.13}] [expr {$ty + 0.29}]
+            rect metal2 [expr {$tx - 0.07}] $ty [expr {$tx + 0.07}] $track
         }
-        rect via1 [expr {$tx - 0.13}] [expr {$track - 0.13}] [expr {$tx + 0.13}] [expr {$track + 0.13}]
+        rect metal2 [expr {$tx - 0.185}] [expr {$track - 0.185}] [expr {$tx + 0.185}] [expr {$track + 0.185}]
+        rect via2 [expr {$tx - 0.14}] [expr {$track - 0.14}] [expr {$tx + 0.14}] [expr {$track + 0.14}]
     }
 }
 
@@ -877,19 +916,17 @@ dict for {id placement} $track_of {
     lassign $placement slot lo hi
     set net [join [lrange [split $id ,] 2 end] ,]
     set y [track_y $id]
-    rect metal1 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
+    rect metal3 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
     if {[dict exists $spines $net]} {
         set sx [dict get $spines $net]
-        rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
-        rect metal2 [expr {$sx - 0.185}] [expr {$y - 0.185}] [expr {$sx + 0.185}] [expr {$y + 0.185}]
-        rect via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
+        rect via3 [expr {$sx - 0.16}] [expr {$y - 0.16}] [expr {$sx + 0.16}] [expr {$y + 0.16}]
         dict lappend spine_span $net $y
     }
     dict lappend net_tracks $net [list $lo $y]
 }
 dict for {net ys} $spine_span {
     set sx [dict get $spines $net]
-    rect metal3 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    rect metal4 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # PINS
@@ -898,8 +935,8 @@ foreach port $ports {
     incr order
     if {![dict exists $net_tracks $port]} { error "port $port has no track" }
     lassign [lindex [dict get $net_tracks $port] 0] lx ly
-    box values [um [expr {$lx + 0.05}]] [um [expr {$ly - 0.13}]] [um [expr {$lx + 0.25}]] [um [expr {$ly + 0.13}]]
-    label $port c metal1
+    box values [um [expr {$lx + 0.05}]] [um [expr {$ly - 0.2}]] [um [expr {$lx + 0.25}]] [um [expr {$ly + 0.2}]]
+    label $port c metal3
     port make $order
 }
 

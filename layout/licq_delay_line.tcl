@@ -15,7 +15,7 @@ set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
 set unit_pitch_y 3.6
 set plate_clearance 1.4     ;# bottom plate to other metal3 (capm.2b_a)
 set plate_track_pitch 0.4
-set bar_pitch 0.8
+set bar_pitch 1.2
 set array_columns {12 11 10 9 8 7 6}  ;# the first with fewest spare places is taken
 
 # Nets routed first, onto the nearest tracks and spines
@@ -358,13 +358,18 @@ proc draw_array {stage ax ay def} {
     lassign [dict get [cell_shapes $def] bbox] ux1 uy1
     set track_y [dict create]
     set reach [dict create]
+    # The dummy ring is joined in metal3 and reaches vss through its corner next to the bars
+    # alone, so no vss track runs under the banks.
+    set corner [expr {$side eq "left" ? 0 : $columns + 1}]
     for {set r 0} {$r < $rows + 2} {incr r} {
         set row_nets {}
         for {set c 0} {$c < $columns + 2} {incr c} {
             set key "[expr {$r - 1}] [expr {$c - 1}]"
             set net [expr {[dict exists $pattern $key] ? [dict get $pattern $key] : "vss"}]
+            set ring [expr {$r == 0 || $r == $rows + 1 || $c == 0 || $c == $columns + 1}]
             dict set grid $r,$c $net
-            if {$net ni $row_nets} { lappend row_nets $net }
+            dict set tapped $r,$c [expr {!$ring || ($r == 0 && $c == $corner)}]
+            if {[dict get $tapped $r,$c] && $net ni $row_nets} { lappend row_nets $net }
         }
         set row_nets [lmap net $bottoms {expr {$net in $row_nets ? $net : [continue]}}]
         set count [llength $row_nets]
@@ -385,6 +390,13 @@ proc draw_array {stage ax ay def} {
             if {!$active} {
                 rect metal4 [expr {$ux - 1.535}] [expr {$uy - 0.3}] [expr {$ux + 1.91}] [expr {$uy + 0.3}]
             }
+            if {$r == 0 || $r == $rows + 1} {
+                if {$c < $columns + 1} { rect metal3 [expr {$ux + 1.9}] [expr {$uy - 0.3}] [expr {$ux + $px - 1.9}] [expr {$uy + 0.3}] }
+            }
+            if {($c == 0 || $c == $columns + 1) && $r < $rows + 1} {
+                rect metal3 [expr {$ux - 0.3}] [expr {$uy + 1.1}] [expr {$ux + 0.3}] [expr {$uy + $py - 1.1}]
+            }
+            if {![dict get $tapped $r,$c]} continue
             set ty [dict get $track_y $r,$net]
             rect via2 [expr {$ux + 0.71}] [expr {$ty - 0.14}] [expr {$ux + 0.99}] [expr {$ty + 0.14}]
             rect metal2 [expr {$ux + 0.665}] [expr {$ty - 0.14}] [expr {$ux + 1.035}] [expr {$ty + 0.14}]

@@ -99,6 +99,42 @@ from the schematic at the corner named, from the runs named.
   the 96 MHz bound. Fourteen fingers move the line to 0.85, 1.24 and 1.61 ns at codes 0, 16
   and 31 at tt (delay_line_codes), so ss_cold lands near code 0 and ff_hot near code 31.
 
+### Drawn line
+
+- **MIM units too close.** The first array stepped its units at 4.5 by 3.0 um. The kit's
+  deck wants 1.2 um between bottom plates (capm.2b) and between a bottom plate and other
+  metal3 (capm.2b_a), and Magic wants 1.34 um from a MIM to unrelated metal3 (capm.11). The
+  units now step at 5.1 by 3.6 um, and the plate bars and landing islands keep 1.4 um
+  (signoff run --only drc on layout commit d73bce3).
+- **Stale cells read back.** The script found the previous run's licq_delay_line.mag in
+  build/gds, loaded it and placed every device again on top of the old ones, and DRC
+  reported hundreds of diffusion and contact errors. The script now deletes its own cells
+  before it starts.
+- **Via enclosures on narrow metal.** Via1 on the 0.23 um contact columns and via2 on
+  0.14 um tracks broke Magic's one-direction overlap rules (via.5a, via2.4a). Every via
+  now gets its own pad.
+- **Wiring loads from edge spines.** The first routing joined every net that left a channel
+  at the left or right edge of the block. node_a carried 108 fF of wiring and node_b 162 fF,
+  the delays read 2.5, 3.0 and 3.3 ns at codes 0, 16 and 31, and ready never rose
+  (delay_line_codes, tt, extracted, commit 16471ec). Stage b now sits under its own array,
+  spines are placed beside their terminals after the tracks are packed, and the transistors
+  sit on a 1.5 um slot grid on tap strips instead of guard rings.
+- **Sequencer stalled on its clock wiring.** With metal1 tracks and metal2 spines between
+  the transistors, the spines ran out of room and went up to 30 um from their terminals.
+  The flop nodes carried 34 to 42 fF and count_d and count_n 45 and 57 fF, driven by the
+  0.42 and 0.84 um inverters at 400 MHz, and ready never rose (delay_line_codes, tt,
+  extracted, commit f77318e). Tracks moved to metal3 and spines to metal4, so a spine no
+  longer has to clear the metal2 risers. The flop nodes came down to 13 to 16 fF and
+  ready rose at 21.3 ns (commit b8eb031). count_d and count_n still carry about 45 fF.
+- **Parasitics of the generator's MIM unit.** Extracted alone, one 2 by 2 um unit carries
+  0.51 fF from top to bottom plate, 0.17 fF from top plate to substrate and 0.76 fF from
+  bottom plate to substrate, beyond its 8 fF. With 32 units a stage node has about 22 fF of
+  parasitics before any wiring, and the switched-off plates about 24 fF to ground, well above the
+  2.5 fF a node that the wire estimates assumed.
+- **Bottom plates tied to vss through the banks.** A vss track under every array row ran
+  next to the plate tracks. The dummy ring is now joined in metal3 and reaches vss at one
+  corner, which took plate4 from 26 to 21 fF to vss.
+
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten

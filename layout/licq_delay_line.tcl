@@ -5,7 +5,7 @@ set source [file normalize [file join [file dirname [info script]] .. cells $cel
 set finger_max 4.0          ;# widest single finger, um
 set slot_pitch 1.5          ;# transistors sit on slots; spines run on the slot edges
 set strip_height 0.8        ;# substrate or well tap under each row
-set track_pitch 0.7          ;# metal3, 0.4 wide for the via2 enclosure
+set track_pitch 0.7         ;# metal3, 0.4 wide for the via2 enclosure
 set track_end_gap 0.4
 set group_gap 0.5
 set channel_margin 0.6
@@ -333,15 +333,26 @@ proc array_geometry {stage} {
     set bottoms [concat vss [lsort [lsearch -all -inline -not $bottoms vss]]]
     set px $unit_pitch_x
     set py $unit_pitch_y
-    set width [expr {($columns + 1) * $px + 3.86}]
+    lassign [dict get $array_units $stage:size] w l
+    set shape [cell_shapes [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]]
+    lassign [bounds [dict get $shape metal3]] p1 q1 p2 q2
+    lassign [bounds [dict get $shape metal4]] band1 - band2
+    lassign [bounds [dict get $shape mimcapcontact]] c1 - c2
+    lassign [bounds [dict get $shape mimcap]] - - m2
+    lassign [bounds [dict get $shape via3]] v1
+    if {$p2 - $p1 + 1.2 > $px || $q2 - $q1 + 1.2 > $py} { error "array units of $stage do not fit their pitch" }
+    set contact_x [expr {($c1 + $c2) / 2}]
+    set tap_x [expr {($m2 + $v1) / 2}]
+    set width [expr {($columns + 1) * $px + $p2 - $p1}]
     set bars [llength $bottoms]
     set side [dict get $bar_side $stage]
     set margin [expr {$plate_clearance + ($bars - 1) * $bar_pitch + 0.9 + 0.5}]
-    if {$side eq "left"} { set x0 [expr {$margin + 1.93}] } else { set x0 1.93 }
-    set y0 [expr {2.8 + 1.2}]
+    if {$side eq "left"} { set x0 [expr {$margin - $p1}] } else { set x0 [expr {-$p1}] }
+    set y0 [expr {2.8 - $q1}]
     return [dict create rows $rows columns $columns pattern $pattern bottoms $bottoms output $output \
         x0 $x0 y0 $y0 side $side width [expr {$width + $margin}] \
-        height [expr {2.8 + ($rows + 1) * $py + 2.4 + 0.3}]]
+        height [expr {2.8 + ($rows + 1) * $py + $q2 - $q1 + 0.3}] \
+        p1 $p1 q1 $q1 p2 $p2 q2 $q2 band1 $band1 band2 $band2 contact_x $contact_x tap_x $tap_x]
 }
 
 proc draw_array {stage ax ay def} {
@@ -352,9 +363,9 @@ proc draw_array {stage ax ay def} {
     set py $unit_pitch_y
     set x0 [expr {$ax + $x0}]
     set y0 [expr {$ay + $y0}]
-    set left [expr {$x0 - 1.93}]
-    set right [expr {$x0 + ($columns + 1) * $px + 1.93}]
-    set bottom [expr {$y0 - 1.2}]
+    set left [expr {$x0 + $p1}]
+    set right [expr {$x0 + ($columns + 1) * $px + $p2}]
+    set bottom [expr {$y0 + $q1}]
     lassign [dict get [cell_shapes $def] bbox] ux1 uy1
     set track_y [dict create]
     set reach [dict create]
@@ -373,6 +384,7 @@ proc draw_array {stage ax ay def} {
         }
         set row_nets [lmap net $bottoms {expr {$net in $row_nets ? $net : [continue]}}]
         set count [llength $row_nets]
+        if {($count - 1) / 2.0 * $plate_track_pitch + 0.165 > min($q2, -$q1)} { error "too many bottom plate nets in a row of $stage" }
         set index 0
         foreach net $row_nets {
             dict set track_y $r,$net [expr {$y0 + $r * $py + ($index - ($count - 1) / 2.0) * $plate_track_pitch}]
@@ -388,18 +400,19 @@ proc draw_array {stage ax ay def} {
             set net [dict get $grid $r,$c]
             set active [expr {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]}]
             if {!$active} {
-                rect metal4 [expr {$ux - 1.535}] [expr {$uy - 0.3}] [expr {$ux + 1.91}] [expr {$uy + 0.3}]
+                rect metal4 [expr {$ux + $band1}] [expr {$uy - 0.3}] [expr {$ux + $band2}] [expr {$uy + 0.3}]
             }
             if {$r == 0 || $r == $rows + 1} {
-                if {$c < $columns + 1} { rect metal3 [expr {$ux + 1.9}] [expr {$uy - 0.3}] [expr {$ux + $px - 1.9}] [expr {$uy + 0.3}] }
+                if {$c < $columns + 1} { rect metal3 [expr {$ux + $p2 - 0.03}] [expr {$uy - 0.3}] [expr {$ux + $px + $p1 + 0.03}] [expr {$uy + 0.3}] }
             }
             if {($c == 0 || $c == $columns + 1) && $r < $rows + 1} {
-                rect metal3 [expr {$ux - 0.3}] [expr {$uy + 1.1}] [expr {$ux + 0.3}] [expr {$uy + $py - 1.1}]
+                rect metal3 [expr {$ux - 0.3}] [expr {$uy + $q2 - 0.1}] [expr {$ux + 0.3}] [expr {$uy + $py + $q1 + 0.1}]
             }
             if {![dict get $tapped $r,$c]} continue
             set ty [dict get $track_y $r,$net]
-            rect via2 [expr {$ux + 0.71}] [expr {$ty - 0.14}] [expr {$ux + 0.99}] [expr {$ty + 0.14}]
-            rect metal2 [expr {$ux + 0.665}] [expr {$ty - 0.14}] [expr {$ux + 1.035}] [expr {$ty + 0.14}]
+            set tx [expr {$ux + $tap_x}]
+            rect via2 [expr {$tx - 0.14}] [expr {$ty - 0.14}] [expr {$tx + 0.14}] [expr {$ty + 0.14}]
+            rect metal2 [expr {$tx - 0.185}] [expr {$ty - 0.14}] [expr {$tx + 0.185}] [expr {$ty + 0.14}]
             if {![dict exists $reach $r,$net] || ($side eq "left" && $ux > [dict get $reach $r,$net]) ||
                 ($side eq "right" && $ux < [dict get $reach $r,$net])} {
                 dict set reach $r,$net $ux
@@ -418,13 +431,13 @@ proc draw_array {stage ax ay def} {
             if {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]} { lappend active_rows $r }
         }
         if {$active_rows eq ""} continue
-        lappend lanes [expr {$x0 + $c * $px - 0.73}]
+        lappend lanes [expr {$x0 + $c * $px + $contact_x}]
         set low [tcl::mathfunc::min {*}$active_rows]
         set high [tcl::mathfunc::max {*}$active_rows]
         if {[llength $active_rows] != $high - $low + 1 || $low > $middle || $high <= $middle} {
             error "column $c of $stage has a dummy inside its lane"
         }
-        set lane [expr {$x0 + $c * $px - 0.73}]
+        set lane [expr {$x0 + $c * $px + $contact_x}]
         rect metal4 [expr {$lane - 0.2}] [expr {$y0 + $low * $py - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $high * $py + 0.2}]
     }
     set first_lane [lindex $lanes 0]
@@ -443,9 +456,9 @@ proc draw_array {stage ax ay def} {
             set top_y [expr {max($top_y, $ty + 0.2)}]
             set far [dict get $reach $r,$net]
             if {$side eq "left"} {
-                rect metal2 [expr {$bx - 0.2}] [expr {$ty - 0.07}] [expr {$far + 1.05}] [expr {$ty + 0.07}]
+                rect metal2 [expr {$bx - 0.2}] [expr {$ty - 0.07}] [expr {$far + $tap_x + 0.2}] [expr {$ty + 0.07}]
             } else {
-                rect metal2 [expr {$far + 0.65}] [expr {$ty - 0.07}] [expr {$bx + 0.2}] [expr {$ty + 0.07}]
+                rect metal2 [expr {$far + $tap_x - 0.2}] [expr {$ty - 0.07}] [expr {$bx + 0.2}] [expr {$ty + 0.07}]
             }
             rect via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
             rect metal2 [expr {$bx - 0.185}] [expr {$ty - 0.14}] [expr {$bx + 0.185}] [expr {$ty + 0.14}]
@@ -536,7 +549,6 @@ proc draw_single {name ix iy} {
 # PASSIVE ROW
 set passive_items {}
 set x 0.0
-set passive_height 0.0
 foreach name $passive_plan {
     if {[string match array:* $name]} {
         set stage [string range $name 6 end]
@@ -545,12 +557,10 @@ foreach name $passive_plan {
             w [lindex [dict get $array_units $stage:size] 0] l [lindex [dict get $array_units $stage:size] 1]]
         lappend passive_items [list array $stage $x $unit_def]
         set x [expr {$x + [dict get $g width] + $item_gap}]
-        set passive_height [expr {max($passive_height, [dict get $g height])}]
     } else {
         lassign [single_size $name] w h
         lappend passive_items [list single $name $x]
         set x [expr {$x + $w + $item_gap}]
-        set passive_height [expr {max($passive_height, $h)}]
     }
 }
 set passive_width [expr {$x - $item_gap}]

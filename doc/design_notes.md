@@ -129,11 +129,19 @@ from the schematic at the corner named, from the runs named.
 - **Parasitics of the generator's MIM unit.** Extracted alone, one 2 by 2 um unit carries
   0.51 fF from top to bottom plate, 0.17 fF from top plate to substrate and 0.76 fF from
   bottom plate to substrate, beyond its 8 fF. With 32 units a stage node has about 22 fF of
-  parasitics before any wiring, and the switched-off plates about 24 fF to ground, well above the
-  2.5 fF a node that the wire estimates assumed.
+  parasitics before any wiring, and the switched-off plates about 24 fF to ground, well
+  above the 2.5 fF a node that the wire estimates assumed.
 - **Bottom plates tied to vss through the banks.** A vss track under every array row ran
   next to the plate tracks. The dummy ring is now joined in metal3 and reaches vss at one
   corner, which took plate4 from 26 to 21 fF to vss.
+- **Sequencer at ss_cold.** On the extracted line at ss_cold, count_d swings only from 0 to
+  1.16 V and count_n from 0.18 to 1.45 V, step1 never settles, ready never rises, and the
+  bias stays in its start state, so no delay is read at code 16 (delay_line_codes, ss_cold,
+  extracted, commit 65108bf). A scratch run with both count inverters four times wider gave
+  full clock swing, but the flops still took several cycles for each step and ready did not
+  rise within 30 ns. The flops and their clock drivers need more drive than the schematic
+  gives them for drawn wiring of 13 to 16 fF on a flop node and about 45 fF on each clock.
+  This is open.
 
 ## Trim logic
 

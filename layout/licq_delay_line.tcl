@@ -25,19 +25,20 @@ set near_nets {node_a node_b xstage_a/plate0 xstage_a/plate1 xstage_a/plate2 xst
 
 # PLACEMENT PATTERN
 # Rows of transistors from the capacitors downwards. A row names its devices in order, and
-# devices after "|" are aligned to the right edge, under the second array. Pairs of shared
-# rows take the remaining devices group by group, each group starting level in both rows.
+# "@" moves on to the left edge of a capacitor, so each stage sits under its own array.
+# Pairs of shared rows take the remaining devices group by group, each group starting level
+# in both rows.
 set row_plan {
-    {pfet {xstage_a/xreset xdetect_ap xload_ap1 xload_ap2 xdrive_ap xpbp1 xpbp2 xpp
-           | xdrive_bp xload_bp2 xload_bp1 xdetect_bp xstage_b/xreset}}
-    {nfet {xstage_a/xplate4 xstage_a/xplate3 xstage_a/xplate2 xstage_a/xplate1 xstage_a/xplate0
-           xstage_a/xswitch xdetect_an xstage_a/xstarve xload_an1 xload_an2 xdrive_an
-           xpbn1 xpbn2 xpn | xdrive_bn xload_bn2 xload_bn1 xstage_b/xstarve xdetect_bn
-           xstage_b/xswitch xstage_b/xplate0 xstage_b/xplate1 xstage_b/xplate2 xstage_b/xplate3
-           xstage_b/xplate4}}
+    {pfet {@array:xstage_a xstage_a/xreset xdetect_ap xload_ap1 xload_ap2 xdrive_ap xpbp1 xpbp2
+           xpp @array:xstage_b xdrive_bp xload_bp2 xload_bp1 xdetect_bp xstage_b/xreset}}
+    {nfet {@array:xstage_a xstage_a/xplate4 xstage_a/xplate3 xstage_a/xplate2 xstage_a/xplate1
+           xstage_a/xplate0 xstage_a/xswitch xdetect_an xstage_a/xstarve xload_an1 xload_an2
+           xdrive_an xpbn1 xpbn2 xpn @array:xstage_b xdrive_bn xload_bn2 xload_bn1
+           xstage_b/xstarve xdetect_bn xstage_b/xswitch xstage_b/xplate0 xstage_b/xplate1
+           xstage_b/xplate2 xstage_b/xplate3 xstage_b/xplate4}}
 }
 set shared_pairs 2
-set passive_plan {array:xstage_a xunit_a1 xunit_a2 xunit_b1 xunit_b2 xhold xbias_cap xfilter
+set passive_plan {xunit_a1 xunit_a2 xunit_b1 xunit_b2 xhold xbias_cap xfilter array:xstage_a
     array:xstage_b}
 set bar_side {xstage_a left xstage_b right}
 
@@ -582,38 +583,36 @@ proc passive_drops {base} {
 # ROW CONTENTS
 set named {}
 foreach row $row_plan {
-    foreach pattern [lindex $row 1] { if {$pattern ne "|"} { lappend named $pattern } }
+    foreach pattern [lindex $row 1] { if {[string index $pattern 0] ne "@"} { lappend named $pattern } }
 }
 set rows {}
 foreach row $row_plan {
     lassign $row type patterns
-    set groups {left {} right {}}
-    set side left
+    set items {}
+    set cursor 0
     foreach pattern $patterns {
-        if {$pattern eq "|"} { set side right; continue }
+        if {[string index $pattern 0] eq "@"} {
+            set at ""
+            foreach item $passive_items {
+                if {"[lindex $item 0]:[lindex $item 1]" eq [string range $pattern 1 end] || [lindex $item 1] eq [string range $pattern 1 end]} {
+                    set at [expr {int(ceil([lindex $item 2] / $slot_pitch))}]
+                }
+            }
+            if {$at eq ""} { error "no capacitor $pattern to align to" }
+            if {$at < $cursor} { error "row of $type runs past $pattern" }
+            set cursor $at
+            continue
+        }
         set hits 0
         foreach unit $mos_units {
             if {[lindex $unit 0] eq $pattern} {
                 if {[lindex $unit 2] ne $type} { error "[lindex $unit 0] is not a $type" }
-                dict lappend groups $side $unit
+                lappend items [list $unit [item_x [lindex $unit 3] $cursor]]
+                incr cursor [slots_of [lindex $unit 3]]
                 incr hits
             }
         }
         if {!$hits} { error "no device $pattern in the cell" }
-    }
-    set items {}
-    set cursor 0
-    foreach unit [dict get $groups left] {
-        lappend items [list $unit [item_x [lindex $unit 3] $cursor]]
-        incr cursor [slots_of [lindex $unit 3]]
-    }
-    set right_slots 0
-    foreach unit [dict get $groups right] { incr right_slots [slots_of [lindex $unit 3]] }
-    set start [expr {int(floor($passive_width / $slot_pitch)) - $right_slots}]
-    if {$start < $cursor} { error "row of $type is wider than the capacitors" }
-    foreach unit [dict get $groups right] {
-        lappend items [list $unit [item_x [lindex $unit 3] $start]]
-        incr start [slots_of [lindex $unit 3]]
     }
     lappend rows [list $type $items]
 }

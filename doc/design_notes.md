@@ -134,6 +134,11 @@ from the schematic at the corner named, from the runs named.
 - **Bottom plates tied to vss through the banks.** A vss track under every array row ran
   next to the plate tracks. The dummy ring is now joined in metal3 and reaches vss at one
   corner, which took plate4 from 26 to 21 fF to vss.
+- **Stage-to-stage wiring across the block.** With stage a under the left array and stage b
+  under the right one, drive_a ran about 145 um and carried 53 fF, and drive_b 47 fF. The
+  two arrays now sit side by side with their stages under them and the output drivers
+  between, which gave 30 and 21 fF and moved trim_span from 33.0% to 34.0% at tt and from
+  26.6% to 27.6% at ff_hot (delay_line_codes, extracted, commits 6a80c83 and d053ae0).
 - **Sequencer at ss_cold.** On the extracted line at ss_cold, count_d swings only from 0 to
   1.16 V and count_n from 0.18 to 1.45 V, step1 never settles, ready never rises, and the
   bias stays in its start state, so no delay is read at code 16 (delay_line_codes, ss_cold,

@@ -108,6 +108,7 @@ proc read_netlist {path} {
 
 proc flatten {subckts name prefix netmap} {
     set devices {}
+    set part 0
     foreach element [dict get $subckts $name elements] {
         lassign $element instance nodes model params section
         set nets {}
@@ -118,8 +119,11 @@ proc flatten {subckts name prefix netmap} {
             set inner [dict create]
             foreach port [dict get $subckts $model ports] net $nets { dict set inner $port $net }
             lappend devices {*}[flatten $subckts $model $prefix$instance/ $inner]
+            incr part
         } else {
-            set group [expr {$prefix eq "" ? $section : [lindex [split $prefix /] 0]}]
+            # devices listed after a subcircuit start a new group, so the flops sit next to
+            # the count that clocks them
+            set group [expr {$prefix eq "" ? "$section $part" : [lindex [split $prefix /] 0]}]
             lappend devices [list $prefix$instance $model $nets $params $group]
         }
     }

@@ -798,24 +798,32 @@ foreach net $nets_by_priority {
         if {$a <= $kmax && $b >= $kmin} { lappend neighbours $sx }
     }
     set mean [expr {round([tcl::mathop::+ {*}$xs] / [llength $xs] * 20) / 20.0}]
-    # the place that most tracks reach, nearest the terminals
+    # the place that most tracks reach, then the one that lengthens them least
+    set spans {}
+    dict for {id room} $rooms { lappend spans [lrange [dict get $track_of $id] 1 2] }
+    set reach_low [expr {[tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]] - 5.0}]
+    set reach_high [expr {[tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]] + 5.0}]
     set best ""
-    set best_count -1
-    for {set step 0} {$step < 4000} {incr step} {
-        foreach candidate [list [expr {$mean + $step * 0.05}] [expr {$mean - $step * 0.05}]] {
-            if {$candidate < -1.0 || $candidate > $passive_width + 1.0} continue
-            set clear 1
-            foreach near $neighbours {
-                if {abs($near - $candidate) < $spine_pitch} { set clear 0; break }
-            }
-            if {!$clear} continue
-            set count 0
-            dict for {id room} $rooms {
-                if {$candidate >= [lindex $room 0] && $candidate <= [lindex $room 1]} { incr count }
-            }
-            if {$count > $best_count} { set best $candidate; set best_count $count }
+    set best_cost {}
+    for {set candidate [expr {max(-1.0, $reach_low)}]} {$candidate <= min($passive_width + 1.0, $reach_high)} {set candidate [expr {$candidate + 0.05}]} {
+        set clear 1
+        foreach near $neighbours {
+            if {abs($near - $candidate) < $spine_pitch} { set clear 0; break }
         }
-        if {$best_count == [dict size $rooms]} break
+        if {!$clear} continue
+        set moves 0
+        set growth 0.0
+        dict for {id room} $rooms {
+            if {$candidate < [lindex $room 0] || $candidate > [lindex $room 1]} { incr moves }
+            lassign [dict get $track_of $id] slot lo hi
+            set growth [expr {$growth + max(0.0, $lo + 0.3 - $candidate) + max(0.0, $candidate - $hi + 0.3)}]
+        }
+        set cost [list $moves [expr {$growth + 0.01 * abs($candidate - $mean)}]]
+        if {$best eq "" || [lindex $cost 0] < [lindex $best_cost 0] ||
+            ([lindex $cost 0] == [lindex $best_cost 0] && [lindex $cost 1] < [lindex $best_cost 1])} {
+            set best $candidate
+            set best_cost $cost
+        }
     }
     if {$best eq ""} { error "no room for the spine of $net" }
     # a track that cannot reach the spine moves to a slot of its own beyond the others

@@ -139,13 +139,20 @@ from the schematic at the corner named, from the runs named.
   two arrays now sit side by side with their stages under them and the output drivers
   between, which gave 30 and 21 fF and moved trim_span from 33.0% to 34.0% at tt and from
   26.6% to 27.6% at ff_hot (delay_line_codes, extracted, commits 6a80c83 and d053ae0).
+- **Count clocks spread over the flops.** The count inverters sat at the far end of the
+  sequencer group, and each count clock spine was put at the mean of its gates, so short
+  tracks were stretched to it. count_n carried 47 fF. The flops are now placed next to the
+  count part of the sequencer, and a spine goes where it lengthens its tracks least, which
+  took count_d and count_n to 31 fF each and the flop nodes to 12 to 15 fF (commits
+  cb22f45 and ec476f2).
 - **Sequencer at ss_cold.** On the extracted line at ss_cold, count_d swings only from 0 to
   1.16 V and count_n from 0.18 to 1.45 V, step1 never settles, ready never rises, and the
   bias stays in its start state, so no delay is read at code 16 (delay_line_codes, ss_cold,
   extracted, commit 65108bf). A scratch run with both count inverters four times wider gave
   full clock swing, but the flops still took several cycles for each step and ready did not
-  rise within 30 ns. The flops and their clock drivers need more drive than the schematic
-  gives them for drawn wiring of 13 to 16 fF on a flop node and about 45 fF on each clock.
+  rise within 30 ns. With the shorter clocks of commit ec476f2 count_d still reaches only
+  1.50 V and count_n 1.57 V within a half period, and ready still never rises. The count
+  inverters and the flops need more drive than the schematic gives them for drawn wiring.
   This is open.
 
 ## Trim logic

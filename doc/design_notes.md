@@ -143,7 +143,7 @@ from the schematic at the corner named, from the runs named.
   sequencer group, and each count clock spine was put at the mean of its gates, so short
   tracks were stretched to it. count_n carried 47 fF. The flops are now placed next to the
   count part of the sequencer, and a spine goes where it lengthens its tracks least, which
-  took count_d and count_n to 31 fF each and the flop nodes to 12 to 15 fF (commits
+  took count_d and count_n to 31 fF each and the flop nodes to 10 to 16 fF (commits
   cb22f45 and ec476f2).
 - **Sequencer at ss_cold.** On the extracted line at ss_cold, count_d swings only from 0 to
   1.16 V and count_n from 0.18 to 1.45 V, step1 never settles, ready never rises, and the

@@ -47,52 +47,114 @@ x31 vdd sum enable_source clock_source input_source vdd high high high high high
 * delays scatter by about 1% from edge to edge.
 .option trtol=3
 .tran 0.5n 61n
-.save v(x0.in) v(x16.in) v(x31.in) v(x16.en) v(p0) v(p16) v(p31) v(pb16) v(ready16) v(x0.xdut.bias) v(x16.xdut.bias) i(vsupply16) i(v.x16.vp) i(v.x16.vpb)
+.save v(vdd) v(x0.in) v(x16.in) v(x31.in) v(x16.en) v(p0) v(p16) v(p31) v(pb16) v(ready16) v(x0.xdut.bias) v(x16.xdut.bias) i(vsupply16) i(v.x16.vp) i(v.x16.vpb)
+
+.control
+set num_threads=1
+run
+let half = v(vdd)[0] / 2
+let low_level = v(vdd)[0] * 0.1
+let high_level = v(vdd)[0] * 0.9
 
 * DELAY AT THE END OF THE RUN
-.meas tran rise0_s trig v(x0.in) val={vdd/2} rise=1 td=51.2n targ v(p0) val={vdd/2} rise=1 td=51.2n
-.meas tran fall0_s trig v(x0.in) val={vdd/2} fall=1 td=51.2n targ v(p0) val={vdd/2} fall=1 td=51.2n
-.meas tran rise16_s trig v(x16.in) val={vdd/2} rise=1 td=51.2n targ v(p16) val={vdd/2} rise=1 td=51.2n
-.meas tran fall16_s trig v(x16.in) val={vdd/2} fall=1 td=51.2n targ v(p16) val={vdd/2} fall=1 td=51.2n
-.meas tran rise31_s trig v(x31.in) val={vdd/2} rise=1 td=51.2n targ v(p31) val={vdd/2} rise=1 td=51.2n
-.meas tran fall31_s trig v(x31.in) val={vdd/2} fall=1 td=51.2n targ v(p31) val={vdd/2} fall=1 td=51.2n
-.meas tran delay_code0_rise_ns param='rise0_s*1e9'
-.meas tran delay_code0_fall_ns param='fall0_s*1e9'
-.meas tran delay_code0_ns param='(rise0_s+fall0_s)*0.5e9'
-.meas tran delay_code16_rise_ns param='rise16_s*1e9'
-.meas tran delay_code16_fall_ns param='fall16_s*1e9'
-.meas tran delay_code16_ns param='(rise16_s+fall16_s)*0.5e9'
-.meas tran delay_code31_rise_ns param='rise31_s*1e9'
-.meas tran delay_code31_fall_ns param='fall31_s*1e9'
-.meas tran delay_code31_ns param='(rise31_s+fall31_s)*0.5e9'
-.meas tran trim_span_pct param='min(1-delay_code0_ns/delay_code16_ns, delay_code31_ns/delay_code16_ns-1)*100'
+* A failed measure keeps the value set here, so it cannot pass as a delay.
+let rise0_s = -1
+let fall0_s = -1
+let rise16_s = -1
+let fall16_s = -1
+let rise31_s = -1
+let fall31_s = -1
+meas tran rise0_s trig v(x0.in) val=$&half rise=1 td=51.2n targ v(p0) val=$&half rise=1 td=51.2n
+meas tran fall0_s trig v(x0.in) val=$&half fall=1 td=51.2n targ v(p0) val=$&half fall=1 td=51.2n
+meas tran rise16_s trig v(x16.in) val=$&half rise=1 td=51.2n targ v(p16) val=$&half rise=1 td=51.2n
+meas tran fall16_s trig v(x16.in) val=$&half fall=1 td=51.2n targ v(p16) val=$&half fall=1 td=51.2n
+meas tran rise31_s trig v(x31.in) val=$&half rise=1 td=51.2n targ v(p31) val=$&half rise=1 td=51.2n
+meas tran fall31_s trig v(x31.in) val=$&half fall=1 td=51.2n targ v(p31) val=$&half fall=1 td=51.2n
 
 * READY AND SETTLING
-.meas tran ready_s trig v(x16.en) val={vdd/2} rise=1 targ v(ready16) val={vdd/2} rise=1
-.meas tran ready_ns param='ready_s*1e9'
-.meas tran first16_s trig v(x16.in) val={vdd/2} fall=1 td=15n targ v(p16) val={vdd/2} fall=1 td=15n
-.meas tran error_after_ready_pct param='(first16_s-fall16_s)/fall16_s*100'
-.meas tran early16_s trig v(x16.in) val={vdd/2} rise=1 td=32n targ v(p16) val={vdd/2} rise=1 td=32n
-.meas tran error_after_30ns_pct param='(early16_s-rise16_s)/rise16_s*100'
+let ready_s = -1
+meas tran ready_s trig v(x16.en) val=$&half rise=1 targ v(ready16) val=$&half rise=1
+meas tran first16_s trig v(x16.in) val=$&half fall=1 td=15n targ v(p16) val=$&half fall=1 td=15n
+meas tran early16_s trig v(x16.in) val=$&half rise=1 td=32n targ v(p16) val=$&half rise=1 td=32n
 
 * OUTPUT EDGES AT THE LADDER LOAD
-.meas tran p_rise_s trig v(p16) val={0.1*vdd} rise=1 td=51.2n targ v(p16) val={0.9*vdd} rise=1 td=51.2n
-.meas tran p_fall_s trig v(p16) val={0.9*vdd} fall=1 td=51.2n targ v(p16) val={0.1*vdd} fall=1 td=51.2n
-.meas tran pb_rise_s trig v(pb16) val={0.1*vdd} rise=1 td=51.2n targ v(pb16) val={0.9*vdd} rise=1 td=51.2n
-.meas tran pb_fall_s trig v(pb16) val={0.9*vdd} fall=1 td=51.2n targ v(pb16) val={0.1*vdd} fall=1 td=51.2n
-.meas tran p_rise_ps param='p_rise_s*1e12'
-.meas tran p_fall_ps param='p_fall_s*1e12'
-.meas tran pb_rise_ps param='pb_rise_s*1e12'
-.meas tran pb_fall_ps param='pb_fall_s*1e12'
+meas tran p_rise_s trig v(p16) val=$&low_level rise=1 td=51.2n targ v(p16) val=$&high_level rise=1 td=51.2n
+meas tran p_fall_s trig v(p16) val=$&high_level fall=1 td=51.2n targ v(p16) val=$&low_level fall=1 td=51.2n
+meas tran pb_rise_s trig v(pb16) val=$&low_level rise=1 td=51.2n targ v(pb16) val=$&high_level rise=1 td=51.2n
+meas tran pb_fall_s trig v(pb16) val=$&high_level fall=1 td=51.2n targ v(pb16) val=$&low_level fall=1 td=51.2n
 
 * POWER OVER THREE INPUT PERIODS
-.meas tran supply16_a avg i(vsupply16) from=22n to=52n
-.meas tran power_mw param='supply16_a*vdd*1e3'
-.meas tran ladder_w avg par('v(p16)*i(v.x16.vp)+v(pb16)*i(v.x16.vpb)') from=22n to=52n
-.meas tran ladder_power_mw param='ladder_w*1e3'
+meas tran supply16_a avg i(vsupply16) from=22n to=52n
+let ladder_instant = v(p16) * i(v.x16.vp) + v(pb16) * i(v.x16.vpb)
+meas tran ladder_w avg ladder_instant from=22n to=52n
 
 * BIAS RIPPLE OVER ONE CLOCK PERIOD BETWEEN INPUT EDGES
 * Read on the code-0 line, whose switching kick has died away by then.
-.meas tran ripple_v pp v(x0.xdut.bias) from=50.1n to=52.6n
-.meas tran bias_ripple_mv param='ripple_v*1e3'
+meas tran ripple_v pp v(x0.xdut.bias) from=50.1n to=52.6n
+
+* FIGURES
+* An edge of p is read only after its own input edge and within the input half period.
+* A line that has not settled can give an earlier or a later edge, so its delays are not
+* printed and the trim span row fails.
+let delay_code0_ns = (rise0_s + fall0_s) * 0.5e9
+let delay_code16_ns = (rise16_s + fall16_s) * 0.5e9
+let delay_code31_ns = (rise31_s + fall31_s) * 0.5e9
+let readable = 1
+foreach edge rise0_s fall0_s rise16_s fall16_s rise31_s fall31_s
+  if ($edge le 0) or ($edge ge 4.9e-9)
+    let readable = 0
+  end
+end
+let ordered = (delay_code0_ns lt delay_code16_ns) and (delay_code16_ns lt delay_code31_ns)
+if readable and ordered
+  let delay_code0_rise_ns = rise0_s * 1e9
+  let delay_code0_fall_ns = fall0_s * 1e9
+  let delay_code16_rise_ns = rise16_s * 1e9
+  let delay_code16_fall_ns = fall16_s * 1e9
+  let delay_code31_rise_ns = rise31_s * 1e9
+  let delay_code31_fall_ns = fall31_s * 1e9
+  let lower_span = 1 - delay_code0_ns / delay_code16_ns
+  let upper_span = delay_code31_ns / delay_code16_ns - 1
+  let trim_span_pct = lower_span * 100
+  if upper_span lt lower_span
+    let trim_span_pct = upper_span * 100
+  end
+  echo "delay_code0_rise_ns = $&delay_code0_rise_ns"
+  echo "delay_code0_fall_ns = $&delay_code0_fall_ns"
+  echo "delay_code0_ns = $&delay_code0_ns"
+  echo "delay_code16_rise_ns = $&delay_code16_rise_ns"
+  echo "delay_code16_fall_ns = $&delay_code16_fall_ns"
+  echo "delay_code16_ns = $&delay_code16_ns"
+  echo "delay_code31_rise_ns = $&delay_code31_rise_ns"
+  echo "delay_code31_fall_ns = $&delay_code31_fall_ns"
+  echo "delay_code31_ns = $&delay_code31_ns"
+  echo "trim_span_pct = $&trim_span_pct"
+else
+  echo "delay_line_codes: the delays at codes 0, 16 and 31 cannot be read as positive and ordered"
+end
+let error_after_ready_pct = (first16_s - fall16_s) / fall16_s * 100
+let error_after_30ns_pct = (early16_s - rise16_s) / rise16_s * 100
+let p_rise_ps = p_rise_s * 1e12
+let p_fall_ps = p_fall_s * 1e12
+let pb_rise_ps = pb_rise_s * 1e12
+let pb_fall_ps = pb_fall_s * 1e12
+let power_mw = supply16_a * v(vdd)[0] * 1e3
+let ladder_power_mw = ladder_w * 1e3
+let bias_ripple_mv = ripple_v * 1e3
+if ready_s gt 0
+  let ready_ns = ready_s * 1e9
+  echo "ready_ns = $&ready_ns"
+else
+  echo "delay_line_codes: ready never rose"
+end
+echo "error_after_ready_pct = $&error_after_ready_pct"
+echo "error_after_30ns_pct = $&error_after_30ns_pct"
+echo "p_rise_ps = $&p_rise_ps"
+echo "p_fall_ps = $&p_fall_ps"
+echo "pb_rise_ps = $&pb_rise_ps"
+echo "pb_fall_ps = $&pb_fall_ps"
+echo "power_mw = $&power_mw"
+echo "ladder_power_mw = $&ladder_power_mw"
+echo "bias_ripple_mv = $&bias_ripple_mv"
+.endc
 .end

@@ -4,41 +4,43 @@ xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers of the reference diode put tt near code 16
 
 * FIXED LOAD
-xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one array unit, 2 um square, 9.2 fF, so the trim bank carries most of the load
+xfixed0 vss output sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one array unit, 2 um square, 9.2 fF, so the trim bank carries most of the load
 
 * TRIM BANK
-xbank0_0 output plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_0 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_1 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_0 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_1 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_2 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_3 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_0 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_1 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_2 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_3 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_4 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_5 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_6 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_7 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_0 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_1 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_2 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_3 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_4 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_5 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_6 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_7 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_8 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_9 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_10 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_11 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_12 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_13 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_14 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_15 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bottom plate switch, 0.5 um a unit
+* Top plates on the switched plates and bottom plates on the output, so a plate that is
+* switched off carries only the small top-plate parasitic.
+xbank0_0 plate0 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank1_0 plate1 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank1_1 plate1 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_0 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_1 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_2 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank2_3 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_0 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_1 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_2 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_3 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_4 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_5 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_6 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank3_7 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_0 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_1 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_2 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_3 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_4 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_5 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_6 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_7 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_8 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_9 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_10 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_11 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_12 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_13 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_14 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xbank4_15 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate switch, 0.5 um a unit
 xplate1 plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate2 plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate3 plate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

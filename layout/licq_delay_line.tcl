@@ -16,7 +16,6 @@ set unit_pitch_y 3.6
 set plate_clearance 1.4     ;# bottom plate to other metal3 (capm.2b_a)
 set plate_track_pitch 0.4
 set bar_pitch 1.2
-set array_columns {12 11 10 9 8 7 6}  ;# the first with fewest spare places is taken
 
 # Nets routed first, onto the nearest tracks and spines
 set near_nets {node_a node_b xstage_a/plate0 xstage_a/plate1 xstage_a/plate2 xstage_a/plate3
@@ -38,6 +37,18 @@ set row_plan {
            xstage_b/xplate2 xstage_b/xplate3 xstage_b/xplate4}}
 }
 set shared_pairs 2
+
+# Trim array of each stage, top row first. Each place names the bank whose top plate it
+# carries (f is the fixed load, whose top plate is on vss) and how that plate leaves. A bare
+# name joins the lane over its column, which starts at the bottom row and leaves by metal5
+# over the dummy ring. "<" and ">" take the metal4 lane in the gap to the left or right of
+# the column, and "^" goes up into the dummy above.
+set array_pattern {
+    {4 3 4 f^ 2> 4 3 4}
+    {4 3 4 1< 2> 4 3 4}
+    {4 3 4 2  1< 4 3 4}
+    {4 3 4 2  0  4 3 4}
+}
 set passive_plan {xunit_a1 xunit_a2 xunit_b1 xunit_b2 xhold xbias_cap xfilter array:xstage_a
     array:xstage_b}
 set bar_side {xstage_a left xstage_b right}
@@ -266,98 +277,79 @@ proc mos_terminals {unit x y} {
     return $terminals
 }
 
-# Binary common-centroid pattern: mirror pairs about the array centre are handed out from
-# the middle outwards, smallest bank first, and an odd bank leaves its spare half to the next.
-proc centroid_pattern {nets rows columns} {
-    set counts [dict create]
-    foreach pair $nets { dict incr counts [lindex $pair 1] }
-    set order {}
-    dict for {net count} $counts { lappend order [list $net $count] }
-    set order [lsort -integer -index 1 [lsort -index 0 $order]]
-    set cy [expr {($rows - 1) / 2.0}]
-    set cx [expr {($columns - 1) / 2.0}]
-    set places {}
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set d [expr {hypot(($r - $cy) * 0.66, $c - $cx)}]
-            lappend places [list $r $c [format %.4f $d] [format %.4f [expr {atan2($r - $cy, $c - $cx)}]]]
-        }
-    }
-    set places [lsort -real -index 3 $places]
-    set places [lsort -real -index 2 $places]
-    set used [dict create]
-    set pairs {}
-    foreach p $places {
-        lassign $p r c
-        if {[dict exists $used $r,$c]} continue
-        set mr [expr {$rows - 1 - $r}]
-        set mc [expr {$columns - 1 - $c}]
-        dict set used $r,$c 1
-        dict set used $mr,$mc 1
-        if {$mr == $r && $mc == $c} { lappend pairs [list "$r $c"] } else { lappend pairs [list "$r $c" "$mr $mc"] }
-    }
-    set pattern [dict create]
-    set spare {}
-    foreach entry $order {
-        lassign $entry net count
-        if {$spare ne "" && $count % 2} { dict set pattern $spare $net; set spare ""; incr count -1 }
-        while {$count > 0} {
-            set pair [lindex $pairs 0]
-            set pairs [lrange $pairs 1 end]
-            dict set pattern [lindex $pair 0] $net
-            incr count -1
-            if {[llength $pair] == 2} {
-                if {$count > 0} { dict set pattern [lindex $pair 1] $net; incr count -1 } else { set spare [lindex $pair 1] }
-            }
-        }
-    }
-    return $pattern
-}
-
 # CAPACITOR ARRAY
-# Unit (c, r) of the ring-inclusive grid sits at x0 + c px, y0 + r py. Bottom plates drop by
+# Unit (c, r) of the ring-inclusive grid sits at x0 + c px, y0 + r py. Every active unit has
+# its bottom plate on the stage output and its top plate on a bank plate, so a bank that is
+# switched off carries only the top plates and their upper-metal lanes. Bottom plates drop by
 # via2 to metal2 tracks under their row and then to one metal3 bar for each net. Dummies have
 # their top shorted to their bottom and both on vss.
 proc array_geometry {stage} {
-    global array_units array_columns unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
+    global array_units array_pattern unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
     set units [dict get $array_units $stage]
-    set total [llength $units]
-    set columns ""
-    foreach candidate $array_columns {
-        set spare [expr {int(ceil(double($total) / $candidate)) * $candidate - $total}]
-        if {$columns eq "" || $spare < $best_spare} { set columns $candidate; set best_spare $spare }
+    set rows [llength $array_pattern]
+    set columns [llength [lindex $array_pattern 0]]
+    set output ""
+    set wanted [dict create]
+    foreach unit $units {
+        lassign $unit top bottom
+        if {$output eq ""} { set output $bottom }
+        if {$bottom ne $output} { error "array units of $stage do not share a bottom plate" }
+        dict incr wanted $top
     }
-    set rows [expr {int(ceil(double($total) / $columns))}]
-    set tops {}
-    set netlist {}
-    foreach unit $units { lappend tops [lindex $unit 0]; lappend netlist [list [lindex $unit 0] [lindex $unit 1]] }
-    set output [lindex $tops 0]
-    foreach top $tops { if {$top ne $output} { error "array units of $stage do not share a top plate" } }
-    set pattern [centroid_pattern $netlist $rows $columns]
-    set bottoms [lsort -unique [dict values $pattern]]
-    set bottoms [concat vss [lsort [lsearch -all -inline -not $bottoms vss]]]
+    # pattern keys count rows from the bottom
+    set pattern [dict create]
+    set tops [dict create]
+    set placed [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set line [lindex $array_pattern [expr {$rows - 1 - $r}]]
+        if {[llength $line] != $columns} { error "array pattern rows differ in length" }
+        for {set c 0} {$c < $columns} {incr c} {
+            set entry [lindex $line $c]
+            regexp {^([0-9f])([<>^]?)$} $entry -> bank way
+            set net [expr {$bank eq "f" ? "vss" : "$stage/plate$bank"}]
+            dict set pattern "$r $c" $output
+            dict set tops "$r $c" [list $net $way]
+            dict incr placed $net
+        }
+    }
+    dict for {net count} $wanted {
+        if {![dict exists $placed $net] || [dict get $placed $net] != $count} { error "array pattern of $stage does not hold its $count units on $net" }
+    }
+    if {[dict size $placed] != [dict size $wanted]} { error "array pattern of $stage names a bank the cell does not have" }
+    set bottoms [list vss $output]
     set px $unit_pitch_x
     set py $unit_pitch_y
     lassign [dict get $array_units $stage:size] w l
     set shape [cell_shapes [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]]
     lassign [bounds [dict get $shape metal3]] p1 q1 p2 q2
     lassign [bounds [dict get $shape metal4]] band1 - band2
-    lassign [bounds [dict get $shape mimcapcontact]] c1 - c2
+    lassign [bounds [dict get $shape mimcapcontact]] c1 d1 c2 d2
     lassign [bounds [dict get $shape mimcap]] - - m2
     lassign [bounds [dict get $shape via3]] v1
     if {$p2 - $p1 + 1.2 > $px || $q2 - $q1 + 1.2 > $py} { error "array units of $stage do not fit their pitch" }
     set contact_x [expr {($c1 + $c2) / 2}]
     set tap_x [expr {($m2 + $v1) / 2}]
+    set gap_x [expr {round(($band2 + $px + $c1 - 0.005) * 50) / 100.0}]
     set width [expr {($columns + 1) * $px + $p2 - $p1}]
     set bars [llength $bottoms]
     set side [dict get $bar_side $stage]
     set margin [expr {$plate_clearance + ($bars - 1) * $bar_pitch + 0.9 + 0.5}]
     if {$side eq "left"} { set x0 [expr {$margin - $p1}] } else { set x0 [expr {-$p1}] }
-    set y0 [expr {2.8 - $q1}]
-    return [dict create rows $rows columns $columns pattern $pattern bottoms $bottoms output $output \
+    set y0 [expr {3.3 - $q1}]
+    return [dict create rows $rows columns $columns pattern $pattern tops $tops bottoms $bottoms output $output \
         x0 $x0 y0 $y0 side $side width [expr {$width + $margin}] \
-        height [expr {2.8 + ($rows + 1) * $py + $q2 - $q1 + 0.3}] \
-        p1 $p1 q1 $q1 p2 $p2 q2 $q2 band1 $band1 band2 $band2 contact_x $contact_x tap_x $tap_x]
+        height [expr {3.3 + ($rows + 1) * $py + $q2 - $q1 + 0.3}] \
+        p1 $p1 q1 $q1 p2 $p2 q2 $q2 band1 $band1 band2 $band2 contact_x $contact_x tap_x $tap_x \
+        gap_x $gap_x top_x1 [expr {$c1 - 0.005}]]
+}
+
+# metal3 to metal2 at the foot of a lane, with via3 at (x, y)
+proc lane_foot {net x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 1.0}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.95}] [expr {$x + 0.14}] [expr {$y - 0.67}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.995}] [expr {$x + 0.14}] [expr {$y - 0.625}]
+    return [list $net $x [expr {$y - 0.625}] down]
 }
 
 proc draw_array {stage ax ay def} {
@@ -424,31 +416,81 @@ proc draw_array {stage ax ay def} {
             }
         }
     }
-    # top plates
-    # Metal4 lanes run over the active units of each column, where the bottom plates shield
-    # them, and meet one collector in the middle row gap.
-    set middle [expr {($rows + 1) / 2}]
-    set lanes {}
-    set collector_y [expr {$y0 + ($middle + 0.5) * $py}]
-    for {set c 1} {$c <= $columns} {incr c} {
-        set active_rows {}
-        for {set r 1} {$r <= $rows} {incr r} {
-            if {[dict exists $pattern "[expr {$r - 1}] [expr {$c - 1}]"]} { lappend active_rows $r }
-        }
-        if {$active_rows eq ""} continue
-        lappend lanes [expr {$x0 + $c * $px + $contact_x}]
-        set low [tcl::mathfunc::min {*}$active_rows]
-        set high [tcl::mathfunc::max {*}$active_rows]
-        if {[llength $active_rows] != $high - $low + 1 || $low > $middle || $high <= $middle} {
-            error "column $c of $stage has a dummy inside its lane"
-        }
-        set lane [expr {$x0 + $c * $px + $contact_x}]
-        rect metal4 [expr {$lane - 0.2}] [expr {$y0 + $low * $py - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $high * $py + 0.2}]
-    }
-    set first_lane [lindex $lanes 0]
-    set last_lane [lindex $lanes end]
-    # bottom plate bars
     set drops {}
+
+    # TOP PLATES
+    # Metal4 lanes over a column run where the bottom plates shield them from the substrate.
+    # Lanes and gap lanes end below the dummy ring on their own metal3 feet, and the channel
+    # below joins the feet of each bank.
+    set exit_y [expr {$y0 - 2.1}]
+    set foot_y [expr {$y0 - 3.1}]
+    set gap_nets [dict create]
+    for {set c 1} {$c <= $columns} {incr c} {
+        set ux [expr {$x0 + $c * $px}]
+        set lane [expr {$ux + $contact_x}]
+        set lane_net ""
+        set lane_top 0
+        for {set r 1} {$r <= $rows} {incr r} {
+            set uy [expr {$y0 + $r * $py}]
+            lassign [dict get $tops "[expr {$r - 1}] [expr {$c - 1}]"] net way
+            switch -- $way {
+                "" {
+                    if {$lane_net eq ""} {
+                        if {$r != 1} { error "lane of column $c of $stage does not start at the bottom row" }
+                        set lane_net $net
+                    } elseif {$net ne $lane_net || $lane_top != $r - 1} {
+                        error "lane of column $c of $stage is broken"
+                    }
+                    set lane_top $r
+                }
+                "<" - ">" {
+                    # up into the row gap, then across to the gap lane
+                    if {$way eq "<"} {
+                        set gap [expr {$c - 1}]
+                        set gx [expr {$ux - $px + $gap_x}]
+                    } else {
+                        set gap $c
+                        set gx [expr {$ux + $gap_x}]
+                    }
+                    set band [expr {$uy + $py / 2}]
+                    rect metal4 [expr {$lane - 0.2}] $uy [expr {$lane + 0.2}] [expr {$band + 0.2}]
+                    rect metal4 [expr {min($lane, $gx) - 0.2}] [expr {$band - 0.2}] [expr {max($lane, $gx) + 0.2}] [expr {$band + 0.2}]
+                    set high $band
+                    if {[dict exists $gap_nets $gap] && [lindex [dict get $gap_nets $gap] 0] ne $net} {
+                        error "gap $gap of $stage carries two nets"
+                    }
+                    set old [expr {[dict exists $gap_nets $gap] ? [lindex [dict get $gap_nets $gap] 2] : -1e9}]
+                    dict set gap_nets $gap [list $net $gx [expr {max($old, $high)}]]
+                }
+                "^" {
+                    if {$r != $rows || $net ne "vss"} { error "only a vss plate in the top row of $stage goes up" }
+                    rect metal4 [expr {$lane - 0.2}] $uy [expr {$lane + 0.2}] [expr {$uy + $py}]
+                }
+            }
+        }
+        if {$lane_net eq ""} continue
+        set first_y [expr {$y0 + $py}]
+        if {$lane_top > 1} {
+            rect metal4 [expr {$lane - 0.2}] [expr {$first_y - 0.2}] [expr {$lane + 0.2}] [expr {$y0 + $lane_top * $py + 0.2}]
+        }
+        # Metal5 passes over the dummy below, which a metal4 lane would short. Its via lands in
+        # the row gap, because via4 over the MIM contact breaks it up.
+        set entry_y [expr {$y0 + $py / 2}]
+        rect metal4 [expr {$lane - 0.59}] [expr {$entry_y - 0.59}] [expr {$lane + 0.59}] $first_y
+        rect via4 [expr {$lane - 0.59}] [expr {$entry_y - 0.59}] [expr {$lane + 0.59}] [expr {$entry_y + 0.59}]
+        rect metal5 [expr {$lane - 0.8}] [expr {$exit_y - 0.8}] [expr {$lane + 0.8}] [expr {$entry_y + 0.8}]
+        rect via4 [expr {$lane - 0.59}] [expr {$exit_y - 0.59}] [expr {$lane + 0.59}] [expr {$exit_y + 0.59}]
+        rect metal4 [expr {$lane - 0.6}] [expr {$foot_y - 0.3}] [expr {$lane + 0.6}] [expr {$exit_y + 0.6}]
+        lappend drops [lane_foot $lane_net $lane $foot_y]
+    }
+    for {set c 0} {$c <= $columns} {incr c} {
+        if {![dict exists $gap_nets $c]} continue
+        lassign [dict get $gap_nets $c] net gx high
+        rect metal4 [expr {$gx - 0.2}] [expr {$foot_y - 0.3}] [expr {$gx + 0.2}] [expr {$high + 0.2}]
+        lappend drops [lane_foot $net $gx $foot_y]
+    }
+
+    # BOTTOM PLATE BARS
     set bar_bottom [expr {$bottom - 1.5}]
     set index -1
     foreach net $bottoms {
@@ -472,22 +514,7 @@ proc draw_array {stage ax ay def} {
         rect via2 [expr {$bx - 0.14}] [expr {$bar_bottom + 0.05}] [expr {$bx + 0.14}] [expr {$bar_bottom + 0.33}]
         rect metal2 [expr {$bx - 0.14}] [expr {$bar_bottom + 0.005}] [expr {$bx + 0.14}] [expr {$bar_bottom + 0.375}]
         lappend drops [list $net $bx [expr {$bar_bottom + 0.375}] down]
-        set outer $bx
     }
-    # output drop beyond the outermost bar
-    set cy $collector_y
-    if {$side eq "left"} {
-        set ox [expr {$outer - 0.9}]
-        rect metal4 [expr {$ox - 0.2}] [expr {$cy - 0.2}] [expr {$last_lane + 0.2}] [expr {$cy + 0.2}]
-    } else {
-        set ox [expr {$outer + 0.9}]
-        rect metal4 [expr {$first_lane - 0.2}] [expr {$cy - 0.2}] [expr {$ox + 0.2}] [expr {$cy + 0.2}]
-    }
-    rect metal3 [expr {$ox - 0.25}] [expr {$cy - 1.0}] [expr {$ox + 0.25}] [expr {$cy + 0.25}]
-    rect via3 [expr {$ox - 0.16}] [expr {$cy - 0.16}] [expr {$ox + 0.16}] [expr {$cy + 0.16}]
-    rect via2 [expr {$ox - 0.14}] [expr {$cy - 0.95}] [expr {$ox + 0.14}] [expr {$cy - 0.67}]
-    rect metal2 [expr {$ox - 0.14}] [expr {$cy - 0.995}] [expr {$ox + 0.14}] [expr {$cy - 0.625}]
-    lappend drops [list $output $ox [expr {$cy - 0.625}] down]
     return $drops
 }
 

@@ -34,6 +34,7 @@ layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.tcl cells/%.spice
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1
 	test -s $@
 

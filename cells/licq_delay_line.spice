@@ -1,45 +1,44 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
-xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 50 mV at the starving current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers of the reference diode put tt near code 16
-
-* FIXED LOAD
-xfixed0 vss output sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one array unit, 2 um square, 9.2 fF, so the trim bank carries most of the load
+xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept small for the load on the input, the starving devices set the current
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode, set for 1.2 ns at code 16 at tt on the drawn loads
 
 * TRIM BANK
 * Top plates on the switched plates and bottom plates on the output, so a plate that is
-* switched off carries only the small top-plate parasitic.
-xbank0_0 plate0 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_0 plate1 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_1 plate1 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_0 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_1 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_2 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_3 plate2 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_0 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_1 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_2 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_3 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_4 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_5 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_6 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_7 plate3 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_0 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_1 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_2 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_3 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_4 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_5 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_6 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_7 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_8 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_9 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_10 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_11 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_12 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_13 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_14 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_15 plate4 output sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* switched off carries only the small top-plate parasitic. The node has no fixed capacitor
+* of its own, because the bottom plates, the wiring and the devices already load it with
+* about a third of the bank.
+xbank0_0 plate0 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 3 um units, so the fixed wiring and device load weighs less against the bank
+xbank1_0 plate1 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank1_1 plate1 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_0 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_1 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_2 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_3 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_0 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_1 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_2 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_3 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_4 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_5 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_6 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_7 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_0 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_1 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_2 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_3 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_4 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_5 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_6 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_7 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_8 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_9 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_10 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_11 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_12 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_13 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_14 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_15 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate switch, 0.5 um a unit
 xplate1 plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate2 plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,7 +49,7 @@ xplate4 plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 
 .subckt licq_delay_line_flop vdd vss d clock clock_n reset_n reset q q_n
 * MASTER
-xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size throughout
+xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum-size transfer gates
 xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -64,12 +63,12 @@ xkeepp master_b clock_n master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * SLAVE
 xslaven master_n clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslavep master_n clock_n slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutn1 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutn2 q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutp1 q slave q_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xoutp2 q_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xloopn q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xloopp q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutn1 q slave vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the step node and its wiring inside a half period at ss_cold
+xoutn2 q reset vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xoutp1 q slave q_s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xoutp2 q_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xloopn q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xloopp q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbackn q_n clock_n slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbackp q_n clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends licq_delay_line_flop
@@ -77,10 +76,10 @@ xbackp q_n clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 .subckt licq_delay_line vdd vss en ph0 in trim0 trim1 trim2 trim3 trim4 p pb ready
 
 * INPUT BUFFERS
-xen1n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum-size logic unless noted
-xen1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xen2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fans out to every disable device
-xen2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xen1n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ releases the flops before the first count edge at ss_cold
+xen1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xen2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ fans out to every disable device, about 75 fF drawn
+xen2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 xph1n clock_n ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two-phase clock and the sequencer
 xph1p clock_n ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xph2n clock clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -155,18 +154,18 @@ xoff_bias bias enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xoff_level level enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SEQUENCER
-* Johnson count on ph0: early lasts two cycles, start four, and ready rises at the fifth,
-* which also stops the count.
-xcountn1 count clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
-xcountn2 count done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcountn3 count enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcountp1 count clock_n count_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcountp2 count_s1 done count_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcountp3 count_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcount1n count_n count vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcount1p count_n count vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcount2n count_d count_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcount2p count_d count_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Johnson count on ph0: early lasts two cycles and start three, and ready rises at the
+* fourth, which also stops the count.
+xcountn1 count clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ PMOS three in series, sized for the count clock wiring
+xcountn2 count done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcountn3 count enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcountp1 count clock_n count_s1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcountp2 count_s1 done count_s2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcountp3 count_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcount1n count_n count vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ each count clock carries about 30 fF of drawn wiring
+xcount1p count_n count vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcount2n count_d count_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcount2p count_d count_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xflop1 vdd vss step3_n count_d count_n enable enable_n step1 step1_n licq_delay_line_flop
 xflop2 vdd vss step1 count_d count_n enable enable_n step2 step2_n licq_delay_line_flop
 xflop3 vdd vss step2 count_d count_n enable enable_n step3 step3_n licq_delay_line_flop
@@ -178,22 +177,16 @@ xearlyp2 early_s1 step3 early_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.
 xearlyp3 early_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xearly1n early_n early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xearly1p early_n early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrunn1 running step1_n running_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunn2 running_s step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunp1 running step1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunp2 running step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrun1n running_n running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrun1p running_n running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstartn1 start running_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstartn1 start step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstartn2 start enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xstartp1 start running_n start_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xstartp1 start step3 start_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xstartp2 start_s enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xstart1n start_n start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstart1p start_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdonen1 done step3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdonen2 done step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdonep1 done step3_n done_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdonep2 done_s step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonen1 done step3_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ done carries about 40 fF of drawn wiring
+xdonen2 done step1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonep1 done step3_n done_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdonep2 done_s step1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xready1n done_n done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xready1p done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xready2n ready done_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the comparator input

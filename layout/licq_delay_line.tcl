@@ -11,8 +11,8 @@ set group_gap 0.5
 set channel_margin 0.6
 set spine_pitch 0.7         ;# metal4 spines
 set item_gap 1.5
-set unit_pitch_x 5.1        ;# 1.2 um between bottom plates (capm.2b)
-set unit_pitch_y 3.6
+set unit_space_x 1.24       ;# between bottom plates, 1.2 um (capm.2b) on the grid
+set unit_space_y 1.2
 set plate_clearance 1.4     ;# bottom plate to other metal3 (capm.2b_a)
 set plate_track_pitch 0.4
 set bar_pitch 1.2
@@ -31,20 +31,20 @@ set row_plan {
     {pfet {@array:xstage_a xstage_a/xreset xdetect_ap xload_ap1 xload_ap2 xdrive_ap xpbp1 xpbp2
            xpp @array:xstage_b xdrive_bp xload_bp2 xload_bp1 xdetect_bp xstage_b/xreset}}
     {nfet {@array:xstage_a xstage_a/xplate4 xstage_a/xplate3 xstage_a/xplate2 xstage_a/xplate1
-           xstage_a/xplate0 xstage_a/xswitch xdetect_an xstage_a/xstarve xload_an1 xload_an2
+           xstage_a/xplate0 xstage_a/xswitch xdetect_an xload_an1 xload_an2
            xdrive_an xpbn1 xpbn2 xpn @array:xstage_b xdrive_bn xload_bn2 xload_bn1
-           xstage_b/xstarve xdetect_bn xstage_b/xswitch xstage_b/xplate0 xstage_b/xplate1
+           xdetect_bn xstage_b/xswitch xstage_b/xplate0 xstage_b/xplate1
            xstage_b/xplate2 xstage_b/xplate3 xstage_b/xplate4}}
 }
 set shared_pairs 2
 
 # Trim array of each stage, top row first. Each place names the bank whose top plate it
-# carries (f is the fixed load, whose top plate is on vss) and how that plate leaves. A bare
+# carries (f is a fixed load with its top plate on vss, d a dummy) and how that plate leaves. A bare
 # name joins the lane over its column, which starts at the bottom row and leaves by metal5
 # over the dummy ring. "<" and ">" take the metal4 lane in the gap to the left or right of
 # the column, and "^" goes up into the dummy above.
 set array_pattern {
-    {4 3 4 f^ 2> 4 3 4}
+    {4 3 4 d^ 2> 4 3 4}
     {4 3 4 1< 2> 4 3 4}
     {4 3 4 2  1< 4 3 4}
     {4 3 4 2  0  4 3 4}
@@ -284,7 +284,7 @@ proc mos_terminals {unit x y} {
 # via2 to metal2 tracks under their row and then to one metal3 bar for each net. Dummies have
 # their top shorted to their bottom and both on vss.
 proc array_geometry {stage} {
-    global array_units array_pattern unit_pitch_x unit_pitch_y bar_pitch bar_side plate_clearance
+    global array_units array_pattern unit_space_x unit_space_y bar_pitch bar_side plate_clearance
     set units [dict get $array_units $stage]
     set rows [llength $array_pattern]
     set columns [llength [lindex $array_pattern 0]]
@@ -305,9 +305,10 @@ proc array_geometry {stage} {
         if {[llength $line] != $columns} { error "array pattern rows differ in length" }
         for {set c 0} {$c < $columns} {incr c} {
             set entry [lindex $line $c]
-            regexp {^([0-9f])([<>^]?)$} $entry -> bank way
-            set net [expr {$bank eq "f" ? "vss" : "$stage/plate$bank"}]
-            dict set pattern "$r $c" $output
+            if {![regexp {^([0-9fd])([<>^]?)$} $entry -> bank way]} { error "array pattern entry $entry" }
+            set net [expr {$bank in {f d} ? "vss" : "$stage/plate$bank"}]
+            dict set pattern "$r $c" [expr {$bank eq "d" ? "vss" : $output}]
+            if {$bank eq "d"} { set net dummy }
             dict set tops "$r $c" [list $net $way]
             dict incr placed $net
         }
@@ -315,18 +316,18 @@ proc array_geometry {stage} {
     dict for {net count} $wanted {
         if {![dict exists $placed $net] || [dict get $placed $net] != $count} { error "array pattern of $stage does not hold its $count units on $net" }
     }
+    dict unset placed dummy
     if {[dict size $placed] != [dict size $wanted]} { error "array pattern of $stage names a bank the cell does not have" }
     set bottoms [list vss $output]
-    set px $unit_pitch_x
-    set py $unit_pitch_y
     lassign [dict get $array_units $stage:size] w l
     set shape [cell_shapes [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]]
     lassign [bounds [dict get $shape metal3]] p1 q1 p2 q2
+    set px [expr {$p2 - $p1 + $unit_space_x}]
+    set py [expr {$q2 - $q1 + $unit_space_y}]
     lassign [bounds [dict get $shape metal4]] band1 - band2
     lassign [bounds [dict get $shape mimcapcontact]] c1 d1 c2 d2
     lassign [bounds [dict get $shape mimcap]] - - m2
     lassign [bounds [dict get $shape via3]] v1
-    if {$p2 - $p1 + 1.2 > $px || $q2 - $q1 + 1.2 > $py} { error "array units of $stage do not fit their pitch" }
     set contact_x [expr {($c1 + $c2) / 2}]
     set tap_x [expr {($m2 + $v1) / 2}]
     set gap_x [expr {round(($band2 + $px + $c1 - 0.005) * 50) / 100.0}]
@@ -337,7 +338,7 @@ proc array_geometry {stage} {
     if {$side eq "left"} { set x0 [expr {$margin - $p1}] } else { set x0 [expr {-$p1}] }
     set y0 [expr {3.3 - $q1}]
     return [dict create rows $rows columns $columns pattern $pattern tops $tops bottoms $bottoms output $output \
-        x0 $x0 y0 $y0 side $side width [expr {$width + $margin}] \
+        x0 $x0 y0 $y0 px $px py $py side $side width [expr {$width + $margin}] \
         height [expr {3.3 + ($rows + 1) * $py + $q2 - $q1 + 0.3}] \
         p1 $p1 q1 $q1 p2 $p2 q2 $q2 band1 $band1 band2 $band2 contact_x $contact_x tap_x $tap_x \
         gap_x $gap_x top_x1 [expr {$c1 - 0.005}]]
@@ -353,11 +354,9 @@ proc lane_foot {net x y} {
 }
 
 proc draw_array {stage ax ay def} {
-    global unit_pitch_x unit_pitch_y plate_track_pitch bar_pitch plate_clearance
+    global plate_track_pitch bar_pitch plate_clearance
     set g [array_geometry $stage]
     dict with g {}
-    set px $unit_pitch_x
-    set py $unit_pitch_y
     set x0 [expr {$ax + $x0}]
     set y0 [expr {$ay + $y0}]
     set left [expr {$x0 + $p1}]
@@ -422,8 +421,8 @@ proc draw_array {stage ax ay def} {
     # Metal4 lanes over a column run where the bottom plates shield them from the substrate.
     # Lanes and gap lanes end below the dummy ring on their own metal3 feet, and the channel
     # below joins the feet of each bank.
-    set exit_y [expr {$y0 - 2.1}]
-    set foot_y [expr {$y0 - 3.1}]
+    set exit_y [expr {$y0 + $q1 - 0.9}]
+    set foot_y [expr {$exit_y - 1.0}]
     set gap_nets [dict create]
     for {set c 1} {$c <= $columns} {incr c} {
         set ux [expr {$x0 + $c * $px}]
@@ -463,7 +462,7 @@ proc draw_array {stage ax ay def} {
                     dict set gap_nets $gap [list $net $gx [expr {max($old, $high)}]]
                 }
                 "^" {
-                    if {$r != $rows || $net ne "vss"} { error "only a vss plate in the top row of $stage goes up" }
+                    if {$r != $rows || $net ni {vss dummy}} { error "only a vss plate in the top row of $stage goes up" }
                     rect metal4 [expr {$lane - 0.2}] $uy [expr {$lane + 0.2}] [expr {$uy + $py}]
                 }
             }

@@ -1,7 +1,7 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
-xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kept small for the load on the input, the starving devices set the current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode, set for 1.2 ns at code 16 at tt on the drawn loads
+xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the starving current with about 50 mV across it
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode, set for 1.2 ns at code 16 at tt on the drawn loads
 
 * TRIM BANK
 * Top plates on the switched plates and bottom plates on the output, so a plate that is
@@ -49,14 +49,14 @@ xplate4 plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 
 .subckt licq_delay_line_flop vdd vss d clock clock_n reset_n reset q q_n
 * MASTER
-xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum-size transfer gates
-xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmasterp1 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges the master inside the short transparent phase at ss_cold
+xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmasterp1 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmasterp2 master_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdn master_b master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdp master_b master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdn master_b master_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xholdp master_b master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkeepn master_b clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkeepp master_b clock_n master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -110,15 +110,15 @@ xlatebp late_b mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 * SWITCHED-CAPACITOR REFERENCE
 * The dump switches see the diode drain, not its gate, so they keep their overdrive at
 * ss_cold, where a switch at the 1 V gate would move only part of the charge.
-xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the trim unit, so the stage delay follows the ratio of like units
+xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the units to vdd inside the phase at ss_cold
 xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest junction and channel charge on the units
 xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF holds the sawtooth near 45 mV
+xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ 0.8 pF holds the sawtooth near 45 mV
 
 * REFERENCE DIODE
 xdiode reference gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the starving devices
@@ -143,7 +143,7 @@ xfeed_set feed start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed_off feed start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfeed bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times the set current fills the filter in a few ns
-xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode
+xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode
 xclamp_release clamp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_switch clamp start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the precharge current with little drop
 

@@ -684,9 +684,11 @@ foreach group $group_order {
     }
     set cursor [expr {max([dict get $at pfet], [dict get $at nfet])}]
 }
+# a pair that holds only one type of device leaves its other row out
 foreach entry $pair_items {
-    lappend rows [list pfet [dict get $entry pfet]]
-    lappend rows [list nfet [dict get $entry nfet]]
+    foreach type {pfet nfet} {
+        if {[llength [dict get $entry $type]]} { lappend rows [list $type [dict get $entry $type]] }
+    }
 }
 set placed_units 0
 foreach row $rows { incr placed_units [llength [lindex $row 1]] }

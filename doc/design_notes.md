@@ -151,9 +151,59 @@ from the schematic at the corner named, from the runs named.
   extracted, commit 65108bf). A scratch run with both count inverters four times wider gave
   full clock swing, but the flops still took several cycles for each step and ready did not
   rise within 30 ns. With the shorter clocks of commit ec476f2 count_d still reaches only
-  1.50 V and count_n 1.57 V within a half period, and ready still never rises. The count
-  inverters and the flops need more drive than the schematic gives them for drawn wiring.
-  This is open.
+  1.50 V and count_n 1.57 V within a half period. We sized the count gate and both count
+  inverters three times up and the flop outputs and done for their 15 to 40 fF of wiring.
+  The count clocks then swung fully, but ready still came 16.3 ns after en at ss_cold and
+  16.2 ns at tt (scratch runs on commit 10391bc with the sizes of 8cc68c2). The en buffer
+  drove 75 fF and released the flops 1.5 ns after en, just before the first count edge, so
+  that edge was lost. The en buffer is now three times larger, start lasts three cycles and
+  ready rises at the fourth, which put ready at 10.3 ns at tt and 11.2 ns at ss_cold
+  (scratch runs of delay_line_codes on the extracted line of commit 9f8fdc2).
+- **Flop master too slow at ss_cold.** With the count clocks fixed, the master of each flop
+  charged through 0.42 um gates and its inverter pulled down through two 0.42 um devices in
+  series, so master_n was still at 0.6 V when the master closed, and each step took two or
+  three cycles (ready at 22.6 ns, scratch run on commit 8cc68c2). The transfer gates are
+  now 0.84 um and the master inverter 1.26 um.
+- **Negative delay printed.** When the line had not settled at ss_cold, delay_line_codes
+  paired an input edge with an output edge from the cycle before and printed
+  delay_code31_ns = -1.04 ns. The bench now measures in a control block, starts every edge
+  measure at -1, and prints the delays and trim_span_pct only when all six edges fall
+  between 0 and 4.9 ns and d0 < d16 < d31. An unreadable line leaves trim_span without a
+  value, so the row fails (delay_line_codes, ss_cold, commit 10391bc).
+- **Switched-off plates on the stage node.** Each trim unit had its top plate on the stage
+  node and its bottom plate on the switched plate, so a plate that is switched off still
+  loaded the node through the unit in series with the bottom plate and its wiring. The
+  plates carried 16 to 66 fF, and 20 fF of that ran between plate3 and plate4 under the
+  rows, so the residue grew at code 16 and the upper span fell to 33.6% at tt and 27.7% at
+  ff_hot (commit e94d8f3). We turned every unit over. The bottom plates are on the stage
+  output, joined by the metal2 tracks under the rows, and the top plates leave on metal4
+  lanes over the columns, metal5 over the dummy ring, and metal4 lanes in the column gaps.
+  The plates then carried 11 to 41 fF and the span rose to 38.6% at tt and 33.1% at ff_hot
+  (delay_line_codes, extracted, commit 10391bc).
+- **Via4 on the MIM contact.** A via4 drawn as a 0.8 um square was not written to GDS,
+  because Magic cuts via4 only in an area of at least 1.18 um, and a via4 over the MIM top
+  plate broke the contact into pieces that failed via3.1 + 2 * via3.4. The lane via now
+  sits in the row gap below the first unit, on its own 1.18 um metal4 pad.
+- **Unit size.** With 2 um units the node, its wiring, the devices and the bottom plates
+  weighed about 20 units against the 31 of the bank, so no choice of current gave 35% at
+  ff_hot with code 16 near 1.2 ns. The units are now 3 um squares with no fixed capacitor,
+  and the reference units have the same size, so the delay still follows a ratio of like
+  units.
+- **Starving current limited by the switch.** With 22 starving copies behind the 4 um
+  switch the tail rose to 0.78 V, and the switch, not the copies, set the ramp
+  (delay_line_codes, tt, extracted, commit 8cc68c2).
+- **Phase b lost at ss_cold.** The non-overlap delay of phase_a to late_a took 0.5 ns and
+  the larger count gate slowed clock_n, so phase_b rose to only 0.43 V, the b units never
+  charged, and the reference ran on half its charge (scratch run on commit 9f8fdc2). The
+  ph0 buffers, the phase gates and their delay inverters are now twice as large. With both
+  phases pumping, 40 starving copies drove the node so hard that the input edge and the
+  fixed path set the delay, and the span fell to 10% at tt.
+- **Stale layout after a Magic error.** The layout target kept the previous GDS when the
+  script failed, so a broken script still passed `test -s`. The target is now removed
+  before Magic runs.
+- **Empty shared row.** With the starving copies moved out of the stage rows, one shared
+  pair held only NMOS devices, and the empty PMOS row gave Magic a box out of bounds and a
+  crash. A pair now leaves out a row with no devices.
 
 ## Trim logic
 

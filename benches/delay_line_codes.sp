@@ -46,7 +46,7 @@ x31 vdd sum enable_source clock_source input_source vdd high high high high high
 * Tighter truncation control holds the edge readings to a few ps. At the default the
 * delays scatter by about 1% from edge to edge.
 .option trtol=3
-.tran 0.5n 61n
+.tran 0.5n 63n
 .save v(vdd) v(x0.in) v(x16.in) v(x31.in) v(x16.en) v(p0) v(p16) v(p31) v(pb16) v(ready16) v(x0.xdut.bias) v(x16.xdut.bias) i(vsupply16) i(v.x16.vp) i(v.x16.vpb)
 
 .control

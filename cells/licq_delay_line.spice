@@ -1,7 +1,7 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
 xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stays in its linear region at the starving current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode, set for 1.2 ns at code 16 at tt on the drawn loads
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; code 0 stays near 0.8 ns at tt, so code 16 needs about 1.35 ns for a 40% span
 
 * TRIM BANK
 * Top plates on the switched plates and bottom plates on the output, so a plate that is
@@ -114,11 +114,11 @@ xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the trim unit, so the st
 xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the units to vdd inside the phase at ss_cold
-xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest junction and channel charge on the units
-xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ 0.8 pF holds the sawtooth near 45 mV
+xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a 1 um device left the 3 um units 0.2 V short at ss_cold
+xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a 1 um device left the 3 um units 0.6 V above the diode drain at ss_cold
+xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ 0.8 pF, doubled with the charge of the 3 um units
 
 * REFERENCE DIODE
 xdiode reference gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the starving devices
@@ -143,7 +143,7 @@ xfeed_set feed start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed_off feed start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfeed bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times the set current fills the filter in a few ns
-xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode
+xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode, which doubled with the 3 um units
 xclamp_release clamp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_switch clamp start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the precharge current with little drop
 

@@ -198,6 +198,20 @@ from the schematic at the corner named, from the runs named.
   ph0 buffers, the phase gates and their delay inverters are now twice as large. With both
   phases pumping, 40 starving copies drove the node so hard that the input edge and the
   fixed path set the delay, and the span fell to 10% at tt.
+- **Reference switches too small for the 3 um units.** At ss_cold the units swung only
+  between 1.04 and 1.48 V, 0.2 V short of vdd and 0.8 V above the diode drain, so the
+  reference current was about a third of its design value and code 16 read 2.2 ns against
+  1.31 ns at tt (scratch runs on commit 8455e7f). The charge devices are now 2.5 um and the
+  dump devices 2 um, which brought ss_cold to 1.27 times tt at code 16.
+- **Code 0 held by the fixed path.** Code 0 stayed near 0.78 ns at tt whatever the
+  starving current, because the switch turn-on, both detectors, the reset of the second
+  stage and the output drivers take most of it. With the full reference current, 12 copies
+  gave 1.12 ns at code 16 and a span of 30.3% at tt (scratch run). Code 16 must sit near
+  1.35 ns or more for a 40% span, so the stage has 7 copies again.
+- **Falling edge past the end of the run.** At ss_cold the falling edge at code 31 came
+  about 3.3 ns after the input fell at 57.8 ns, later than the 61 ns run, so the measure
+  found the previous edge. The run now lasts 63 ns, which leaves room for any delay that
+  the bench accepts.
 - **Stale layout after a Magic error.** The layout target kept the previous GDS when the
   script failed, so a broken script still passed `test -s`. The target is now removed
   before Magic runs.

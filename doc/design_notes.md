@@ -207,7 +207,8 @@ from the schematic at the corner named, from the runs named.
   starving current, because the switch turn-on, both detectors, the reset of the second
   stage and the output drivers take most of it. With the full reference current, 12 copies
   gave 1.12 ns at code 16 and a span of 30.3% at tt (scratch run). Code 16 must sit near
-  1.35 ns or more for a 40% span, so the stage has 7 copies again.
+  1.35 ns or more for a 40% span. Seven copies gave 44% at all three corners with code 16
+  at 1.50 ns at tt (scratch runs on commit d79cd3d), and the stage now has eight.
 - **Falling edge past the end of the run.** At ss_cold the falling edge at code 31 came
   about 3.3 ns after the input fell at 57.8 ns, later than the 61 ns run, so the measure
   found the previous edge. The run now lasts 63 ns, which leaves room for any delay that

@@ -162,7 +162,7 @@ from the schematic at the corner named, from the runs named.
 - **Flop master too slow at ss_cold.** With the count clocks fixed, the master of each flop
   charged through 0.42 um gates and its inverter pulled down through two 0.42 um devices in
   series, so master_n was still at 0.6 V when the master closed, and each step took two or
-  three cycles (ready at 22.6 ns, scratch run on commit 8cc68c2). The transfer gates are
+  three cycles (ready at 22.6 ns, delay_line_codes, ss_cold, extracted, commit 8cc68c2). The transfer gates are
   now 0.84 um and the master inverter 1.26 um.
 - **Negative delay printed.** When the line had not settled at ss_cold, delay_line_codes
   paired an input edge with an output edge from the cycle before and printed
@@ -185,8 +185,8 @@ from the schematic at the corner named, from the runs named.
   plate broke the contact into pieces that failed via3.1 + 2 * via3.4. The lane via now
   sits in the row gap below the first unit, on its own 1.18 um metal4 pad.
 - **Unit size.** With 2 um units the node, its wiring, the devices and the bottom plates
-  weighed about 20 units against the 31 of the bank, so no choice of current gave 35% at
-  ff_hot with code 16 near 1.2 ns. The units are now 3 um squares with no fixed capacitor,
+  weighed about 20 units against the 31 of the bank at tt and 28 at ff_hot (delays of
+  delay_line_codes, extracted, commit 10391bc), so a faster line would only have lost span. The units are now 3 um squares with no fixed capacitor,
   and the reference units have the same size, so the delay still follows a ratio of like
   units.
 - **Starving current limited by the switch.** With 22 starving copies behind the 4 um
@@ -197,7 +197,8 @@ from the schematic at the corner named, from the runs named.
   charged, and the reference ran on half its charge (scratch run on commit 9f8fdc2). The
   ph0 buffers, the phase gates and their delay inverters are now twice as large. With both
   phases pumping, 40 starving copies drove the node so hard that the input edge and the
-  fixed path set the delay, and the span fell to 10% at tt.
+  fixed path set the delay, and the span fell to 10% at tt (scratch run with 40 copies,
+  not committed).
 - **Reference switches too small for the 3 um units.** At ss_cold the units swung only
   between 1.04 and 1.48 V, 0.2 V short of vdd and 0.8 V above the diode drain, so the
   reference current was about a third of its design value and code 16 read 2.2 ns against
@@ -206,9 +207,12 @@ from the schematic at the corner named, from the runs named.
 - **Code 0 held by the fixed path.** Code 0 stayed near 0.78 ns at tt whatever the
   starving current, because the switch turn-on, both detectors, the reset of the second
   stage and the output drivers take most of it. With the full reference current, 12 copies
-  gave 1.12 ns at code 16 and a span of 30.3% at tt (scratch run). Code 16 must sit near
+  gave 1.12 ns at code 16 and a span of 30.3% at tt (scratch run with 12 copies, not
+  committed). Code 16 must sit near
   1.35 ns or more for a 40% span. Seven copies gave 44% at all three corners with code 16
-  at 1.50 ns at tt (scratch runs on commit d79cd3d), and the stage now has eight.
+  at 1.50 ns at tt (scratch runs on commit d79cd3d), and the stage now has eight. The
+  sign-off run of commit 624246b gave 42.6%, 41.4% and 43.3% at tt, ss_cold and ff_hot,
+  with code 16 at 1.37 ns at tt, still 0.17 ns longer than the quantizer wants.
 - **Falling edge past the end of the run.** At ss_cold the falling edge at code 31 came
   about 3.3 ns after the input fell at 57.8 ns, later than the 61 ns run, so the measure
   found the previous edge. The run now lasts 63 ns, which leaves room for any delay that

@@ -46,6 +46,7 @@ doc/%.png: $(BUILD)/gds/%.gds scripts/layout_png.py
 
 $(BUILD)/gds/%.gds: layout/%.tcl cells/%.spice
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1
 	test -s $@
 

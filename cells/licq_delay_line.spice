@@ -1,90 +1,74 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
-xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 50 mV at the starving current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fourteen fingers of the reference diode, so tt lands near code 20 and ss_cold inside the reach
-
-* FIXED LOAD
-xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ array unit, 2 um square, 9.2 fF
-xfixed1 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed2 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed3 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed4 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed5 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed6 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed7 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed8 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed9 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed10 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed11 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed12 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed13 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed14 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed15 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed16 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed17 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed18 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stays in its linear region at the starving current
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; code 0 stays near 0.8 ns at tt, so code 16 needs about 1.4 ns for a 40% span
 
 * TRIM BANK
-xbank0_0 output plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_0 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank1_1 output plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_0 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_1 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_2 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank2_3 output plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_0 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_1 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_2 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_3 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_4 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_5 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_6 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank3_7 output plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_0 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_1 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_2 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_3 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_4 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_5 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_6 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_7 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_8 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_9 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_10 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_11 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_12 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_13 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_14 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbank4_15 output plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bottom plate switch, 0.5 um a unit
+* Top plates on the switched plates and bottom plates on the output, so a plate that is
+* switched off carries only the small top-plate parasitic. The node has no fixed capacitor
+* of its own, because the bottom plates, the wiring and the devices already load it with
+* about a third of the bank.
+xbank0_0 plate0 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 3 um units, so the fixed wiring and device load weighs less against the bank
+xbank1_0 plate1 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank1_1 plate1 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_0 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_1 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_2 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank2_3 plate2 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_0 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_1 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_2 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_3 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_4 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_5 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_6 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank3_7 plate3 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_0 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_1 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_2 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_3 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_4 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_5 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_6 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_7 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_8 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_9 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_10 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_11 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_12 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_13 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_14 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbank4_15 plate4 output sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xplate0 plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate switch, 0.5 um a unit
 xplate1 plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplate2 plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate3 plate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xplate4 plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .ends licq_delay_line_stage
 
 .subckt licq_delay_line_flop vdd vss d clock clock_n reset_n reset q q_n
 * MASTER
-xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size throughout
-xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmasterp1 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpassn d clock_n master vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges the master inside the short transparent phase at ss_cold
+xpassp d clock master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmastern1 master_n master master_n_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmastern2 master_n_s reset_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmasterp1 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmasterp2 master_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdn master_b master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xholdp master_b master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdn master_b master_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xholdp master_b master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkeepn master_b clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkeepp master_b clock_n master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SLAVE
 xslaven master_n clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslavep master_n clock_n slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutn1 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutn2 q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoutp1 q slave q_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xoutp2 q_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xloopn q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xloopp q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutn1 q slave vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the step node and its wiring inside a half period at ss_cold
+xoutn2 q reset vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xoutp1 q slave q_s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xoutp2 q_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xloopn q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xloopp q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbackn q_n clock_n slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbackp q_n clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends licq_delay_line_flop
@@ -92,49 +76,49 @@ xbackp q_n clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 .subckt licq_delay_line vdd vss en ph0 in trim0 trim1 trim2 trim3 trim4 p pb ready
 
 * INPUT BUFFERS
-xen1n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum-size logic unless noted
-xen1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xen2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fans out to every disable device
-xen2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xph1n clock_n ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the two-phase clock and the sequencer
-xph1p clock_n ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xph2n clock clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xph2p clock clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xen1n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ releases the flops before the first count edge at ss_cold
+xen1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xen2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ fans out to every disable device, about 75 fF drawn
+xen2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+xph1n clock_n ph0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ holds the clock duty at ss_cold with the count gate on clock_n
+xph1p clock_n ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xph2n clock clock_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xph2p clock clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * TWO-PHASE CLOCK
-xphasean1 phase_a clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
-xphasean2 phase_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xphasean3 phase_a enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xphaseap1 phase_a clock_n phase_a_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xphaseap2 phase_a_s1 late_b phase_a_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xphaseap3 phase_a_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xphasebn1 phase_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xphasebn2 phase_b late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xphasebn3 phase_b enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xphasebp1 phase_b clock phase_b_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xphasebp2 phase_b_s1 late_a phase_b_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xphasebp3 phase_b_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmidan mid_a phase_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmidap mid_a phase_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatean late_a mid_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlateap late_a mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmidbn mid_b phase_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmidbp mid_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatebn late_b mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatebp late_b mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphasean1 phase_a clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ PMOS three in series; at ss_cold the phase b window was under 0.4 ns with half this size
+xphasean2 phase_a late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphasean3 phase_a enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphaseap1 phase_a clock_n phase_a_s1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphaseap2 phase_a_s1 late_b phase_a_s2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphaseap3 phase_a_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphasebn1 phase_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphasebn2 phase_b late_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphasebn3 phase_b enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphasebp1 phase_b clock phase_b_s1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphasebp2 phase_b_s1 late_a phase_b_s2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xphasebp3 phase_b_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xmidan mid_a phase_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmidap mid_a phase_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xlatean late_a mid_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlateap late_a mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmidbn mid_b phase_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmidbp mid_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xlatebn late_b mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatebp late_b mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * SWITCHED-CAPACITOR REFERENCE
 * The dump switches see the diode drain, not its gate, so they keep their overdrive at
 * ss_cold, where a switch at the 1 V gate would move only part of the charge.
-xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the units to vdd inside the phase at ss_cold
-xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest junction and channel charge on the units
-xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF holds the sawtooth near 45 mV
+xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the trim unit, so the stage delay follows the ratio of like units
+xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a 1 um device left the 3 um units 0.2 V short at ss_cold
+xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a 1 um device left the 3 um units 0.6 V above the diode drain at ss_cold
+xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ 0.8 pF, doubled with the charge of the 3 um units
 
 * REFERENCE DIODE
 xdiode reference gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the starving devices
@@ -151,7 +135,6 @@ xkick reference early_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as
 * BIAS FILTER
 xfilter gate bias vss sky130_fd_pr__res_high_po w=0.69 l=24.3 $ 12 kOhm
 xbias_cap bias vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 0.35 pF takes the switching kick of the starving devices
-cwbias bias vss 10f
 
 * START PRECHARGE
 * The clamp source is lifted to vdd when start ends. A floating source would keep the
@@ -160,7 +143,7 @@ xfeed_set feed start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed_off feed start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfeed bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times the set current fills the filter in a few ns
-xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode
+xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode, which doubled with the 3 um units
 xclamp_release clamp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_switch clamp start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the precharge current with little drop
 
@@ -171,18 +154,18 @@ xoff_bias bias enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xoff_level level enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SEQUENCER
-* Johnson count on ph0: early lasts two cycles, start four, and ready rises at the fifth,
-* which also stops the count.
-xcountn1 count clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS, PMOS three in series
-xcountn2 count done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcountn3 count enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcountp1 count clock_n count_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcountp2 count_s1 done count_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcountp3 count_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xcount1n count_n count vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcount1p count_n count vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcount2n count_d count_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcount2p count_d count_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Johnson count on ph0: early lasts two cycles and start three, and ready rises at the
+* fourth, which also stops the count.
+xcountn1 count clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ PMOS three in series, sized for the count clock wiring
+xcountn2 count done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcountn3 count enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcountp1 count clock_n count_s1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcountp2 count_s1 done count_s2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcountp3 count_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcount1n count_n count vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ each count clock carries about 30 fF of drawn wiring
+xcount1p count_n count vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xcount2n count_d count_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xcount2p count_d count_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xflop1 vdd vss step3_n count_d count_n enable enable_n step1 step1_n licq_delay_line_flop
 xflop2 vdd vss step1 count_d count_n enable enable_n step2 step2_n licq_delay_line_flop
 xflop3 vdd vss step2 count_d count_n enable enable_n step3 step3_n licq_delay_line_flop
@@ -194,22 +177,16 @@ xearlyp2 early_s1 step3 early_s2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.
 xearlyp3 early_s2 enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xearly1n early_n early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xearly1p early_n early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrunn1 running step1_n running_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunn2 running_s step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunp1 running step1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunp2 running step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrun1n running_n running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrun1p running_n running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstartn1 start running_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstartn1 start step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstartn2 start enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xstartp1 start running_n start_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xstartp1 start step3 start_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xstartp2 start_s enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xstart1n start_n start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstart1p start_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdonen1 done step3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdonen2 done step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdonep1 done step3_n done_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdonep2 done_s step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonen1 done step3_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ done carries about 40 fF of drawn wiring
+xdonen2 done step1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdonep1 done step3_n done_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdonep2 done_s step1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xready1n done_n done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xready1p done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xready2n ready done_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the comparator input
@@ -236,8 +213,6 @@ xdetect_bn detect_b node_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 xdetect_bp detect_b load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
 xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwnode_a node_a vss 5f
-cwnode_b node_b vss 5f
 
 * OUTPUTS
 xpbn1 pb drive_b pb_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the ladder and the inverter for p

@@ -210,6 +210,131 @@ from the schematic at the corner named, from the runs named, unless a note says 
   the 96 MHz bound. Fourteen fingers move the line to 0.85, 1.24 and 1.61 ns at codes 0, 16
   and 31 at tt (delay_line_codes), so ss_cold lands near code 0 and ff_hot near code 31.
 
+### Drawn line
+
+- **MIM units too close.** The first array stepped its units at 4.5 by 3.0 um. The kit's
+  deck wants 1.2 um between bottom plates (capm.2b) and between a bottom plate and other
+  metal3 (capm.2b_a), and Magic wants 1.34 um from a MIM to unrelated metal3 (capm.11). The
+  units now step at 5.1 by 3.6 um, and the plate bars and landing islands keep 1.4 um
+  (signoff run --only drc on layout commit d73bce3).
+- **Stale cells read back.** The script found the previous run's licq_delay_line.mag in
+  build/gds, loaded it and placed every device again on top of the old ones, and DRC
+  reported hundreds of diffusion and contact errors. The script now deletes its own cells
+  before it starts.
+- **Via enclosures on narrow metal.** Via1 on the 0.23 um contact columns and via2 on
+  0.14 um tracks broke Magic's one-direction overlap rules (via.5a, via2.4a). Every via
+  now gets its own pad.
+- **Wiring loads from edge spines.** The first routing joined every net that left a channel
+  at the left or right edge of the block. node_a carried 108 fF of wiring and node_b 162 fF,
+  the delays read 2.5, 3.0 and 3.3 ns at codes 0, 16 and 31, and ready never rose
+  (delay_line_codes, tt, extracted, commit 16471ec). Stage b now sits under its own array,
+  spines are placed beside their terminals after the tracks are packed, and the transistors
+  sit on a 1.5 um slot grid on tap strips instead of guard rings.
+- **Sequencer stalled on its clock wiring.** With metal1 tracks and metal2 spines between
+  the transistors, the spines ran out of room and went up to 30 um from their terminals.
+  The flop nodes carried 34 to 42 fF and count_d and count_n 45 and 57 fF, driven by the
+  0.42 and 0.84 um inverters at 400 MHz, and ready never rose (delay_line_codes, tt,
+  extracted, commit f77318e). Tracks moved to metal3 and spines to metal4, so a spine no
+  longer has to clear the metal2 risers. The flop nodes came down to 13 to 16 fF and
+  ready rose at 21.3 ns (commit b8eb031). count_d and count_n still carry about 45 fF.
+- **Parasitics of the generator's MIM unit.** Extracted alone, one 2 by 2 um unit carries
+  0.51 fF from top to bottom plate, 0.17 fF from top plate to substrate and 0.76 fF from
+  bottom plate to substrate, beyond its 8 fF. With 32 units a stage node has about 22 fF of
+  parasitics before any wiring, and the switched-off plates about 24 fF to ground, well
+  above the 2.5 fF a node that the wire estimates assumed.
+- **Bottom plates tied to vss through the banks.** A vss track under every array row ran
+  next to the plate tracks. The dummy ring is now joined in metal3 and reaches vss at one
+  corner, which took plate4 from 26 to 21 fF to vss.
+- **Stage-to-stage wiring across the block.** With stage a under the left array and stage b
+  under the right one, drive_a ran about 145 um and carried 53 fF, and drive_b 47 fF. The
+  two arrays now sit side by side with their stages under them and the output drivers
+  between, which gave 30 and 21 fF and moved trim_span from 33.0% to 34.0% at tt and from
+  26.6% to 27.6% at ff_hot (delay_line_codes, extracted, commits 6a80c83 and d053ae0).
+- **Count clocks spread over the flops.** The count inverters sat at the far end of the
+  sequencer group, and each count clock spine was put at the mean of its gates, so short
+  tracks were stretched to it. count_n carried 47 fF. The flops are now placed next to the
+  count part of the sequencer, and a spine goes where it lengthens its tracks least, which
+  took count_d and count_n to 31 fF each and the flop nodes to 10 to 16 fF (commits
+  cb22f45 and ec476f2).
+- **Sequencer at ss_cold.** On the extracted line at ss_cold, count_d swings only from 0 to
+  1.16 V and count_n from 0.18 to 1.45 V, step1 never settles, ready never rises, and the
+  bias stays in its start state, so no delay is read at code 16 (delay_line_codes, ss_cold,
+  extracted, commit 65108bf). A scratch run with both count inverters four times wider gave
+  full clock swing, but the flops still took several cycles for each step and ready did not
+  rise within 30 ns. With the shorter clocks of commit ec476f2 count_d still reaches only
+  1.50 V and count_n 1.57 V within a half period. We sized the count gate and both count
+  inverters three times up and the flop outputs and done for their 15 to 40 fF of wiring.
+  The count clocks then swung fully, but ready still came 16.3 ns after en at ss_cold and
+  16.2 ns at tt (scratch runs on commit 10391bc with the sizes of 8cc68c2). The en buffer
+  drove 75 fF and released the flops 1.5 ns after en, just before the first count edge, so
+  that edge was lost. The en buffer is now three times larger, start lasts three cycles and
+  ready rises at the fourth, which put ready at 10.3 ns at tt and 11.2 ns at ss_cold
+  (scratch runs of delay_line_codes on the extracted line of commit 9f8fdc2).
+- **Flop master too slow at ss_cold.** With the count clocks fixed, the master of each flop
+  charged through 0.42 um gates and its inverter pulled down through two 0.42 um devices in
+  series, so master_n was still at 0.6 V when the master closed, and each step took two or
+  three cycles (ready at 22.6 ns, delay_line_codes, ss_cold, extracted, commit 8cc68c2). The transfer gates are
+  now 0.84 um and the master inverter 1.26 um.
+- **Negative delay printed.** When the line had not settled at ss_cold, delay_line_codes
+  paired an input edge with an output edge from the cycle before and printed
+  delay_code31_ns = -1.04 ns. The bench now measures in a control block, starts every edge
+  measure at -1, and prints the delays and trim_span_pct only when all six edges fall
+  between 0 and 4.9 ns and d0 < d16 < d31. An unreadable line leaves trim_span without a
+  value, so the row fails (delay_line_codes, ss_cold, commit 10391bc).
+- **Switched-off plates on the stage node.** Each trim unit had its top plate on the stage
+  node and its bottom plate on the switched plate, so a plate that is switched off still
+  loaded the node through the unit in series with the bottom plate and its wiring. The
+  plates carried 16 to 66 fF, and 20 fF of that ran between plate3 and plate4 under the
+  rows, so the residue grew at code 16 and the upper span fell to 33.6% at tt and 27.7% at
+  ff_hot (commit e94d8f3). We turned every unit over. The bottom plates are on the stage
+  output, joined by the metal2 tracks under the rows, and the top plates leave on metal4
+  lanes over the columns, metal5 over the dummy ring, and metal4 lanes in the column gaps.
+  The plates then carried 11 to 41 fF and the span rose to 38.6% at tt and 33.1% at ff_hot
+  (delay_line_codes, extracted, commit 10391bc).
+- **Via4 on the MIM contact.** A via4 drawn as a 0.8 um square was not written to GDS,
+  because Magic cuts via4 only in an area of at least 1.18 um, and a via4 over the MIM top
+  plate broke the contact into pieces that failed via3.1 + 2 * via3.4. The lane via now
+  sits in the row gap below the first unit, on its own 1.18 um metal4 pad.
+- **Unit size.** With 2 um units the node, its wiring, the devices and the bottom plates
+  weighed about 20 units against the 31 of the bank at tt and 28 at ff_hot (delays of
+  delay_line_codes, extracted, commit 10391bc), so a faster line would only have lost span. The units are now 3 um squares with no fixed capacitor,
+  and the reference units have the same size, so the delay still follows a ratio of like
+  units.
+- **Starving current limited by the switch.** With 22 starving copies behind the 4 um
+  switch the tail rose to 0.78 V, and the switch, not the copies, set the ramp
+  (delay_line_codes, tt, extracted, commit 8cc68c2).
+- **Phase b lost at ss_cold.** The non-overlap delay of phase_a to late_a took 0.5 ns and
+  the larger count gate slowed clock_n, so phase_b rose to only 0.43 V, the b units never
+  charged, and the reference ran on half its charge (scratch run on commit 9f8fdc2). The
+  ph0 buffers, the phase gates and their delay inverters are now twice as large. With both
+  phases pumping, 40 starving copies drove the node so hard that the input edge and the
+  fixed path set the delay, and the span fell to 10% at tt (scratch run with 40 copies,
+  not committed).
+- **Reference switches too small for the 3 um units.** At ss_cold the units swung only
+  between 1.04 and 1.48 V, 0.2 V short of vdd and 0.8 V above the diode drain, so the
+  reference current was about a third of its design value and code 16 read 2.2 ns against
+  1.31 ns at tt (scratch runs on commit 8455e7f). The charge devices are now 2.5 um and the
+  dump devices 2 um, which brought ss_cold to 1.27 times tt at code 16.
+- **Code 0 held by the fixed path.** Code 0 stayed near 0.78 ns at tt whatever the
+  starving current, because the switch turn-on, both detectors, the reset of the second
+  stage and the output drivers take most of it. With the full reference current, 12 copies
+  gave 1.12 ns at code 16 and a span of 30.3% at tt (scratch run with 12 copies, not
+  committed). Code 16 must sit near
+  1.35 ns or more for a 40% span. Seven copies gave 44% at all three corners with code 16
+  at 1.50 ns at tt (scratch runs on commit d79cd3d), and the stage now has eight. The
+  sign-off run of commit 624246b gave 42.6%, 41.4% and 43.3% at tt, ss_cold and ff_hot,
+  with code 16 at 1.37 ns at tt, still 0.17 ns longer than the quantizer wants.
+- **Falling edge past the end of the run.** At ss_cold the falling edge at code 31 came
+  about 3.3 ns after the input fell at 57.8 ns, later than the 61 ns run, so the measure
+  found the previous edge. The run now lasts 63 ns, which leaves room for any delay that
+  the bench accepts.
+- **Stale layout after a Magic error.** The layout target kept the previous GDS when the
+  script failed, so a broken script still passed `test -s`. The target is now removed
+  before Magic runs.
+- **Empty shared row.** With the starving copies moved out of the stage rows, one shared
+  pair held only NMOS devices, and the empty PMOS row gave Magic a box out of bounds and a
+  crash. A pair now leaves out a row with no devices.
+
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten

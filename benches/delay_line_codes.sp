@@ -1,4 +1,5 @@
 delay line at codes 0, 16 and 31
+.include ../cells/licq_ladders.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -27,16 +28,10 @@ xdut supply 0 en ph0 in trim0 trim1 trim2 trim3 trim4 p pb ready licq_delay_line
 
 * F LADDERS, THE SAMPLER INPUTS AND THE COMPARATOR READY INPUT
 vp p p_sense 0
-xcp p_sense xp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrp xp 0 0 sky130_fd_pr__res_high_po w=0.69 l=22.6
-xcyp xp yp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xryp yp sum 0 sky130_fd_pr__res_high_po w=0.69 l=117.6
+xfp p_sense sum 0 licq_ladders_f
 csample p 0 20f
 vpb pb pb_sense 0
-xcn pb_sense xn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrn xn 0 0 sky130_fd_pr__res_high_po w=0.69 l=22.6
-xcyn xn yn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xryn yn sum 0 sky130_fd_pr__res_high_po w=0.69 l=117.6
+xfpb pb_sense sum 0 licq_ladders_f
 cready ready 0 5f
 .ends fixture
 
@@ -51,16 +46,16 @@ x31 vdd sum enable_source clock_source input_source vdd high high high high high
 * Tighter truncation control holds the edge readings to a few ps. At the default the
 * delays scatter by about 1% from edge to edge.
 .option trtol=3
-.tran 0.5n 88n
+.tran 0.5n 61n
 .save v(x0.in) v(x16.in) v(x31.in) v(x16.en) v(p0) v(p16) v(p31) v(pb16) v(ready16) v(x0.xdut.bias) v(x16.xdut.bias) i(vsupply16) i(v.x16.vp) i(v.x16.vpb)
 
 * DELAY AT THE END OF THE RUN
-.meas tran rise0_s trig v(x0.in) val={vdd/2} rise=1 td=76.2n targ v(p0) val={vdd/2} rise=1 td=76.2n
-.meas tran fall0_s trig v(x0.in) val={vdd/2} fall=1 td=76.2n targ v(p0) val={vdd/2} fall=1 td=76.2n
-.meas tran rise16_s trig v(x16.in) val={vdd/2} rise=1 td=76.2n targ v(p16) val={vdd/2} rise=1 td=76.2n
-.meas tran fall16_s trig v(x16.in) val={vdd/2} fall=1 td=76.2n targ v(p16) val={vdd/2} fall=1 td=76.2n
-.meas tran rise31_s trig v(x31.in) val={vdd/2} rise=1 td=76.2n targ v(p31) val={vdd/2} rise=1 td=76.2n
-.meas tran fall31_s trig v(x31.in) val={vdd/2} fall=1 td=76.2n targ v(p31) val={vdd/2} fall=1 td=76.2n
+.meas tran rise0_s trig v(x0.in) val={vdd/2} rise=1 td=51.2n targ v(p0) val={vdd/2} rise=1 td=51.2n
+.meas tran fall0_s trig v(x0.in) val={vdd/2} fall=1 td=51.2n targ v(p0) val={vdd/2} fall=1 td=51.2n
+.meas tran rise16_s trig v(x16.in) val={vdd/2} rise=1 td=51.2n targ v(p16) val={vdd/2} rise=1 td=51.2n
+.meas tran fall16_s trig v(x16.in) val={vdd/2} fall=1 td=51.2n targ v(p16) val={vdd/2} fall=1 td=51.2n
+.meas tran rise31_s trig v(x31.in) val={vdd/2} rise=1 td=51.2n targ v(p31) val={vdd/2} rise=1 td=51.2n
+.meas tran fall31_s trig v(x31.in) val={vdd/2} fall=1 td=51.2n targ v(p31) val={vdd/2} fall=1 td=51.2n
 .meas tran delay_code0_rise_ns param='rise0_s*1e9'
 .meas tran delay_code0_fall_ns param='fall0_s*1e9'
 .meas tran delay_code0_ns param='(rise0_s+fall0_s)*0.5e9'
@@ -70,33 +65,34 @@ x31 vdd sum enable_source clock_source input_source vdd high high high high high
 .meas tran delay_code31_rise_ns param='rise31_s*1e9'
 .meas tran delay_code31_fall_ns param='fall31_s*1e9'
 .meas tran delay_code31_ns param='(rise31_s+fall31_s)*0.5e9'
+.meas tran trim_span_pct param='min(1-delay_code0_ns/delay_code16_ns, delay_code31_ns/delay_code16_ns-1)*100'
 
 * READY AND SETTLING
 .meas tran ready_s trig v(x16.en) val={vdd/2} rise=1 targ v(ready16) val={vdd/2} rise=1
 .meas tran ready_ns param='ready_s*1e9'
 .meas tran first16_s trig v(x16.in) val={vdd/2} fall=1 td=15n targ v(p16) val={vdd/2} fall=1 td=15n
 .meas tran error_after_ready_pct param='(first16_s-fall16_s)/fall16_s*100'
-.meas tran early16_s trig v(x16.in) val={vdd/2} rise=1 td=62n targ v(p16) val={vdd/2} rise=1 td=62n
-.meas tran error_after_60ns_pct param='(early16_s-rise16_s)/rise16_s*100'
+.meas tran early16_s trig v(x16.in) val={vdd/2} rise=1 td=32n targ v(p16) val={vdd/2} rise=1 td=32n
+.meas tran error_after_30ns_pct param='(early16_s-rise16_s)/rise16_s*100'
 
 * OUTPUT EDGES AT THE LADDER LOAD
-.meas tran p_rise_s trig v(p16) val={0.1*vdd} rise=1 td=76.2n targ v(p16) val={0.9*vdd} rise=1 td=76.2n
-.meas tran p_fall_s trig v(p16) val={0.9*vdd} fall=1 td=76.2n targ v(p16) val={0.1*vdd} fall=1 td=76.2n
-.meas tran pb_rise_s trig v(pb16) val={0.1*vdd} rise=1 td=76.2n targ v(pb16) val={0.9*vdd} rise=1 td=76.2n
-.meas tran pb_fall_s trig v(pb16) val={0.9*vdd} fall=1 td=76.2n targ v(pb16) val={0.1*vdd} fall=1 td=76.2n
+.meas tran p_rise_s trig v(p16) val={0.1*vdd} rise=1 td=51.2n targ v(p16) val={0.9*vdd} rise=1 td=51.2n
+.meas tran p_fall_s trig v(p16) val={0.9*vdd} fall=1 td=51.2n targ v(p16) val={0.1*vdd} fall=1 td=51.2n
+.meas tran pb_rise_s trig v(pb16) val={0.1*vdd} rise=1 td=51.2n targ v(pb16) val={0.9*vdd} rise=1 td=51.2n
+.meas tran pb_fall_s trig v(pb16) val={0.9*vdd} fall=1 td=51.2n targ v(pb16) val={0.1*vdd} fall=1 td=51.2n
 .meas tran p_rise_ps param='p_rise_s*1e12'
 .meas tran p_fall_ps param='p_fall_s*1e12'
 .meas tran pb_rise_ps param='pb_rise_s*1e12'
 .meas tran pb_fall_ps param='pb_fall_s*1e12'
 
-* POWER OVER FOUR INPUT PERIODS
-.meas tran supply16_a avg i(vsupply16) from=40n to=80n
+* POWER OVER THREE INPUT PERIODS
+.meas tran supply16_a avg i(vsupply16) from=22n to=52n
 .meas tran power_mw param='supply16_a*vdd*1e3'
-.meas tran ladder_w avg par('v(p16)*i(v.x16.vp)+v(pb16)*i(v.x16.vpb)') from=40n to=80n
+.meas tran ladder_w avg par('v(p16)*i(v.x16.vp)+v(pb16)*i(v.x16.vpb)') from=22n to=52n
 .meas tran ladder_power_mw param='ladder_w*1e3'
 
 * BIAS RIPPLE OVER ONE CLOCK PERIOD BETWEEN INPUT EDGES
 * Read on the code-0 line, whose switching kick has died away by then.
-.meas tran ripple_v pp v(x0.xdut.bias) from=80.1n to=82.6n
+.meas tran ripple_v pp v(x0.xdut.bias) from=50.1n to=52.6n
 .meas tran bias_ripple_mv param='ripple_v*1e3'
 .end

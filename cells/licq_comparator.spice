@@ -17,8 +17,8 @@ xin_p pre_n cmpp tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.
 xin_n pre_p cmpn tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ gm/ID near 18 for noise, four fingers for a common-centroid layout
 xpre_rp vdd pre_p vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
 xpre_rn vdd pre_n vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ 2.6 kOhm for a gain of 3.4, wide for matching
-cwpre_p pre_p vss 2f
-cwpre_n pre_n vss 2f
+cwpre_p pre_p vss 4.5f
+cwpre_n pre_n vss 4.5f
 
 * SECOND STAGE
 xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, 77 uA
@@ -26,8 +26,8 @@ xmid_p mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmid_n mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, to keep the Miller load on the preamplifier low
 xmid_rp vdd mid_p vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
 xmid_rn vdd mid_n vss sky130_fd_pr__res_high_po w=0.69 l=19.5 $ 9.7 kOhm for a gain of 4
-cwmid_p mid_p vss 1f
-cwmid_n mid_n vss 1f
+cwmid_p mid_p vss 3.5f
+cwmid_n mid_n vss 3.5f
 
 * THIRD STAGE
 xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units, 150 uA
@@ -35,8 +35,8 @@ xfin_p fin_n mid_p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xfin_n fin_p mid_n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion for bandwidth
 xfin_rp vdd fin_p vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
 xfin_rn vdd fin_n vss sky130_fd_pr__res_high_po w=0.35 l=6.6 $ 7.5 kOhm, its 0.56 V drop keeps xse_a and xse_b saturated
-cwfin_p fin_p vss 1f
-cwfin_n fin_n vss 1f
+cwfin_p fin_p vss 3.5f
+cwfin_n fin_n vss 3.5f
 
 * SINGLE-ENDED STAGE
 * xse_r returns sense to a shorted copy of the decision inverter, so sense rests at the
@@ -47,7 +47,7 @@ xse_b sense fin_n tail4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xmir_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
 xmir_o sense mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode level within 0.11 V of the trip level at every corner
 xse_r sense trip vss sky130_fd_pr__res_high_po w=0.35 l=6.1 $ 7 kOhm bounds the swing of sense
-cwsense sense vss 1f
+cwsense sense vss 3.5f
 
 * TRIP REFERENCE
 xtrip_p trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ same as xdec_p
@@ -63,8 +63,8 @@ xdec_up dec en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * OUTPUT
 xout_p out dec vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the delay line input
 xout_n out dec vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cwdec dec vss 1f
-cwout out vss 2f
+cwdec dec vss 3.5f
+cwout out vss 4.5f
 
 * BIAS DETECTOR
 * A replica of the tail current against a resistor reads the reference itself rather than
@@ -81,6 +81,6 @@ xhold_pc hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xhold_na hold en hold_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_nb hold_mid1 bias_ok hold_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_nc hold_mid2 ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwhold hold vss 2f
+cwhold hold vss 4.5f
 
 .ends

@@ -1,28 +1,10 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
 xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 50 mV at the starving current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fourteen fingers of the reference diode, so tt lands near code 20 and ss_cold inside the reach
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers of the reference diode put tt near code 16
 
 * FIXED LOAD
-xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ array unit, 2 um square, 9.2 fF
-xfixed1 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed2 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed3 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed4 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed5 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed6 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed7 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed8 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed9 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed10 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed11 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed12 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed13 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed14 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed15 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed16 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed17 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfixed18 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one array unit, 2 um square, 9.2 fF, so the trim bank carries most of the load
 
 * TRIM BANK
 xbank0_0 output plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -61,6 +43,17 @@ xplate1 plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xplate2 plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xplate3 plate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xplate4 plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* WIRE LOADS
+* Each estimate includes the 2.5 fF that the drawn array adds on the node and on each
+* bottom plate, so the trim reach holds once the core is extracted.
+cwoutput output vss 7.5f
+cwtail tail vss 1f
+cwplate0 plate0 vss 2.5f
+cwplate1 plate1 vss 2.5f
+cwplate2 plate2 vss 2.5f
+cwplate3 plate3 vss 2.5f
+cwplate4 plate4 vss 2.5f
 .ends licq_delay_line_stage
 
 .subckt licq_delay_line_flop vdd vss d clock clock_n reset_n reset q q_n
@@ -236,8 +229,10 @@ xdetect_bn detect_b node_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 xdetect_bp detect_b load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
 xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwnode_a node_a vss 5f
-cwnode_b node_b vss 5f
+cwdetect_a detect_a vss 2.5f
+cwdrive_a drive_a vss 2.5f
+cwdetect_b detect_b vss 2.5f
+cwdrive_b drive_b vss 2.5f
 
 * OUTPUTS
 xpbn1 pb drive_b pb_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the ladder and the inverter for p

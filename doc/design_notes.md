@@ -98,6 +98,42 @@ from the schematic at the corner named, from the runs named.
   ss_cold. The search then ended at code 0 and 91.3 MHz at ss_cold (trim, scratch run), below
   the 96 MHz bound. Fourteen fingers move the line to 0.85, 1.24 and 1.61 ns at codes 0, 16
   and 31 at tt (delay_line_codes), so ss_cold lands near code 0 and ff_hot near code 31.
+- **Bench load drawn apart from the ladder cell.** delay_line_codes redrew the F ladder with
+  its own sizes (RV-6). It now instantiates licq_ladders_f on p and on pb. signoff adds only
+  the cells a deck names, so at first the run stopped on an unknown subcircuit. The deck
+  includes cells/licq_ladders.spice, which signoff inlines. Under licq.toml it drops the
+  listed licq_ladders and keeps licq_ladders_f, and under a configuration that lists only
+  licq_delay_line both subcircuits stay, unused or not. Both were run at tt.
+- **Trim span of 30%.** With nineteen fixed units and fourteen fingers the span was 30.3% at
+  tt (delay_line_codes on the ladder cell, commit 242d74e), and 29.2% at ss_cold and 30.7% at
+  ff_hot with the delays read at 46 ns. The node's own devices and the off banks add about six
+  units to the nineteen fixed ones, and the detector and output logic about 0.2 ns (a fit of
+  two sizings), against 31 trim units. One fixed unit and seven fingers give about 50% at
+  every corner with the drawn array's loads added to the wire estimates (node 7.5 fF, each
+  bottom plate 2.5 fF, the detector and driver nodes 2.5 fF). The ramp now carries more of the
+  delay, so the line moves +5% at ss_cold at code 16 instead of +11.5%, which leaves ss_cold
+  further from code 0. The search then stopped at codes 15, 7 and 20 at tt, ss_cold and
+  ff_hot, at 101.52, 101.42 and 99.49 MHz, within 1.03 us (trim, commit 20f20f1).
+- **Bias still settling at 46 ns.** Cutting the bench to 56 ns left the code-16 delay 1.2%
+  long at ss_cold, because the reference settles with a time constant near 10 ns there
+  (scratch run to 120 ns). The delays are read from 51.2 ns, about 0.4% from final, and the
+  run ends at 61 ns, about a CPU minute a corner.
+- **Step of 3.5% from code 15 to 16.** With the widest plate switch at its share (8 um), the
+  trim search at tt stopped at code 15 and 101.52 MHz after code 16 gave 98.05 MHz (trim, tt,
+  commit 20f20f1). The off banks add their bottom-plate wiring and switch junctions in series,
+  and the four smaller banks carry four wire loads against one, so switching bank 4 on moves
+  the load about 0.8 of a code more than it should. The line gave 1.231 and 1.314 ns at codes
+  15 and 16 (scratch run of delay_line_codes at those codes, tt), a step of 1.83 codes. A
+  switch of 24 um adds the missing junction to bank 4 while it is off, and the step became
+  0.97 of a code (same scratch run). It raises codes 0 to 15 by about 40 ps, and the search at
+  tt then stopped at code 14 and 100.71 MHz, with 97.56 MHz at code 16 (trim, tt, commit
+  e4252d0). At ss_cold the step from 7 to 8 is still 1.5 codes (0.965 and 1.035 ns, scratch
+  run at those codes), because bank 3 keeps its share.
+- **Trim run cut off at 30 minutes.** The first trim runs at tt and ss_cold of this sizing,
+  two side by side while other runs shared the machine, took more than signoff's 30-minute
+  limit and returned nothing. The same runs from a scratch copy of licq.toml with patience = 3
+  took 38.3 and 35.0 CPU minutes. The trim bench of licq.toml has no minutes setting, so a
+  loaded CI can lose it too.
 
 ## Trim logic
 

@@ -1,7 +1,7 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
 xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 50 mV at the starving current
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers of the reference diode put tt near code 16
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven fingers of the reference diode, so tt lands near the middle of the trim
 
 * FIXED LOAD
 xfixed0 output vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one array unit, 2 um square, 9.2 fF, so the trim bank carries most of the load

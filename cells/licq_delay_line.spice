@@ -143,7 +143,7 @@ xfeed_set feed start vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed_off feed start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfeed bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three times the set current fills the filter in a few ns
-xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the density of the reference diode, which doubled with the 3 um units
+xclamp bias bias clamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the filter near its settled level for the 3 um reference units
 xclamp_release clamp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_switch clamp start vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the precharge current with little drop
 

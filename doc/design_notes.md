@@ -211,8 +211,14 @@ from the schematic at the corner named, from the runs named.
   committed). Code 16 must sit near
   1.35 ns or more for a 40% span. Seven copies gave 44% at all three corners with code 16
   at 1.50 ns at tt (scratch runs on commit d79cd3d), and the stage now has eight. The
-  sign-off run of commit 624246b gave 42.6%, 41.4% and 43.3% at tt, ss_cold and ff_hot,
+  sign-off run of commit 7a9a83d gave 42.6%, 41.4% and 43.3% at tt, ss_cold and ff_hot,
   with code 16 at 1.37 ns at tt, still 0.17 ns longer than the quantizer wants.
+- **Filter precharge too low.** With five clamp copies the delay right after ready was
+  14% long at tt and 13% at ss_cold, and still 2% to 2.5% long at 30 ns (delay_line_codes,
+  extracted, commit 624246b), because the clamp sat below the new diode level. Seven copies
+  made it worse (15.7% at tt) and three gave 3.6% at tt and 9.5% at ss_cold on the
+  schematic (scratch runs). With three copies the extracted line reads 7.7%, 6.6% and 2.0%
+  after ready and 1.2% or less at 30 ns (sign-off run of commit 7a9a83d).
 - **Falling edge past the end of the run.** At ss_cold the falling edge at code 31 came
   about 3.3 ns after the input fell at 57.8 ns, later than the 61 ns run, so the measure
   found the previous edge. The run now lasts 63 ns, which leaves room for any delay that

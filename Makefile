@@ -12,7 +12,7 @@ EXTREMES := tt,ss_cold,ff_hot
 
 .PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay crossings trim-smoke clean
 
-all: $(VENV)/ready rtl ladders
+all: $(VENV)/ready rtl ladders layout
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready:
@@ -37,7 +37,7 @@ $(BUILD)/rtl/licq_trim_cosim.vvp: rtl/licq_trim_cosim.sv rtl/licq_trim.sv
 
 # LAYOUT
 # Each script runs in build/gds and writes CELL.mag and CELL.gds there.
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := licq_comparator licq_delay_line
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds) $(LAYOUTS:%=doc/%.png)
 
@@ -65,7 +65,7 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own log, printed in turn.
-signoff: all layout
+signoff: all
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

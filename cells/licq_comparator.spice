@@ -5,10 +5,10 @@ xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS REFERENCE
-* Every tail below is made of units of half of xref_d, at 20 uA a unit.
-xref_sw ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 70 mV drop at 40 uA, small against the 1 V across xref_r
-xref_r ref_top nbias vss sky130_fd_pr__res_high_po w=0.69 l=50.3 $ 24.5 kOhm, wide so it keeps the length of its row
-xref_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units at 40 uA, so the gates of the tails charge in half the time at start-up
+* Every tail below is a copy of xref_d, at 20 uA a unit.
+xref_sw ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 mV drop, small against the 1 V across xref_r
+xref_r ref_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=47.7 $ 49 kOhm
+xref_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit device, long for output resistance
 xref_off nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREAMPLIFIER

@@ -1,7 +1,7 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
 xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ passes the starving current with the tail near 0.7 V at tt, so the copies stay saturated
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; nine put tt near code 18, which leaves ss_cold, 30% slower at a code, above code 0
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; code 0 stays near 0.8 ns at tt, so code 16 needs about 1.4 ns for a 40% span
 
 * TRIM BANK
 * Top plates on the switched plates and bottom plates on the output, so a plate that is

@@ -211,14 +211,20 @@ flow. Each repair below names the test or run that covers it and its result.
        hold never falls or fewer than four periods follow.
      - ``tests/test_measure.py``: fast toggling under hold then a settling record (48 ns
        expected and read), hold that never falls (nan), a stopped cycle and too few
-       settled periods (both refused). startup row: RESULT_RV1
-     - STATUS_RV1
+       settled periods (both refused). startup row: on the extracted core 12.5 to 41.7 ns at every corner and input except ss_cold at
+       +0.75 FS, 68.9 ns against 60 ns (two attempts in doc/design_notes.md).
+     - measurement done; row missed at one point, in signoff/pending
    * - RV-2
      - The search ended at code 31 at ff_hot and 4 at ss_cold, and the line spanned only
        -31% and +30% about code 16.
-     - RESULT_RV2_REPAIR
-     - RESULT_RV2
-     - STATUS_RV2
+     - The trim units are 3 um MIMs turned over (bottom plate on the stage node, top plate
+       on the switch), with no fixed unit and eight starving copies, and the line is
+       centred on its own extraction. delay_line_codes prints trim_span_pct and refuses a
+       delay it cannot read.
+     - trim_span on the extracted line 42.6, 41.4 and 43.3% at tt, ss_cold and ff_hot (CI run
+       of 6ed7245). The search lands at code 15 at tt, 0 at ss_cold and 22 at ff_hot on the
+       extracted core, 100.0, 99.2 and 99.3 MHz.
+     - span met; ss_cold has no 3-code margin, in signoff/pending
    * - RV-3
      - The comparator bench loaded out with an inv_2.
      - comparator_delay loads out with licq_delay_line_stage itself and a copy of the
@@ -232,8 +238,11 @@ flow. Each repair below names the test or run that covers it and its result.
        60-minute setting, block benches with no row stay out of CI (signoff runs no bench
        that no row uses), the configurations run side by side, and ``.ci/run`` prints the
        wall time and the CPU minutes of each line of the plan.
-     - RESULT_RV4
-     - STATUS_RV4
+     - ``bash .ci/run`` of 6ed7245 from a fresh clone on this 8-core machine: the two analog
+       configurations signed off within 12 minutes, but licq.toml's runs on the extracted
+       core took 5 to 6 CPU minutes for a 250 ns startup run and over 26 CPU minutes for a
+       trim run under load, and the whole run had not ended 65 minutes after its start.
+     - missed; CI time in signoff/pending
    * - RV-5
      - This document did not render.
      - The two result rows pasted into the first table were dropped there; they stand in
@@ -255,22 +264,27 @@ flow. Each repair below names the test or run that covers it and its result.
      - The revised budget still came to about 41 minutes of wall time.
      - As RV-4; the trim run is the one run over 8 CPU minutes alone, with an explicit
        minutes setting.
-     - RESULT_RV8
-     - STATUS_RV8
+     - As RV-4.
+     - missed; CI time in signoff/pending
    * - RV-9
      - The drawn core's wiring was expected to cost about 3 codes at ss_cold and dilute the
        span.
-     - RESULT_RV9_REPAIR
-     - RESULT_RV9
-     - STATUS_RV9
+     - The comparator was drawn twice and its late stages sped up, and the delay line was
+       drawn, extracted and re-centred on its extracted loads rather than on estimates.
+     - The extracted comparator is 0.51, 0.66 and 0.44 ns at tt, ss_cold and ff_hot, against
+       0.43, 0.55 and 0.34 ns for the first schematic; the extracted line spans over 41% at
+       every corner, and tt lands at code 15.
+     - done at tt and ff_hot; ss_cold at code 0
    * - RV-10
      - Coupling from the rail-to-rail side onto an input is hysteresis.
      - The inputs are shielded with vss metal up to the pair's gates, out and dec leave on
        the far side, the row bounds the magnitude, and the bench prints the extracted
        coupling from out, dec, fin_p and fin_n onto cmpp and cmpn (``licq/coupling.py``,
        with its tests).
-     - RESULT_RV10
-     - STATUS_RV10
+     - hysteresis on the extracted comparator 0.37, 0.67 and 0.28 mV at tt, ss_cold and
+       ff_hot; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF at every
+       corner (CI run of 6ed7245).
+     - met
    * - RV-11
      - ngspice lowers the case of the d_cosim path, so a clone in a folder with capitals
        hung.
@@ -306,3 +320,81 @@ flow. Each repair below names the test or run that covers it and its result.
        +26.6 ps at ss_cold, -5.1 ps at ff_hot, pq 0.52 and 0.52 ns at tt, sampler power
        0.42 mW at tt unchanged.
      - done
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench and the trim bench once at the crossings
+of the specification's ranges, on the extracted core of commit 6ed7245 (a fresh clone,
+``benches/crossings.toml``), alongside the CI run of the same commit. The three trim runs
+were stopped before they ended, so the crossings have no trim figure yet. The slow and cold
+crossing is the ss_cold corner itself, whose figures come from that CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 38 20
+
+   * - Crossing
+     - Block bench
+     - Figures
+     - Result
+   * - ss, 1.71 V, -40 C, res and cap low
+     - amp_loop
+     - phase margin 109.2 deg, common-mode 90.6 deg
+     - works, rows met
+   * - ss, 1.71 V, -40 C, res and cap low
+     - comparator_delay
+     - delay 0.64 ns, hysteresis 0.71 mV, hold falls 18.3 ns after en
+     - works, row met
+   * - ss, 1.71 V, -40 C, res and cap low
+     - delay_line_codes
+     - 1.04, 1.54, 2.11 ns at codes 0, 16, 31; ready 11.0 ns
+     - trim_span 32.4% against 35%, missed; listed in signoff/pending
+   * - ss, 1.71 V, -40 C, res and cap low
+     - sampler_delay
+     - pq 0.88 ns rising, 0.86 ns falling, G skew +24 ps
+     - works
+   * - ss, 1.71 V, -40 C, res and cap low
+     - trim
+     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
+     - not measured; listed in signoff/pending
+   * - ff, 1.71 V, 85 C
+     - amp_loop
+     - phase margin 118.5 deg, common-mode 65.1 deg
+     - works, rows met
+   * - ff, 1.71 V, 85 C
+     - comparator_delay
+     - delay 0.51 ns, hysteresis 0.34 mV, hold falls 13.6 ns after en
+     - works, row met
+   * - ff, 1.71 V, 85 C
+     - delay_line_codes
+     - 0.75, 1.39, 2.02 ns at codes 0, 16, 31; ready 10.0 ns
+     - trim_span 45.1%, met
+   * - ff, 1.71 V, 85 C
+     - sampler_delay
+     - pq 0.49 ns rising and falling, G skew +1 ps
+     - works
+   * - ff, 1.71 V, 85 C
+     - trim
+     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
+     - not measured; listed in signoff/pending
+   * - ff, 1.89 V, 85 C, res and cap high
+     - amp_loop
+     - phase margin 119.6 deg, common-mode 59.1 deg
+     - works, rows met
+   * - ff, 1.89 V, 85 C, res and cap high
+     - comparator_delay
+     - delay 0.49 ns, hysteresis 0.30 mV, hold falls 13.1 ns after en
+     - works, row met
+   * - ff, 1.89 V, 85 C, res and cap high
+     - delay_line_codes
+     - 0.66, 1.36, 2.04 ns at codes 0, 16, 31; ready 9.7 ns
+     - trim_span 49.8%, met
+   * - ff, 1.89 V, 85 C, res and cap high
+     - sampler_delay
+     - pq 0.42 ns rising, 0.43 ns falling, G skew -6 ps
+     - works
+   * - ff, 1.89 V, 85 C, res and cap high
+     - trim
+     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
+     - not measured; listed in signoff/pending

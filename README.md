@@ -42,7 +42,20 @@ Each drawn block is made by one Magic Tcl script from the kit's device generator
 (`layout/licq_comparator.tcl`, `layout/licq_delay_line.tcl`), which reads its sizes from the
 cell in `cells/`. `make layout` writes the GDS under `build/gds` and the plots below.
 
-DRAWN_TABLE
+Figures are from the extracted layouts, from `signoff run` of each block's configuration in
+the run of `bash .ci/run` on commit 6ed7245 in a fresh clone. Both verdicts are SIGNOFF PASS.
+
+| Block | Size | DRC | LVS | Row at tt, ss_cold, ff_hot | Other figures at tt, ss_cold, ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| licq_comparator | 143.4 x 47.9 um, 6873 um2 | 0 errors, KLayout and Magic | match | hysteresis 0.37, 0.67, 0.28 mV (at most 1) | delay at 10 mV/ns 0.51, 0.66, 0.44 ns; power 1.76, 1.26, 2.59 mW; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF |
+| licq_delay_line | 197.5 x 147.1 um, 29063 um2 | 0 errors, KLayout and Magic | match | trim_span 42.6, 41.4, 43.3 % (at least 35) | delay at codes 0, 16, 31: 0.79, 1.37, 1.96 ns at tt, 1.04, 1.78, 2.58 ns at ss_cold, 0.68, 1.26, 1.81 ns at ff_hot; ready 10.2, 11.0, 9.7 ns after en |
+
+The comparator's input pair is common-centroid with dummies, its load resistors are drawn
+as interdigitated segments and its inputs are shielded with vss metal. The delay line's
+trim units are 3 um MIMs in a binary common-centroid array with a dummy ring, turned over
+so that a switched-off unit hangs only its top plate on its switch, and its two stages are
+drawn alike. The planted layout fault (one finger of the input pair wired to the other
+side) is caught by LVS in the comparator's configuration.
 
 ![licq_comparator](doc/licq_comparator.png)
 
@@ -50,7 +63,46 @@ DRAWN_TABLE
 
 ## Results
 
-RESULTS
+Figures are from the run of `bash .ci/run` on commit 6ed7245 in a fresh clone
+(`signoff run signoff/licq.toml`), with the comparator and the delay line simulated from
+their extracted layouts and the other three blocks from their schematics with wire
+estimates. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high) and
+ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch samples where named.
+Margin is the distance from the worst figure to the limit. The trim and startup figures
+marked so are from `signoff sim signoff/licq.toml trim` and `startup` at the three corners
+on the same cells before the CI run: the trims at tt and ss_cold on the delay line's commit
+ce8000f, whose cell differs only in its start clamp, and the rest on a scratch copy of
+commit 355112a with the delay line's layout key, whose cells are those of 6ed7245. The CI
+run of 6ed7245 had printed the tt startup figures (13.9 ns to hold, 22.3 and 16.3 ns to a
+settled cycle at -0.75 FS and 0), equal to those runs, when this table was written.
+
+| Row | Limit | Worst | Margin | Where | Range over the runs | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_tt, tracking at +-0.5 FS | at most 10 %FS | 1.73 %FS | 8.27 %FS | tt | 1.73 | met, extracted core |
+| function, tracking at +-0.5 FS | at most 10 %FS | 3.78 %FS | 6.22 %FS | ff_hot | 0.94 to 3.78 | met, extracted core |
+| function_mismatch, 10 samples | at most 10 %FS | 6.97 %FS | 3.03 %FS | tt sample 7 | 1.00 to 6.97 | met, extracted core |
+| trimmed_frequency, after the search | 96 to 104 MHz | 99.2 MHz | 3.2 MHz | ss_cold | 99.2 to 100.0 (codes 15, 0, 22) | met, extracted core (trim runs before CI, see below) |
+| trim_time, en to done | at most 1.2 us | 1.12 us | 0.08 us | ss_cold | 0.97 to 1.12 | met, extracted core (trim runs before CI) |
+| inl, five inputs within +-0.75 FS | at most 2 %FS | see CI | | | | not yet read from the CI run when this table was written |
+| phase_margin, differential | at least 55 deg | 111.8 deg | 56.8 deg | ss_cold | 111.8 to 117.8 | met, extracted comparator |
+| cm_phase_margin, common mode | at least 55 deg | 61.2 deg | 6.2 deg | ff_hot | 61.2 to 80.4 | met, extracted comparator |
+| startup, at 0 and +-0.75 FS | at most 60 ns | 68.9 ns | -8.9 ns | ss_cold, +0.75 FS | 12.5 to 68.9 | missed at one point, in signoff/pending (startup runs before CI) |
+| power, zero input | at most 7 mW | see CI | | tt | | not yet read from the CI run when this table was written |
+| untrimmed_frequency, code 16 (stretch) | at most 10 % | 23.5 % | | ss_cold | 1.9 to 23.5 | missed, gates nothing |
+| trim_bench, Icarus | 0 failures | 0 | | | | met |
+| trim_reset, Icarus | 0 unknown outputs | 0 | | | | met |
+| sndr, model_agreement | | | | | | open: no model yet |
+| trim_setup_slack, trim_hold_slack, trim_route | | | | | | open: no flow yet |
+
+The search lands at code 15 at tt, 0 at ss_cold and 22 at ff_hot on the extracted core. tt is
+within 3 codes of 16, but ss_cold has no code left below it, which stands in
+`signoff/pending` as trim_code_margin. The startup row misses at ss_cold and +0.75 FS only,
+because hold falls 20.5 ns after en there and the untrimmed cycle at code 16 is slow, and
+stands in `signoff/pending` with its two recorded attempts. At the crossing of ss at 1.71 V
+and -40 C with res and cap low the drawn line spans 32.4% against 35%, which is listed too.
+The planted faults (G wired to the wrong summing node, the trim's slow flag one step early,
+one finger of the comparator's input pair wired to the other side) are caught in the same
+run.
 
 ## Use
 

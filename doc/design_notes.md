@@ -377,6 +377,37 @@ from the schematic at the corner named, from the runs named, unless a note says 
   pair held only NMOS devices, and the empty PMOS row gave Magic a box out of bounds and a
   crash. A pair now leaves out a row with no devices.
 
+## Quantizer on the extracted core
+
+- **Start-up at ss_cold and +0.75 FS, first attempt.** With both drawn blocks extracted
+  (eight starving copies, the comparator as signed off), startup read 68.9 ns at ss_cold
+  and +0.75 FS against 60 ns, and 12.5 to 41.7 ns at every other corner and input
+  (startup, three corners, extracted core, a scratch copy of commit 355112a with the delay
+  line's layout key added, whose cells are those of 6ed7245).
+  Two things add up. hold falls 20.5 ns after en at ss_cold, against 11.5 ns with the
+  first comparator, because the faster comparator hangs twice the tail devices on nbias
+  behind the same 49 kOhm reference, and the detector waits for 78 to 94% of the final
+  current. Then the untrimmed cycle at code 16 runs near 76 MHz at ss_cold, so the first
+  long period after the release of Ca takes about 48 ns to settle.
+- **Start-up, second attempt.** We ran the comparator reference at 40 uA (two units,
+  24.5 kOhm) to halve the charging time of nbias, and gave the delay line nine starving
+  copies to bring ss_cold nearer 100 MHz at code 16. hold then fell 24.2 ns after en at
+  ss_cold, later rather than earlier, because the 70 mV drop of the unchanged reference
+  switch lowers the final current, and the detector's threshold near 94% at ss_cold then
+  takes longer to reach. settle_ns read 145 ns at ss_cold and +0.75 FS and nan at ff_hot
+  and -0.75 FS, where the cycle had not settled to four steady periods by 250 ns (startup,
+  extracted core, commit eadb2f6). We went back to the signed-off sizes, and the startup
+  row stands in signoff/pending. The next attempt should start the comparator's bias
+  with a kick that ends when bias_ok rises, rather than lower the detector threshold.
+- **ss_cold lands at code 0.** The extracted line is 1.37 ns at code 16 at tt and 1.78 ns
+  at ss_cold, 30% slower, where the first schematic line was 11% slower. The search lands
+  at code 15 at tt, 100.0 MHz, and at code 0 at ss_cold, 99.2 MHz (trim, extracted core,
+  on the merge of the delay line at its commit ce8000f, whose cell differs from 6ed7245
+  only in the start clamp, three copies against five). The row holds, but no code is left below
+  ss_cold. Nine starving copies would move tt to about code 18 and ss_cold to about
+  code 2, so the real fix is a line that moves less over the corners, which needs the
+  reference's VGS term taken out again after the 3 um units.
+
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten
@@ -427,3 +458,9 @@ from the schematic at the corner named, from the runs named, unless a note says 
   22.6 for 9. The whole run took 33 minutes of wall time for the rows and 5 for the planted
   faults. We now run convert one input a run, stop the trim run after done and run the
   configurations side by side.
+- **Extracted core slows every quantizer run.** In the CI run of commit 6ed7245 a 250 ns
+  startup run took 5 to 6 CPU minutes and a trim run over 26, under the load of the whole
+  run, and the run had not ended 65 minutes after its start. Extraction adds many small
+  capacitors (287 fF of wiring in the comparator alone, over 100 fF on each stage node of
+  the delay line), and every edge of the loop now passes through them. The next step is fewer runs, not shorter windows: convert's 10
+  mismatch samples and dc_transfer's five inputs a corner are the largest lines.

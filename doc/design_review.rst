@@ -235,7 +235,7 @@ flow. Each repair below names the test or run that covers it and its result.
    * - RV-4
      - CI took 34 to 40 minutes before the layouts were added.
      - convert runs one input a run, the trim run stops 150 ns after done and has its own
-       60-minute setting, block benches with no row stay out of CI (signoff runs no bench
+       90-minute setting, block benches with no row stay out of CI (signoff runs no bench
        that no row uses), the configurations run side by side, and ``.ci/run`` prints the
        wall time and the CPU minutes of each line of the plan.
      - ``bash .ci/run`` of 6ed7245 from a fresh clone on this 8-core machine: the two analog

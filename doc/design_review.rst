@@ -223,7 +223,7 @@ flow. Each repair below names the test or run that covers it and its result.
        delay it cannot read.
      - trim_span on the extracted line 42.6, 41.4 and 43.3% at tt, ss_cold and ff_hot (CI run
        of 6ed7245). The search lands at code 15 at tt, 0 at ss_cold and 22 at ff_hot on the
-       extracted core, 100.0, 99.2 and 99.3 MHz.
+       extracted core, 99.5, 100.0 and 99.3 MHz (same CI run).
      - span met; ss_cold has no 3-code margin, in signoff/pending
    * - RV-3
      - The comparator bench loaded out with an inv_2.

@@ -68,27 +68,25 @@ Figures are from the run of `bash .ci/run` on commit 6ed7245 in a fresh clone
 their extracted layouts and the other three blocks from their schematics with wire
 estimates. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high) and
 ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch samples where named.
-Margin is the distance from the worst figure to the limit. The trim and startup figures
-marked so are from `signoff sim signoff/licq.toml trim` and `startup` at the three corners
-on the same cells before the CI run: the trims at tt and ss_cold on the delay line's commit
-ce8000f, whose cell differs only in its start clamp, and the rest on a scratch copy of
-commit 355112a with the delay line's layout key, whose cells are those of 6ed7245. The CI
-run of 6ed7245 had printed the tt startup figures (13.9 ns to hold, 22.3 and 16.3 ns to a
-settled cycle at -0.75 FS and 0), equal to those runs, when this table was written.
+Margin is the distance from the worst figure to the limit. The session that made this table
+ended before the CI run did: the figures below are those it had printed (both analog
+configurations, convert, amp_loop, trim, and startup at tt and ss_cold). Startup at ff_hot
+read 19.0 to 34.8 ns in a run of the same cells before CI. INL and power were not yet
+printed.
 
 | Row | Limit | Worst | Margin | Where | Range over the runs | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | function_tt, tracking at +-0.5 FS | at most 10 %FS | 1.73 %FS | 8.27 %FS | tt | 1.73 | met, extracted core |
 | function, tracking at +-0.5 FS | at most 10 %FS | 3.78 %FS | 6.22 %FS | ff_hot | 0.94 to 3.78 | met, extracted core |
 | function_mismatch, 10 samples | at most 10 %FS | 6.97 %FS | 3.03 %FS | tt sample 7 | 1.00 to 6.97 | met, extracted core |
-| trimmed_frequency, after the search | 96 to 104 MHz | 99.2 MHz | 3.2 MHz | ss_cold | 99.2 to 100.0 (codes 15, 0, 22) | met, extracted core (trim runs before CI, see below) |
-| trim_time, en to done | at most 1.2 us | 1.12 us | 0.08 us | ss_cold | 0.97 to 1.12 | met, extracted core (trim runs before CI) |
+| trimmed_frequency, after the search | 96 to 104 MHz | 99.27 MHz | 3.27 MHz | ff_hot | 99.27 to 100.0 (codes 15, 0, 22) | met, extracted core |
+| trim_time, en to done | at most 1.2 us | 1.10 us | 0.10 us | ss_cold | 0.97 to 1.10 | met, extracted core |
 | inl, five inputs within +-0.75 FS | at most 2 %FS | see CI | | | | not yet read from the CI run when this table was written |
 | phase_margin, differential | at least 55 deg | 111.8 deg | 56.8 deg | ss_cold | 111.8 to 117.8 | met, extracted comparator |
 | cm_phase_margin, common mode | at least 55 deg | 61.2 deg | 6.2 deg | ff_hot | 61.2 to 80.4 | met, extracted comparator |
-| startup, at 0 and +-0.75 FS | at most 60 ns | 68.9 ns | -8.9 ns | ss_cold, +0.75 FS | 12.5 to 68.9 | missed at one point, in signoff/pending (startup runs before CI) |
+| startup, at 0 and +-0.75 FS | at most 60 ns | 68.9 ns | -8.9 ns | ss_cold, +0.75 FS | 16.3 to 68.9 | missed at one point, in signoff/pending |
 | power, zero input | at most 7 mW | see CI | | tt | | not yet read from the CI run when this table was written |
-| untrimmed_frequency, code 16 (stretch) | at most 10 % | 23.5 % | | ss_cold | 1.9 to 23.5 | missed, gates nothing |
+| untrimmed_frequency, code 16 (stretch) | at most 10 % | 23.5 % | | ss_cold | 2.1 to 23.5 | missed, gates nothing |
 | trim_bench, Icarus | 0 failures | 0 | | | | met |
 | trim_reset, Icarus | 0 unknown outputs | 0 | | | | met |
 | sndr, model_agreement | | | | | | open: no model yet |

@@ -89,7 +89,8 @@ sampler-delay:
 # CROSSINGS OF THE RANGES, EACH BLOCK'S SHORTEST BENCH AND THE TRIM
 CROSSINGS := ss_cold,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 crossings: all
-	$(SIGNOFF) sim benches/crossings.toml amp_loop comparator_delay delay_line_codes sampler_delay trim --corner $(CROSSINGS) 2>&1 | tee $(BUILD)/crossings.log
+	@status=0; $(SIGNOFF) sim benches/crossings.toml amp_loop comparator_delay delay_line_codes sampler_delay trim --corner $(CROSSINGS) > $(BUILD)/crossings.log 2>&1 || status=1; \
+	cat $(BUILD)/crossings.log; exit $$status
 
 # TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
 trim-smoke: rtl

@@ -5,7 +5,8 @@ xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS REFERENCE
-* Every tail below is a copy of xref_d, at 20 uA a unit.
+* Every tail below is a copy of xref_d, at 20 uA a unit. Until the bias detector sees
+* the current, a kick from vdd charges the gates of every tail beside xref_r.
 xref_sw ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 35 mV drop, small against the 1 V across xref_r
 xref_r ref_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=47.7 $ 49 kOhm
 xref_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit device, long for output resistance
@@ -69,6 +70,14 @@ xdet_n detect nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 xdet_r vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 72 kOhm, 1.35 V drop at full current
 xok_p bias_ok detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
 xok_n bias_ok detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* START KICK
+* While en is high and detect still reads a low current, xkick charges nbias beside xref_r.
+xkick_pa kick_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, drives one gate
+xkick_pb kick_n detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_na kick_n en kick_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_nb kick_mid detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick nbias kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 40 uA beside the 20 uA of xref_r, long so it cannot overshoot much in the NAND's delay
 
 * HOLD
 xhold_pa hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ prompt rise when en falls

@@ -1,7 +1,7 @@
 .subckt licq_delay_line_stage vdd vss input output bias trim0 trim1 trim2 trim3 trim4
 xreset output input vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ returns the node to vdd well inside a half period at code 31
 xswitch output input tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ passes the starving current with the tail near 0.7 V at tt, so the copies stay saturated
-xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; code 0 stays near 0.8 ns at tt, so code 16 needs about 1.4 ns for a 40% span
+xstarve tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the reference diode; code 0 stays near 0.7 ns at tt, so code 16 needs about 1.3 ns for a 44% span
 
 * TRIM BANK
 * Top plates on the switched plates and bottom plates on the output, so a plate that is
@@ -114,10 +114,10 @@ xunit_a1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the trim unit, so the st
 xunit_a2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xunit_b1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xunit_b2 top_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a 1 um device left the 3 um units 0.2 V short at ss_cold
-xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a 1 um device left the 3 um units 0.6 V above the diode drain at ss_cold
-xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcharge_a top_a mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fills the 3 um units to vdd inside the short phase at ss_cold; 2.5 um left them 0.11 V short, drawn
+xcharge_b top_b mid_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_a top_a phase_a reference vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the units to within 10 mV of the diode drain at ss_cold; 2 um left 80 mV, drawn
+xdump_b top_b phase_b reference vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold reference vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ 0.8 pF, doubled with the charge of the 3 um units
 
 * REFERENCE DIODE
@@ -196,23 +196,23 @@ xready2p ready done_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * Each edge of in sees one starved ramp, on node_a for a rising edge and on node_b for a
 * falling one, so both banks carry the same code.
 xstage_a vdd vss in node_a bias trim0 trim1 trim2 trim3 trim4 licq_delay_line_stage
-xload_an1 load_a in load_a_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_an2 load_a_s enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_ap1 load_a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_ap2 load_a enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_an1 load_a in load_a_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times minimum: at 0.42 um the load turned on after the ramp at ss_cold and set the code-0 delay
+xload_an2 load_a_s enable vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xload_ap1 load_a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_ap2 load_a enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdetect_an detect_a node_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near the NMOS threshold, as the reference current does
 xdetect_ap detect_a load_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load on only while the node ramps
-xdrive_an drive_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the gates of stage b
-xdrive_ap drive_a detect_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_an drive_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the gates of stage b; twice the first size took 60 ps off code 0 at tt and 80 ps at ss_cold
+xdrive_ap drive_a detect_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xstage_b vdd vss drive_a node_b bias trim0 trim1 trim2 trim3 trim4 licq_delay_line_stage
-xload_bn1 load_b drive_a load_b_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_bn2 load_b_s enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_bp1 load_b drive_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xload_bp2 load_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xload_bn1 load_b drive_a load_b_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xload_bn2 load_b_s enable vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xload_bp1 load_b drive_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_bp2 load_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdetect_bn detect_b node_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdetect_bp detect_b load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
-xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_bn drive_b detect_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the output gate
+xdrive_bp drive_b detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUTS
 xpbn1 pb drive_b pb_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the ladder and the inverter for p

@@ -361,7 +361,7 @@ set lower_devices {xmid_p xfin_n xse_a xmid_n xfin_p xse_b xmir_o xdec_p xdec_n 
 set flipped {xmir_o xdec_n xdec_en xdec_up xout_n}
 set stage_tails {xtail1 {} xtail2 {xmid_p xmid_n} xtail3 {xfin_p xfin_n} xtail4 {xse_a xse_b}}
 set bias_devices {xtrip_p xtrip_n xtrip_en xen_p xen_n xok_p xok_n xhold_pa xhold_pb xhold_pc
-    xhold_na xhold_nb xhold_nc xref_sw xref_d xref_off xdet_n}
+    xhold_na xhold_nb xhold_nc xref_sw xref_d xref_off xdet_n xkick_pa xkick_pb xkick_na xkick_nb xkick}
 
 # INPUT PAIR
 # Common centroid ABBA of two-finger units, with a dummy at each end. A unit shares its
@@ -498,6 +498,8 @@ set slow_rows {
     {detect}
     {hold_mid2}
     {bias_ok}
+    {kick_n}
+    {kick_mid}
 }
 set channel [expr {[top_of [concat pair $lower_devices]] + 1.0}]
 foreach names $track_rows {
@@ -562,10 +564,10 @@ set all_rows [concat $bottom_rows $track_rows $slow_rows]
 # xref_r reaches the lower channel beside the row rather than through it.
 set lying_rail [expr {$slow + 0.4}]
 set sizes [dict get $devices xdet_r]
-lying_resistor xdet_r $sizes [expr {$upper_right - [dict get $sizes l] - 1.0}] $lying_rail
+lying_resistor xdet_r $sizes [expr {$upper_right - [dict get $sizes l] + 0.4}] $lying_rail
 set second_rail [expr {[top_of xdet_r] + 0.6}]
 set sizes [dict get $devices xref_r]
-lying_resistor xref_r $sizes [expr {$upper_right - [dict get $sizes l] + 2.0}] $second_rail
+lying_resistor xref_r $sizes [expr {$upper_right - [dict get $sizes l] + 2.7}] $second_rail
 set right_edge [expr {max($right_edge, [lindex [dict get $placed xref_r] 2] + 2.0, $upper_right + 2.0)}]
 
 # VDD LINE

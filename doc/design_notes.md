@@ -408,6 +408,42 @@ from the schematic at the corner named, from the runs named, unless a note says 
   code 2, so the real fix is a line that moves less over the corners, which needs the
   reference's VGS term taken out again after the 3 um units.
 
+- **Code margin, the fix.** We took the code-0 delay of the drawn line apart at ss_cold
+  from the node waveforms of one edge (delay line alone, extracted netlist of 6ed7245,
+  code 0, ss_cold and tt, scratch decks). The starved ramp was not what set it: eight or
+  ten starving copies left code 0 within 1 ps at ss_cold. The edge waited instead for the
+  detect load, which a NAND of minimum devices turns on only after the input edge, and at
+  ss_cold it turned on after the ramp had crossed. The load NAND went to 1.26 um NMOS and
+  0.84 um PMOS, the two drivers between the stages to twice their width, and, since the
+  3 um units of the switched-capacitor reference reached only 1.60 V of 1.71 V at
+  ss_cold, the charge switches to 4 um and the dump switches to 4 um. On the drawn,
+  extracted line (licq_delay_line sign-off, before commit) code 0 fell from 0.78 to
+  0.68 ns at tt and from 1.04 to 0.86 ns at ss_cold, and trim_span rose to 44.2, 44.1
+  and 44.4 % at tt, ss_cold and ff_hot. From the frequency each corner needs, read off
+  the trim runs of 6ed7245, the search should land near code 17 at tt, 4 at ss_cold and
+  25 at ff_hot; the trim runs in doc/design_review.rst give the codes found.
+- **Start-up, third attempt.** The comparator's nbias carries the gates of 46 tail units,
+  and xref_r's 20 uA needs about 19 ns to bring it to 0.85 V at ss_cold. A NAND of en and
+  detect now turns on a long PMOS (0.5/0.5 um, about 40 uA) beside xref_r until the
+  detector reads the current. On the comparator's schematic alone hold fell 5.9 ns after
+  en at ss_cold against 11.8 ns without the kick, and nbias rose 10 mV over its settled
+  level. In the quantizer the delay line's ready (11 ns at ss_cold) now sets when hold
+  falls. A first try with two PMOS in series from vdd left the second one's well unjoined
+  in the drawn cell (LVS), because the layout ties a PMOS ring through its source; the NAND
+  keeps every PMOS source on vdd. With the kick and the redrawn line (startup, extracted
+  core, before commit) hold fell 11.0, 10.1 and 9.6 ns after en at ss_cold, tt and ff_hot,
+  and settle_ns read 32.4 to 55.4 ns at ss_cold and 17.3 to 47.8 ns at tt, but nan at
+  ff_hot and +-0.75 FS. There the settled cycle is not the problem of the start: it slips
+  by 10 to 11% of its period every few periods (13.0 to 13.2 ns against a median near
+  14.6 ns), and the last slip leaves fewer than four periods before 250 ns. At zero input
+  the same corner's periods stay within 3%. The redrawn line runs the untrimmed cycle at
+  about 114 MHz at ff_hot, against 110 MHz before, which shortens the period at +-0.75 FS
+  against the same slips. Seven starving copies (about 108 MHz at ff_hot) did not cure
+  it: ff_hot settled only at 122 and 171 ns and ss_cold at -0.75 FS gave nan (same runs).
+  We kept eight. The slips come from the loop itself, the shaped error of the 250 ps grid
+  at a large input, so the next step belongs to the loop model, which can show how they
+  scale with the input and the frequency.
+
 ## Trim logic
 
 - **A testbench that never ended.** A state left at X made a wait hang, and vvp ran for ten
@@ -458,9 +494,17 @@ from the schematic at the corner named, from the runs named, unless a note says 
   22.6 for 9. The whole run took 33 minutes of wall time for the rows and 5 for the planted
   faults. We now run convert one input a run, stop the trim run after done and run the
   configurations side by side.
+- **What the extraction costs.** Run alone, 120 ns of the startup deck at tt took 71 s of
+  analysis on the schematic cells and 96 s with both blocks extracted, with the same count
+  of time points (about 5,900); dropping every extracted capacitor under 0.1 fF changed
+  nothing (scratch copies of the CI run of 6ed7245). The extraction costs about a third
+  more a run; the rest of the slowing in CI is the load of eight runs at once. Neither
+  KLU nor the gear method made a run faster. In that CI run dc_transfer ran its five
+  inputs one after another inside one command, which reached the default 30-minute limit
+  of a bench at its third input, so the command benches now carry minutes = 90.
 - **Extracted core slows every quantizer run.** In the CI run of commit 6ed7245 a 250 ns
   startup run took 5 to 6 CPU minutes and a trim run over 26, under the load of the whole
-  run, and the run had not ended 65 minutes after its start. Extraction adds many small
-  capacitors (287 fF of wiring in the comparator alone, over 100 fF on each stage node of
-  the delay line), and every edge of the loop now passes through them. The next step is fewer runs, not shorter windows: convert's 10
-  mismatch samples and dc_transfer's five inputs a corner are the largest lines.
+  run, and the run had not ended 65 minutes after its start. We first put this down to
+  the many small extracted capacitors; the measurement above shows that the extraction
+  adds about a third a run and the load of the whole run the rest. convert's 10 mismatch
+  samples and dc_transfer's five inputs a corner are the largest lines.

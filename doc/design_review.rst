@@ -211,9 +211,13 @@ flow. Each repair below names the test or run that covers it and its result.
        hold never falls or fewer than four periods follow.
      - ``tests/test_measure.py``: fast toggling under hold then a settling record (48 ns
        expected and read), hold that never falls (nan), a stopped cycle and too few
-       settled periods (both refused). startup row: on the extracted core 12.5 to 41.7 ns at every corner and input except ss_cold at
-       +0.75 FS, 68.9 ns against 60 ns (two attempts in doc/design_notes.md).
-     - measurement done; row missed at one point, in signoff/pending
+       settled periods (both refused). startup row, extracted core: on 6ed7245 ss_cold
+       at +0.75 FS read 68.9 ns against 60 ns. With the comparator's start kick hold falls
+       11.0 ns after en at ss_cold, and ss_cold and tt read 32.4 to 55.4 and 17.3 to
+       47.8 ns, but ff_hot at +-0.75 FS reads nan: the settled cycle there slips by 10 to
+       11% of its period every few periods (CI run of 95c88dd; three attempts in
+       doc/design_notes.md).
+     - measurement done; row missed at ff_hot and +-0.75 FS, in signoff/pending
    * - RV-2
      - The search ended at code 31 at ff_hot and 4 at ss_cold, and the line spanned only
        -31% and +30% about code 16.
@@ -221,10 +225,13 @@ flow. Each repair below names the test or run that covers it and its result.
        on the switch), with no fixed unit and eight starving copies, and the line is
        centred on its own extraction. delay_line_codes prints trim_span_pct and refuses a
        delay it cannot read.
-     - trim_span on the extracted line 42.6, 41.4 and 43.3% at tt, ss_cold and ff_hot (CI run
-       of 6ed7245). The search lands at code 15 at tt, 0 at ss_cold and 22 at ff_hot on the
-       extracted core, 99.5, 100.0 and 99.3 MHz (same CI run).
-     - span met; ss_cold has no 3-code margin, in signoff/pending
+     - On 6ed7245 the search landed at code 0 at ss_cold. The detect load, the drivers
+       between the stages and the reference switches were then sized up (doc/design_notes.md,
+       "Code margin, the fix"). trim_span on the extracted line 44.2, 44.1 and 44.4% at tt,
+       ss_cold and ff_hot, 37.0% at ss, 1.71 V, -40 C with res and cap low; the search lands
+       at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, 100.0, 100.0
+       and 100.2 MHz (CI run of 95c88dd).
+     - met at the three corners; crossings and mismatch samples in signoff/pending
    * - RV-3
      - The comparator bench loaded out with an inv_2.
      - comparator_delay loads out with licq_delay_line_stage itself and a copy of the
@@ -238,10 +245,16 @@ flow. Each repair below names the test or run that covers it and its result.
        90-minute setting, block benches with no row stay out of CI (signoff runs no bench
        that no row uses), the configurations run side by side, and ``.ci/run`` prints the
        wall time and the CPU minutes of each line of the plan.
-     - ``bash .ci/run`` of 6ed7245 from a fresh clone on this 8-core machine: the two analog
-       configurations signed off within 12 minutes, but licq.toml's runs on the extracted
-       core took 5 to 6 CPU minutes for a 250 ns startup run and over 26 CPU minutes for a
-       trim run under load, and the whole run had not ended 65 minutes after its start.
+     - ``bash .ci/run`` of 95c88dd from a fresh clone on this 8-core machine, with
+       ``make crossings`` running beside it at low priority: 76 minutes of wall time. The
+       CPU table (analysis minutes under that load, against the plan's minutes alone):
+       convert 175.5 for 26 runs (40), dc_transfer 115.8 for 15 (35), trim 105.0 for 3
+       (30), startup 60.6 for 9 (15), power 6.8 (2), planted faults 7.9 (15), block benches
+       and analog configurations 7.4 (15), amp_loop 0.1 (1). Alone, a 250 ns run on the
+       extracted core takes about 3.3 CPU minutes, a third more than on the schematic, and
+       eight runs at once take about 2.9 times as long each (doc/design_notes.md). In the
+       CI run of 6ed7245 dc_transfer timed out at the default 30 minutes; its command now
+       has 90.
      - missed; CI time in signoff/pending
    * - RV-5
      - This document did not render.
@@ -272,9 +285,9 @@ flow. Each repair below names the test or run that covers it and its result.
      - The comparator was drawn twice and its late stages sped up, and the delay line was
        drawn, extracted and re-centred on its extracted loads rather than on estimates.
      - The extracted comparator is 0.51, 0.66 and 0.44 ns at tt, ss_cold and ff_hot, against
-       0.43, 0.55 and 0.34 ns for the first schematic; the extracted line spans over 41% at
-       every corner, and tt lands at code 15.
-     - done at tt and ff_hot; ss_cold at code 0
+       0.43, 0.55 and 0.34 ns for the first schematic; the extracted line spans over 44% at
+       every corner, and the search lands at codes 17, 4 and 24 (CI run of 95c88dd).
+     - done
    * - RV-10
      - Coupling from the rail-to-rail side onto an input is hysteresis.
      - The inputs are shielded with vss metal up to the pair's gates, out and dec leave on
@@ -283,7 +296,7 @@ flow. Each repair below names the test or run that covers it and its result.
        with its tests).
      - hysteresis on the extracted comparator 0.37, 0.67 and 0.28 mV at tt, ss_cold and
        ff_hot; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF at every
-       corner (CI run of 6ed7245).
+       corner (CI runs of 6ed7245 and, with the start kick, 95c88dd).
      - met
    * - RV-11
      - ngspice lowers the case of the d_cosim path, so a clone in a folder with capitals
@@ -325,10 +338,12 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench and the trim bench once at the crossings
-of the specification's ranges, on the extracted core of commit 6ed7245 (a fresh clone,
-``benches/crossings.toml``), alongside the CI run of the same commit. The three trim runs
-were stopped before they ended, so the crossings have no trim figure yet. The slow and cold
-crossing is the ss_cold corner itself, whose figures come from that CI run.
+of the specification's ranges, on the extracted core of commit 95c88dd
+(``benches/crossings.toml``, whose time-outs were then tripled, in the working tree of that
+commit, beside its CI run at low priority). The slow and cold crossing is the ss_cold corner itself. An earlier round on
+6ed7245 found the drawn line at 32.4% span at ss, 1.71 V, -40 C with res and cap low; the
+redrawn line is kept at that crossing by the row trim_span_ss_passives_low of
+``signoff/licq_delay_line.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -344,57 +359,61 @@ crossing is the ss_cold corner itself, whose figures come from that CI run.
      - works, rows met
    * - ss, 1.71 V, -40 C, res and cap low
      - comparator_delay
-     - delay 0.64 ns, hysteresis 0.71 mV, hold falls 18.3 ns after en
+     - delay 0.64 ns, hysteresis 0.71 mV, hold falls 9.7 ns after en
      - works, row met
    * - ss, 1.71 V, -40 C, res and cap low
      - delay_line_codes
-     - 1.04, 1.54, 2.11 ns at codes 0, 16, 31; ready 11.0 ns
-     - trim_span 32.4% against 35%, missed; listed in signoff/pending
+     - 0.86, 1.41, 1.93 ns at codes 0, 16, 31; ready 11.0 ns
+     - trim_span 36.5%, met (32.4% on 6ed7245)
    * - ss, 1.71 V, -40 C, res and cap low
      - sampler_delay
      - pq 0.88 ns rising, 0.86 ns falling, G skew +24 ps
      - works
    * - ss, 1.71 V, -40 C, res and cap low
      - trim
-     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
-     - not measured; listed in signoff/pending
+     - code 10, 100.0 MHz, search 1.02 us, untrimmed 91.4 MHz at code 16
+     - met, code 10 is 10 codes from the lower end
    * - ff, 1.71 V, 85 C
      - amp_loop
      - phase margin 118.5 deg, common-mode 65.1 deg
      - works, rows met
    * - ff, 1.71 V, 85 C
      - comparator_delay
-     - delay 0.51 ns, hysteresis 0.34 mV, hold falls 13.6 ns after en
+     - delay 0.51 ns, hysteresis 0.34 mV, hold falls 7.2 ns after en
      - works, row met
    * - ff, 1.71 V, 85 C
      - delay_line_codes
-     - 0.75, 1.39, 2.02 ns at codes 0, 16, 31; ready 10.0 ns
-     - trim_span 45.1%, met
+     - 0.66, 1.30, 1.90 ns at codes 0, 16, 31; ready 10.0 ns
+     - trim_span 46.1%, met
    * - ff, 1.71 V, 85 C
      - sampler_delay
-     - pq 0.49 ns rising and falling, G skew +1 ps
+     - pq 0.49 ns rising, 0.50 ns falling, G skew +1 ps
      - works
    * - ff, 1.71 V, 85 C
      - trim
-     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
-     - not measured; listed in signoff/pending
+     - code 15, 100.0 MHz, search 0.96 us, untrimmed 97.9 MHz at code 16
+     - met, code 15
    * - ff, 1.89 V, 85 C, res and cap high
      - amp_loop
-     - phase margin 119.6 deg, common-mode 59.1 deg
+     - phase margin 119.6 deg, common-mode 59.0 deg
      - works, rows met
    * - ff, 1.89 V, 85 C, res and cap high
      - comparator_delay
-     - delay 0.49 ns, hysteresis 0.30 mV, hold falls 13.1 ns after en
+     - delay 0.49 ns, hysteresis 0.30 mV, hold falls 6.1 ns after en
      - works, row met
    * - ff, 1.89 V, 85 C, res and cap high
      - delay_line_codes
-     - 0.66, 1.36, 2.04 ns at codes 0, 16, 31; ready 9.7 ns
-     - trim_span 49.8%, met
+     - 0.59, 1.28, 1.94 ns at codes 0, 16, 31; ready 9.7 ns
+     - trim_span 51.0%, met
    * - ff, 1.89 V, 85 C, res and cap high
      - sampler_delay
      - pq 0.42 ns rising, 0.43 ns falling, G skew -6 ps
      - works
    * - ff, 1.89 V, 85 C, res and cap high
      - trim
-     - stopped after about 30 CPU minutes, before done, to leave the machine to the CI run
-     - not measured; listed in signoff/pending
+     - code 14, 100.2 MHz, search 0.97 us, untrimmed 97.3 MHz at code 16
+     - met, code 14
+
+The ss_cold trim run in the same round landed at code 4, 100.0 MHz, as in the CI run. Every
+trim code at the corners and crossings lies between 4 and 24, so at least 4 codes from
+either end.

@@ -45,7 +45,7 @@ def main(folder):
     print(f"{'total':42} {sum(runs.values()):5d} {sum(seconds.values()) / 60:8.1f} {sum(PLAN.values()):6d}")
     print("minutes are ngspice's analysis time, taken under the load of the whole run")
     for log in unfinished:
-        print(f"{log}: no analysis time, the run did not finish")
+        print(f"{log}: no analysis time in the log (the run did not finish, or its deck prints none), left out of the table")
 
 
 if __name__ == "__main__":

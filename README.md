@@ -28,7 +28,7 @@ inp,inn -Rin-> sum -> summing amp -> Ra,Ca (A) -> comparator -> delay line -+-> 
 | --- | --- | --- | --- |
 | licq_sum_amp | vdd vss en inp inn sump sumn outp outn outcm | Rin, NMOS pair with PMOS loads, CMFB error amplifier, resistor bias | schematic with wire estimates |
 | licq_ladders | vdd vss hold p pb pq pqb sump sumn outp outn outcm cmpp cmpn | four F ladders, the DC paths of G, Rf with its lead capacitor, the common-mode sense, Ra and Ca, and the hold switches | schematic with wire estimates |
-| licq_comparator | vdd vss en ready cmpp cmpn out hold | preamplifier, gain stages and inverters with no positive feedback; hold stays high until its own bias and ready are up | extracted layout |
+| licq_comparator | vdd vss en ready cmpp cmpn out hold | preamplifier, gain stages and inverters with no positive feedback; a start kick charges its bias until its detector reads the current, and hold stays high until its own bias and ready are up | extracted layout |
 | licq_delay_line | vdd vss en ph0 in trim0 trim1 trim2 trim3 trim4 p pb ready | current-starved stages biased from a switched-capacitor reference on ph0, 5-bit binary MIM trim | extracted layout |
 | licq_sampler | vdd vss en p ph0 ph1 ph2 ph3 ph4 pq pqb | phase buffers, five double-edge flip-flops, majority of five | schematic with wire estimates |
 | licq | vdd vss en inp inn ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 pq pqb p | top level, wiring only (`cells/licq.spice`) | |
@@ -43,12 +43,12 @@ Each drawn block is made by one Magic Tcl script from the kit's device generator
 cell in `cells/`. `make layout` writes the GDS under `build/gds` and the plots below.
 
 Figures are from the extracted layouts, from `signoff run` of each block's configuration in
-the run of `bash .ci/run` on commit 6ed7245 in a fresh clone. Both verdicts are SIGNOFF PASS.
+the run of `bash .ci/run` on commit 95c88dd in a fresh clone. Both verdicts are SIGNOFF PASS.
 
 | Block | Size | DRC | LVS | Row at tt, ss_cold, ff_hot | Other figures at tt, ss_cold, ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| licq_comparator | 143.4 x 47.9 um, 6873 um2 | 0 errors, KLayout and Magic | match | hysteresis 0.37, 0.67, 0.28 mV (at most 1) | delay at 10 mV/ns 0.51, 0.66, 0.44 ns; power 1.76, 1.26, 2.59 mW; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF |
-| licq_delay_line | 197.5 x 147.1 um, 29063 um2 | 0 errors, KLayout and Magic | match | trim_span 42.6, 41.4, 43.3 % (at least 35) | delay at codes 0, 16, 31: 0.79, 1.37, 1.96 ns at tt, 1.04, 1.78, 2.58 ns at ss_cold, 0.68, 1.26, 1.81 ns at ff_hot; ready 10.2, 11.0, 9.7 ns after en |
+| licq_comparator | 162.7 x 49.5 um, 8059 um2 | 0 errors, KLayout and Magic | match | hysteresis 0.37, 0.67, 0.28 mV (at most 1) | delay at 10 mV/ns 0.51, 0.66, 0.44 ns; power 1.76, 1.26, 2.59 mW; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF |
+| licq_delay_line | 197.5 x 146.4 um, 28925 um2 | 0 errors, KLayout and Magic | match | trim_span 44.2, 44.1, 44.4 % (at least 35); 37.0 % at ss, 1.71 V, -40 C with res and cap low | delay at codes 0, 16, 31: 0.68, 1.29, 1.86 ns at tt, 0.86, 1.61, 2.32 ns at ss_cold, 0.61, 1.18, 1.70 ns at ff_hot; ready 10.2, 11.0, 9.7 ns after en |
 
 The comparator's input pair is common-centroid with dummies, its load resistors are drawn
 as interdigitated segments and its inputs are shielded with vss metal. The delay line's
@@ -63,44 +63,41 @@ side) is caught by LVS in the comparator's configuration.
 
 ## Results
 
-Figures are from the run of `bash .ci/run` on commit 6ed7245 in a fresh clone
+Figures are from the run of `bash .ci/run` on commit 95c88dd in a fresh clone
 (`signoff run signoff/licq.toml`), with the comparator and the delay line simulated from
 their extracted layouts and the other three blocks from their schematics with wire
 estimates. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high) and
 ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch samples where named.
-Margin is the distance from the worst figure to the limit. The session that made this table
-ended before the CI run did: the figures below are those it had printed (both analog
-configurations, convert, amp_loop, trim, and startup at tt and ss_cold). Startup at ff_hot
-read 19.0 to 34.8 ns in a run of the same cells before CI. INL and power were not yet
-printed.
+Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Margin | Where | Range over the runs | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_tt, tracking at +-0.5 FS | at most 10 %FS | 1.73 %FS | 8.27 %FS | tt | 1.73 | met, extracted core |
-| function, tracking at +-0.5 FS | at most 10 %FS | 3.78 %FS | 6.22 %FS | ff_hot | 0.94 to 3.78 | met, extracted core |
-| function_mismatch, 10 samples | at most 10 %FS | 6.97 %FS | 3.03 %FS | tt sample 7 | 1.00 to 6.97 | met, extracted core |
-| trimmed_frequency, after the search | 96 to 104 MHz | 99.27 MHz | 3.27 MHz | ff_hot | 99.27 to 100.0 (codes 15, 0, 22) | met, extracted core |
-| trim_time, en to done | at most 1.2 us | 1.10 us | 0.10 us | ss_cold | 0.97 to 1.10 | met, extracted core |
-| inl, five inputs within +-0.75 FS | at most 2 %FS | see CI | | | | not yet read from the CI run when this table was written |
+| function_tt, tracking at +-0.5 FS | at most 10 %FS | 2.60 %FS | 7.40 %FS | tt | 2.60 | met, extracted core |
+| function, tracking at +-0.5 FS | at most 10 %FS | 3.77 %FS | 6.23 %FS | ff_hot | 1.34 to 3.77 | met, extracted core |
+| function_mismatch, 10 samples | at most 10 %FS | 6.43 %FS | 3.57 %FS | tt sample 6 | 2.01 to 6.43 | met, extracted core |
+| trimmed_frequency, after the search | 96 to 104 MHz | 100.2 MHz | 3.8 MHz | ff_hot | 100.0 to 100.2 (codes 17, 4, 24) | met, extracted core |
+| trim_time, en to done | at most 1.2 us | 1.08 us | 0.12 us | ss_cold | 0.98 to 1.08 | met, extracted core |
+| inl, five inputs within +-0.75 FS | at most 2 %FS | 0.37 %FS | 1.63 %FS | ss_cold | 0.18 to 0.37 | met, extracted core |
 | phase_margin, differential | at least 55 deg | 111.8 deg | 56.8 deg | ss_cold | 111.8 to 117.8 | met, extracted comparator |
-| cm_phase_margin, common mode | at least 55 deg | 61.2 deg | 6.2 deg | ff_hot | 61.2 to 80.4 | met, extracted comparator |
-| startup, at 0 and +-0.75 FS | at most 60 ns | 68.9 ns | -8.9 ns | ss_cold, +0.75 FS | 16.3 to 68.9 | missed at one point, in signoff/pending |
-| power, zero input | at most 7 mW | see CI | | tt | | not yet read from the CI run when this table was written |
-| untrimmed_frequency, code 16 (stretch) | at most 10 % | 23.5 % | | ss_cold | 2.1 to 23.5 | missed, gates nothing |
+| cm_phase_margin, common mode | at least 55 deg | 61.1 deg | 6.1 deg | ff_hot | 61.1 to 80.4 | met, extracted comparator |
+| startup, at 0 and +-0.75 FS | at most 60 ns | nan | | ff_hot, +-0.75 FS | 17.0 to 55.4 where read | missed at two points, in signoff/pending |
+| power, zero input | at most 7 mW | 3.93 mW | 3.07 mW | tt | 3.93 | met, extracted core |
+| untrimmed_frequency, code 16 (stretch) | at most 10 % | 19.2 % | | ss_cold | 1.1 to 19.2 | missed, gates nothing |
 | trim_bench, Icarus | 0 failures | 0 | | | | met |
 | trim_reset, Icarus | 0 unknown outputs | 0 | | | | met |
 | sndr, model_agreement | | | | | | open: no model yet |
 | trim_setup_slack, trim_hold_slack, trim_route | | | | | | open: no flow yet |
 
-The search lands at code 15 at tt, 0 at ss_cold and 22 at ff_hot on the extracted core. tt is
-within 3 codes of 16, but ss_cold has no code left below it, which stands in
-`signoff/pending` as trim_code_margin. The startup row misses at ss_cold and +0.75 FS only,
-because hold falls 20.5 ns after en there and the untrimmed cycle at code 16 is slow, and
-stands in `signoff/pending` with its two recorded attempts. At the crossing of ss at 1.71 V
-and -40 C with res and cap low the drawn line spans 32.4% against 35%, which is listed too.
-The planted faults (G wired to the wrong summing node, the trim's slow flag one step early,
-one finger of the comparator's input pair wired to the other side) are caught in the same
-run.
+The search lands at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, so
+tt is within 3 codes of 16 and every corner is at least 3 codes from either end. At the
+crossings of the specification's ranges it lands at codes 10, 15 and 14
+(`doc/design_review.rst`). The margin over mismatch samples is not run (`signoff/pending`). The startup row is met at tt and ss_cold (hold falls 10.1 and 11.0 ns
+after en, with the comparator's start kick) but reads nan at ff_hot and +-0.75 FS, where
+the settled cycle slips by 10 to 11% of its period every few periods, so fewer than four
+periods follow the last slip before 250 ns; it stands in `signoff/pending` with its three
+recorded attempts. The planted faults (G wired to the wrong summing node, the trim's slow
+flag one step early, one finger of the comparator's input pair wired to the other side) are
+caught in the same run.
 
 ## Use
 

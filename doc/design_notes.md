@@ -421,7 +421,8 @@ from the schematic at the corner named, from the runs named, unless a note says 
   0.68 ns at tt and from 1.04 to 0.86 ns at ss_cold, and trim_span rose to 44.2, 44.1
   and 44.4 % at tt, ss_cold and ff_hot. From the frequency each corner needs, read off
   the trim runs of 6ed7245, the search should land near code 17 at tt, 4 at ss_cold and
-  25 at ff_hot; the trim runs in doc/design_review.rst give the codes found.
+  25 at ff_hot. The CI run of 95c88dd found codes 17, 4 and 24, and the crossings 10, 15
+  and 14.
 - **Start-up, third attempt.** The comparator's nbias carries the gates of 46 tail units,
   and xref_r's 20 uA needs about 19 ns to bring it to 0.85 V at ss_cold. A NAND of en and
   detect now turns on a long PMOS (0.5/0.5 um, about 40 uA) beside xref_r until the
@@ -460,6 +461,11 @@ from the schematic at the corner named, from the runs named, unless a note says 
 - **Stall window measured from the wrong edge.** Measured from reset release, the no-start
   case read 62.1 clocks and failed its 64 to 70 window. We measure it from the rise of en
   (64.1 clocks).
+- **A run folder at another depth.** The d_cosim path counts five folders up from the run
+  folder, so a trim run under `signoff sim --out /tmp/...` found no .vvp. ngspice did not
+  stop. It ran the whole 1.35 us with the code at 0 and done low, and the measure read
+  nan, after 80 minutes under load. We run the trim bench only under build/signoff/, where
+  `make rtl` checks the path.
 
 ## Benches
 
@@ -508,3 +514,11 @@ from the schematic at the corner named, from the runs named, unless a note says 
   the many small extracted capacitors; the measurement above shows that the extraction
   adds about a third a run and the load of the whole run the rest. convert's 10 mismatch
   samples and dc_transfer's five inputs a corner are the largest lines.
+- **CI of the redrawn core.** The CI run of 95c88dd (fresh clone, empty HOME, 8 cores,
+  `make crossings` beside it at low priority) took 76 minutes. Under that load convert took
+  175.5 analysis minutes for its 26 runs, dc_transfer 115.8 for 15, trim 105.0 for 3 and
+  startup 60.6 for 9, against 40, 35, 30 and 15 in the plan's table of minutes alone. With
+  the load factor of about 2.9 measured above, convert is near 60 CPU minutes alone, one
+  and a half times its line, and the rest within it or near it. The runs themselves are as
+  short as the definitions allow, and the count of runs is set by the locked rows (three
+  corners, three inputs, ten samples), so ci_time stays in signoff/pending.

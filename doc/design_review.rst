@@ -231,7 +231,7 @@ flow. Each repair below names the test or run that covers it and its result.
        ss_cold and ff_hot, 37.0% at ss, 1.71 V, -40 C with res and cap low; the search lands
        at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, 100.0, 100.0
        and 100.2 MHz (CI run of 95c88dd).
-     - met at the three corners; crossings and mismatch samples in signoff/pending
+     - met at the three corners and the crossings; mismatch samples not run, in signoff/pending
    * - RV-3
      - The comparator bench loaded out with an inv_2.
      - comparator_delay loads out with licq_delay_line_stage itself and a copy of the

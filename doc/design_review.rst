@@ -342,7 +342,7 @@ of the specification's ranges, on the extracted core of commit 95c88dd
 (``benches/crossings.toml``, whose time-outs were then tripled, in the working tree of that
 commit, beside its CI run at low priority). The slow and cold crossing is the ss_cold corner itself. An earlier round on
 6ed7245 found the drawn line at 32.4% span at ss, 1.71 V, -40 C with res and cap low; the
-redrawn line is kept at that crossing by the row trim_span_ss_passives_low of
+redrawn line is kept at that crossing as a fourth corner of the locked trim_span row in
 ``signoff/licq_delay_line.toml``.
 
 .. list-table::

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 EXTREMES := tt,ss_cold,ff_hot
 
-.PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay crossings trim-smoke clean
+.PHONY: all rtl ladders layout sim test test-python signoff blocks comparator-delay delay-line-codes sampler-delay crossings trim-mismatch trim-smoke clean
 
 all: $(VENV)/ready rtl ladders layout
 
@@ -91,6 +91,11 @@ CROSSINGS := ss_cold,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 crossings: all
 	@status=0; $(SIGNOFF) sim benches/crossings.toml amp_loop comparator_delay delay_line_codes sampler_delay trim --corner $(CROSSINGS) > $(BUILD)/crossings.log 2>&1 || status=1; \
 	cat $(BUILD)/crossings.log; exit $$status
+
+# TRIM CODES OVER MISMATCH AT THE SLOW CORNER, WHERE THE CODE LIES NEAREST AN END
+trim-mismatch: all
+	@status=0; $(SIGNOFF) sim benches/trim_mismatch.toml trim --corner ss_cold $(if $(JOBS),-j $(JOBS)) > $(BUILD)/trim_mismatch.log 2>&1 || status=1; \
+	cat $(BUILD)/trim_mismatch.log; exit $$status
 
 # TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
 trim-smoke: rtl

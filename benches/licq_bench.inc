@@ -5,11 +5,14 @@ vdd vdd 0 {vdd}
 * ENABLE AND PHASES THROUGH CELL BUFFERS
 ven ena 0 pulse(0 {vdd} 2n 100p 100p 10u 20u)
 xen ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vph0 pha0 0 pulse(0 {vdd} 0 100p 100p 1.15n 2.5n)
-vph1 pha1 0 pulse(0 {vdd} 0.5n 100p 100p 1.15n 2.5n)
-vph2 pha2 0 pulse(0 {vdd} 1.0n 100p 100p 1.15n 2.5n)
-vph3 pha3 0 pulse(0 {vdd} 1.5n 100p 100p 1.15n 2.5n)
-vph4 pha4 0 pulse(0 {vdd} 2.0n 100p 100p 1.15n 2.5n)
+* Each phase crosses vdd/2 rising at 0.05 ns plus 0.5 ns a phase, with a 100 ps edge from 10
+* to 90%. The corners of pulse sources are time-step breakpoints, eight a nanosecond for
+* five phases, and they doubled the cost of every quantizer run.
+bph0 pha0 0 v = {vdd}*0.5*(1 + tanh(8.8*sin(2*pi*400e6*(time - 0.05e-9))))
+bph1 pha1 0 v = {vdd}*0.5*(1 + tanh(8.8*sin(2*pi*400e6*(time - 0.55e-9))))
+bph2 pha2 0 v = {vdd}*0.5*(1 + tanh(8.8*sin(2*pi*400e6*(time - 1.05e-9))))
+bph3 pha3 0 v = {vdd}*0.5*(1 + tanh(8.8*sin(2*pi*400e6*(time - 1.55e-9))))
+bph4 pha4 0 v = {vdd}*0.5*(1 + tanh(8.8*sin(2*pi*400e6*(time - 2.05e-9))))
 xph0 pha0 0 0 vdd vdd ph0 sky130_fd_sc_hd__buf_4
 xph1 pha1 0 0 vdd vdd ph1 sky130_fd_sc_hd__buf_4
 xph2 pha2 0 0 vdd vdd ph2 sky130_fd_sc_hd__buf_4

@@ -7,19 +7,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from licq import measure  # noqa: E402
 
-# DIFFERENTIAL INPUTS IN VOLTS AND RUN LENGTH
+# DIFFERENTIAL INPUTS IN VOLTS, LONGEST RUN AND WINDOW
 # One quantizer a deck: every oscillator in a deck shortens the time step of all of them, so
-# five inputs in one deck cost far more than five runs of one.
+# five inputs in one deck cost far more than five runs of one. A run stops once its window
+# (rising edges of pq from 80 ns, and their least span) has closed.
 BENCHES = {
-    "convert": ({"neg": -0.2, "pos": 0.2}, "200n"),
-    "dc_transfer": ({"a": -0.3, "b": -0.15, "c": 0.0, "d": 0.15, "e": 0.3}, "300n"),
+    "convert": ({"neg": -0.2, "pos": 0.2}, "200n", {"edges": "5", "span": "0"}),
+    "dc_transfer": ({"a": -0.3, "b": -0.15, "c": 0.0, "d": 0.15, "e": 0.3}, "300n", {"edges": "2", "span": "160e-9"}),
 }
 
 
-def run_point(folder, bench, name, value, stop):
+def run_point(folder, bench, name, value, stop, window):
     body = (ROOT / "benches/point.sp").read_text()
-    for key, text in (("{bench}", bench), ("{name}", name), ("{value}", repr(value)), ("{stop}", stop)):
-        body = body.replace(key, text)
+    keys = {"bench": bench, "name": name, "value": repr(value), "stop": stop, **window}
+    for key, text in keys.items():
+        body = body.replace("{" + key + "}", text)
     body = body.replace(".include ../cells/", f".include {ROOT}/cells/").replace(".include licq_bench.inc", f".include {ROOT}/benches/licq_bench.inc")
     deck = folder / f"{bench}_{name}.sp"
     deck.write_text(f"LICQ {bench} at {value} V\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
@@ -35,10 +37,10 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 benches/points.py {{{','.join(BENCHES)}}}")
     bench = argv[0]
-    points, stop = BENCHES[bench]
+    points, stop, window = BENCHES[bench]
     folder = Path(os.environ["SIGNOFF_DIR"])
     for name, value in points.items():
-        run_point(folder, bench, name, value, stop)
+        run_point(folder, bench, name, value, stop, window)
     measure.main([bench])
 
 

@@ -36,10 +36,21 @@ xtrim4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
 * the Icarus shim reported no time reversal.
 set xtrtol=7
 
+* Where the relative path reaches no .vvp, d_cosim leaves the code at 0 and the run would go
+* on to its end. The code is 16 from reset, so the run quits at 100 ns without its data.
+stop when time > 100e-9
+run
+let code_msb = v(trim4)
+if code_msb[length(code_msb) - 1] < 0.9
+  echo "error: the trim code is not 16 at 100 ns, so the trim logic is not running"
+  quit
+end
+delete all
+
 * The run stops 150 ns after done, which holds the 10 cycles that the frequency needs down to
 * 73 MHz, instead of running on to 1.35 us.
 stop when v(done) > 0.9
-run
+resume
 let stop_at = time[length(time) - 1] + 150e-9
 delete all
 stop when time > $&stop_at

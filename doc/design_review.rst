@@ -126,9 +126,10 @@ Second review
      - pq moves on a 250 ps grid, so over four cycles at zero input one slot is 1.25% of
        full scale, and a fixed start phase repeats a lucky or unlucky INL reading.
      - serious
-     - dc_transfer averages m over every whole cycle from 80 ns, at least 160 ns of them,
-       in a 300 ns run for each input. One slot is then under 0.35% of full scale, and the
-       five inputs start at unrelated phases of their own runs.
+     - dc_transfer averages m over the whole cycles from the first rising edge of pq after
+       80 ns until they first span 160 ns, in a run of at most 300 ns for each input, which
+       stops there. One slot is then under 0.35% of full scale, and the five inputs start
+       at unrelated phases of their own runs.
      - ``tests/test_measure.py`` (window span); inl row.
    * - SR-2
      - hold came from the comparator alone, which has no word of the delay line's bias,

@@ -679,6 +679,18 @@ foreach first $stubs {
         }
     }
 }
+# A vdd drop of a lying resistor is a metal3 stub to the vdd line, with the same clearance.
+foreach drop $vdd_drops {
+    lassign $drop xa ya
+    foreach second $stubs {
+        lassign $second net_b xb yb
+        if {$net_b eq "vdd" || abs($xa - $xb) >= $stub_clear} continue
+        set tb [dict get $track_y $net_b]
+        if {min(max($ya, $vdd_y), max($yb, $tb)) + 0.8 > max(min($ya, $vdd_y), min($yb, $tb))} {
+            error "the vdd drop at x $xa meets a stub of $net_b"
+        }
+    }
+}
 
 # PINS
 foreach net $ports {

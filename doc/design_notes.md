@@ -180,6 +180,13 @@ from the schematic at the corner named, from the runs named, unless a note says 
 - **Slower bias start.** nbias now drives 44 tail units and 37 fF of track, and hold falls
   19.9 ns after en at ss_cold against 17.9 ns before (hold_en_ns, comparator_delay,
   extracted). The startup row has 60 ns.
+- **A vdd drop beside a trip stub.** With the start kick added, the metal3 drop from the
+  vdd head of xdet_r to the vdd line landed 0.2 um from a stub of trip, which DRC caught and
+  the script's own stub check did not, since it covered terminal stubs alone. We moved the
+  two lying resistors (xdet_r 0.4 um and xref_r 2.7 um past the right end of the upper row)
+  and the script now checks every vdd drop against the stubs as well. The drawn geometry did
+  not change. With xdet_r moved by -6, -2 to -1 or +1.6 um the script stops with the drop
+  meeting a stub of trip, trip_foot or en_n (scratch runs).
 
 ## Delay line
 
@@ -465,7 +472,9 @@ from the schematic at the corner named, from the runs named, unless a note says 
   folder, so a trim run under `signoff sim --out /tmp/...` found no .vvp. ngspice did not
   stop. It ran the whole 1.35 us with the code at 0 and done low, and the measure read
   nan, after 80 minutes under load. We run the trim bench only under build/signoff/, where
-  `make rtl` checks the path.
+  `make rtl` checks the path. The code is 16 from reset, so the trim bench now stops at
+  100 ns and writes no data when trim4 is low there. From /tmp the run failed 5 minutes
+  after its start instead of 80.
 
 ## Benches
 
@@ -522,3 +531,32 @@ from the schematic at the corner named, from the runs named, unless a note says 
   and a half times its line, and the rest within it or near it. The runs themselves are as
   short as the definitions allow, and the count of runs is set by the locked rows (three
   corners, three inputs, ten samples), so ci_time stays in signoff/pending.
+- **Where the time of a run goes.** We profiled the first 40 ns of the startup deck at tt
+  on the extracted core with `rusage all`. The circuit has 3446 equations and about 630
+  MOSFETs (sampler 196, delay line 229 and comparator 104 of them extracted, the bench's
+  cell buffers and flip-flop). It took 2130 time points and 4.5 Newton iterations a point,
+  and 73% of the analysis went to loading the device matrix. ngspice already runs one
+  thread a run under signoff, whose .spiceinit sets num_threads. The same run took 45.6 s
+  beside one other run and 70.7 s beside four, so the slowing under load is shared memory
+  and cache rather than threads. trtol=10 saved 6%, reltol=2e-3 11% (not taken, because
+  it loosens every figure) and rshunt nothing.
+- **Runs that stop when their window closes.** convert and dc_transfer now stop 1 ns after
+  their window has closed instead of running to 200 and 300 ns (benches/point.sp). The
+  window is unchanged: four whole cycles from the first rising edge of pq after 80 ns for
+  convert, and for dc_transfer the whole cycles from that edge until they first span
+  160 ns. A window that never closes still runs to the end and reads nan. At tt the
+  convert run at -0.5 FS stopped at 140 ns, and function_tt (2.60 %FS) and the ten
+  mismatch samples (2.01 to 6.43 %FS, worst sample 6) read exactly as in the CI run of
+  95c88dd, which ran to 200 ns.
+
+- **Phase sources without breakpoints.** In the 40 ns profile nine time points fell to each
+  edge of the five phases. ngspice makes every corner of a pulse source a breakpoint and
+  restarts its step at a tenth of the distance to the next one, and the five phases put an
+  edge every 250 ps. The phases in benches/licq_bench.inc are now smooth edges of 100 ps
+  (10 to 90%), the tanh of a sine crossing vdd/2 at the same instants, ahead of the same
+  cell buffers. The 40 ns profile then took 858 time points, 4913 iterations and 26.3 s
+  against 2130, 9652 and 54.7 s beside the same load. At tt convert read 2.24 %FS against
+  2.60, and startup 33.4 and 17.3 ns at -0.3 FS and zero as before. At +0.3 FS (+0.75 FS)
+  the cycle did not lock. Its periods wandered between 16.0 and 19.5 ns, where the run with
+  pulse phases had locked at 17.50 ns (70 slots) from 120 ns, so settle_ns read nan there
+  as well (scratch runs of the working tree).

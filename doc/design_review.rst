@@ -214,11 +214,12 @@ flow. Each repair below names the test or run that covers it and its result.
        expected and read), hold that never falls (nan), a stopped cycle and too few
        settled periods (both refused). startup row, extracted core: on 6ed7245 ss_cold
        at +0.75 FS read 68.9 ns against 60 ns. With the comparator's start kick hold falls
-       11.0 ns after en at ss_cold, and ss_cold and tt read 32.4 to 55.4 and 17.3 to
-       47.8 ns, but ff_hot at +-0.75 FS reads nan: the settled cycle there slips by 10 to
-       11% of its period every few periods (CI run of 95c88dd; three attempts in
-       doc/design_notes.md).
-     - measurement done; row missed at ff_hot and +-0.75 FS, in signoff/pending
+       11.0 ns after en at ss_cold. With smooth phase edges in the benches (CI run of
+       d7a20e8) seven points read 16.5 to 55.6 ns, but at +-0.75 FS the running cycle's
+       period moves by up to 10 to 14% of its median, so tt at +0.75 FS reads nan and
+       ff_hot at -0.75 FS 128.3 ns. With pulse phases (CI run of 95c88dd) ff_hot read nan
+       at both -0.75 and +0.75 FS and tt was met. Three attempts in doc/design_notes.md.
+     - measurement done; row missed at two points, in signoff/pending
    * - RV-2
      - The search ended at code 31 at ff_hot and 4 at ss_cold, and the line spanned only
        -31% and +30% about code 16.
@@ -230,9 +231,11 @@ flow. Each repair below names the test or run that covers it and its result.
        between the stages and the reference switches were then sized up (doc/design_notes.md,
        "Code margin, the fix"). trim_span on the extracted line 44.2, 44.1 and 44.4% at tt,
        ss_cold and ff_hot, 37.0% at ss, 1.71 V, -40 C with res and cap low; the search lands
-       at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, 100.0, 100.0
-       and 100.2 MHz (CI run of 95c88dd).
-     - met at the three corners and the crossings; mismatch samples not run, in signoff/pending
+       at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, 99.8, 98.8
+       and 100.0 MHz (CI run of d7a20e8), and at codes 3 and 4 over ten mismatch samples at
+       ss_cold (``make trim-mismatch``, below).
+     - met at the three corners, the crossings and the mismatch samples, with no code to
+       spare at ss_cold with mismatch
    * - RV-3
      - The comparator bench loaded out with an inv_2.
      - comparator_delay loads out with licq_delay_line_stage itself and a copy of the
@@ -246,17 +249,20 @@ flow. Each repair below names the test or run that covers it and its result.
        90-minute setting, block benches with no row stay out of CI (signoff runs no bench
        that no row uses), the configurations run side by side, and ``.ci/run`` prints the
        wall time and the CPU minutes of each line of the plan.
-     - ``bash .ci/run`` of 95c88dd from a fresh clone on this 8-core machine, with
-       ``make crossings`` running beside it at low priority: 76 minutes of wall time. The
-       CPU table (analysis minutes under that load, against the plan's minutes alone):
-       convert 175.5 for 26 runs (40), dc_transfer 115.8 for 15 (35), trim 105.0 for 3
-       (30), startup 60.6 for 9 (15), power 6.8 (2), planted faults 7.9 (15), block benches
-       and analog configurations 7.4 (15), amp_loop 0.1 (1). Alone, a 250 ns run on the
-       extracted core takes about 3.3 CPU minutes, a third more than on the schematic, and
-       eight runs at once take about 2.9 times as long each (doc/design_notes.md). In the
-       CI run of 6ed7245 dc_transfer timed out at the default 30 minutes; its command now
-       has 90.
-     - missed; CI time in signoff/pending
+     - ``bash .ci/run`` of 95c88dd from a fresh clone on this 8-core machine took 76 minutes
+       of wall time and 452 analysis minutes under load. convert and dc_transfer now stop
+       once their window closes, and the phase sources have no breakpoints
+       (doc/design_notes.md, "CI time"). ``bash .ci/run`` of d7a20e8 from a fresh clone,
+       with nothing else running: 34 minutes (2056 s). The CPU table (analysis minutes
+       under that load, against the plan's minutes alone): convert 58.2 for 26 runs (40),
+       dc_transfer 55.5 for 15 (35), trim 54.4 for 3 (30), startup 32.7 for 9 (15), power
+       3.8 (2), planted faults 4.7 (15), block benches and analog configurations 7.2 (15),
+       amp_loop 0.1 (1), 216.6 in all (176). Alone, the convert run at tt and -0.5 FS took
+       106.8 s against 191.6 s in the CI run, and the startup run at tt and zero input
+       190.7 s against 223.7 s. The same commit held to two cores with taskset: 112.5
+       minutes (6750 s) and 222.6 analysis minutes.
+     - 34 minutes on 8 cores against the aim of 30, 112.5 on two against 120, with the
+       model and flow still to come; see signoff/pending
    * - RV-5
      - This document did not render.
      - The two result rows pasted into the first table were dropped there; they stand in
@@ -418,3 +424,42 @@ redrawn line is kept at that crossing as a fourth corner of the locked trim_span
 The ss_cold trim run in the same round landed at code 4, 100.0 MHz, as in the CI run. Every
 trim code at the corners and crossings lies between 4 and 24, so at least 4 codes from
 either end.
+
+Trim codes over mismatch
+------------------------
+
+``make trim-mismatch`` runs the trim bench on the extracted core at ss_cold, where the code
+lies nearest an end, for ten fixed-seed mismatch samples (``benches/trim_mismatch.toml``,
+row trim_code_margin, codes 3 to 28). It was run once on the benches of commit cbba9f2,
+with pulse phase sources, and once on commit d7a20e8, with the smooth phase edges that CI
+now uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Run
+     - Final code
+     - Frequency
+     - Search
+     - Result
+   * - ss_cold, no mismatch, cbba9f2
+     - 4
+     - 100.0 MHz
+     - 1.083 us
+     - met
+   * - ss_cold, samples 1 to 10, cbba9f2
+     - 3 (eight samples), 4 (sample 5), 5 (sample 9)
+     - 98.8 to 103.1 MHz
+     - 1.065 to 1.088 us
+     - met, with no code to spare
+   * - ss_cold, no mismatch, d7a20e8
+     - 4
+     - 98.8 MHz
+     - 1.090 us
+     - met
+   * - ss_cold, samples 1 to 10, d7a20e8
+     - 3 (eight samples), 4 (samples 7 and 9)
+     - 99.1 to 101.7 MHz
+     - 1.070 to 1.095 us
+     - met, with no code to spare: eight samples land exactly 3 codes from the end

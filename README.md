@@ -43,7 +43,7 @@ Each drawn block is made by one Magic Tcl script from the kit's device generator
 cell in `cells/`. `make layout` writes the GDS under `build/gds` and the plots below.
 
 Figures are from the extracted layouts, from `signoff run` of each block's configuration in
-the run of `bash .ci/run` on commit 95c88dd in a fresh clone. Both verdicts are SIGNOFF PASS.
+the run of `bash .ci/run` on commit d7a20e8 in a fresh clone. Both verdicts are SIGNOFF PASS.
 
 | Block | Size | DRC | LVS | Row at tt, ss_cold, ff_hot | Other figures at tt, ss_cold, ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -63,7 +63,7 @@ side) is caught by LVS in the comparator's configuration.
 
 ## Results
 
-Figures are from the run of `bash .ci/run` on commit 95c88dd in a fresh clone
+Figures are from the run of `bash .ci/run` on commit d7a20e8 in a fresh clone
 (`signoff run signoff/licq.toml`), with the comparator and the delay line simulated from
 their extracted layouts and the other three blocks from their schematics with wire
 estimates. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high) and
@@ -72,17 +72,17 @@ Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Margin | Where | Range over the runs | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_tt, tracking at +-0.5 FS | at most 10 %FS | 2.60 %FS | 7.40 %FS | tt | 2.60 | met, extracted core |
-| function, tracking at +-0.5 FS | at most 10 %FS | 3.77 %FS | 6.23 %FS | ff_hot | 1.34 to 3.77 | met, extracted core |
-| function_mismatch, 10 samples | at most 10 %FS | 6.43 %FS | 3.57 %FS | tt sample 6 | 2.01 to 6.43 | met, extracted core |
-| trimmed_frequency, after the search | 96 to 104 MHz | 100.2 MHz | 3.8 MHz | ff_hot | 100.0 to 100.2 (codes 17, 4, 24) | met, extracted core |
-| trim_time, en to done | at most 1.2 us | 1.08 us | 0.12 us | ss_cold | 0.98 to 1.08 | met, extracted core |
-| inl, five inputs within +-0.75 FS | at most 2 %FS | 0.37 %FS | 1.63 %FS | ss_cold | 0.18 to 0.37 | met, extracted core |
+| function_tt, tracking at +-0.5 FS | at most 10 %FS | 2.24 %FS | 7.76 %FS | tt | 2.24 | met, extracted core |
+| function, tracking at +-0.5 FS | at most 10 %FS | 3.80 %FS | 6.20 %FS | ff_hot | 1.36 to 3.80 | met, extracted core |
+| function_mismatch, 10 samples | at most 10 %FS | 6.34 %FS | 3.66 %FS | tt sample 6 | 1.97 to 6.34 | met, extracted core |
+| trimmed_frequency, after the search | 96 to 104 MHz | 98.75 MHz | 2.75 MHz | ss_cold | 98.75 to 100.0 (codes 17, 4, 24) | met, extracted core |
+| trim_time, en to done | at most 1.2 us | 1.09 us | 0.11 us | ss_cold | 0.98 to 1.09 | met, extracted core |
+| inl, five inputs within +-0.75 FS | at most 2 %FS | 0.45 %FS | 1.55 %FS | tt | 0.23 to 0.45 | met, extracted core |
 | phase_margin, differential | at least 55 deg | 111.8 deg | 56.8 deg | ss_cold | 111.8 to 117.8 | met, extracted comparator |
 | cm_phase_margin, common mode | at least 55 deg | 61.1 deg | 6.1 deg | ff_hot | 61.1 to 80.4 | met, extracted comparator |
-| startup, at 0 and +-0.75 FS | at most 60 ns | nan | | ff_hot, +-0.75 FS | 17.0 to 55.4 where read | missed at two points, in signoff/pending |
+| startup, at 0 and +-0.75 FS | at most 60 ns | nan | | tt, +0.75 FS | 16.5 to 55.6 at seven points, 128.3 at ff_hot and -0.75 FS | missed at two points, in signoff/pending |
 | power, zero input | at most 7 mW | 3.93 mW | 3.07 mW | tt | 3.93 | met, extracted core |
-| untrimmed_frequency, code 16 (stretch) | at most 10 % | 19.2 % | | ss_cold | 1.1 to 19.2 | missed, gates nothing |
+| untrimmed_frequency, code 16 (stretch) | at most 10 % | 19.9 % | | ss_cold | 0.5 to 19.9 | missed, gates nothing |
 | trim_bench, Icarus | 0 failures | 0 | | | | met |
 | trim_reset, Icarus | 0 unknown outputs | 0 | | | | met |
 | sndr, model_agreement | | | | | | open: no model yet |
@@ -90,14 +90,15 @@ Margin is the distance from the worst figure to the limit.
 
 The search lands at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, so
 tt is within 3 codes of 16 and every corner is at least 3 codes from either end. At the
-crossings of the specification's ranges it lands at codes 10, 15 and 14
-(`doc/design_review.rst`). The margin over mismatch samples is not run (`signoff/pending`). The startup row is met at tt and ss_cold (hold falls 10.1 and 11.0 ns
-after en, with the comparator's start kick) but reads nan at ff_hot and +-0.75 FS, where
-the settled cycle slips by 10 to 11% of its period every few periods, so fewer than four
-periods follow the last slip before 250 ns; it stands in `signoff/pending` with its three
-recorded attempts. The planted faults (G wired to the wrong summing node, the trim's slow
-flag one step early, one finger of the comparator's input pair wired to the other side) are
-caught in the same run.
+crossings of the specification's ranges it lands at codes 10, 15 and 14, and over ten
+mismatch samples at ss_cold at codes 3 and 4 (`make trim-mismatch` on d7a20e8,
+`doc/design_review.rst`), so the slow corner with mismatch has no code to spare. The startup row is met at ss_cold (55.6 ns at worst,
+hold falls 11.0 ns after en with the comparator's start kick) and at five of the six other
+points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its median,
+so settle_ns reads nan at tt and +0.75 FS and 128.3 ns at ff_hot and -0.75 FS. It stands
+in `signoff/pending` with its three recorded attempts. The planted faults (G wired to the
+wrong summing node, the trim's slow flag one step early, one finger of the comparator's
+input pair wired to the other side) are caught in the same run.
 
 ## Use
 
@@ -123,6 +124,7 @@ fault that is not met or not built yet.
 Runs kept outside CI: `make comparator-delay`, `make delay-line-codes` and
 `make sampler-delay` run the block benches at the three corners, `make crossings` runs each
 block's shortest bench and the trim bench at the crossings of the specification's ranges
-(`benches/crossings.toml`), and `make trim-smoke` runs the trim search through d_cosim
-around a behavioural loop. `.ci/run` installs what is missing, calls `make test`, prints
+(`benches/crossings.toml`), `make trim-mismatch` runs the trim bench over ten mismatch
+samples at ss_cold (`benches/trim_mismatch.toml`), and `make trim-smoke` runs the trim
+search through d_cosim around a behavioural loop. `.ci/run` installs what is missing, calls `make test`, prints
 `signoff/pending`, its wall time and the CPU minutes of each line of the plan.

@@ -451,6 +451,14 @@ from the schematic at the corner named, from the runs named, unless a note says 
   We kept eight. The slips come from the loop itself, the shaped error of the 250 ps grid
   at a large input, so the next step belongs to the loop model, which can show how they
   scale with the input and the frequency.
+- **Start-up with smooth phase edges.** With the phase sources of the CI time note below,
+  and the circuit unchanged, the CI run of d7a20e8 read 16.5 ns at ff_hot and +0.75 FS,
+  where the pulse phases gave nan, but 128.3 ns at ff_hot and -0.75 FS (nan with pulse
+  phases) and nan at tt and +0.75 FS (47.8 ns with pulse phases). At +-0.75 FS every run shows the same picture: the
+  period of the running cycle moves by 5 to 14% of its median from one period to the next
+  (tt at +0.75 FS 16.0 to 19.5 ns, ss_cold at -0.75 FS 22.0 to 25.3 ns), and whether a run
+  stays inside the 10% band for its last periods depends on edges a few ps apart. The
+  definition's 10% band is about as wide as the loop's own period modulation there.
 
 ## Trim logic
 
@@ -560,3 +568,19 @@ from the schematic at the corner named, from the runs named, unless a note says 
   the cycle did not lock. Its periods wandered between 16.0 and 19.5 ns, where the run with
   pulse phases had locked at 17.50 ns (70 slots) from 120 ns, so settle_ns read nan there
   as well (scratch runs of the working tree).
+- **CI with the stops and the smooth phases.** The CI run of d7a20e8 (fresh clone, empty
+  HOME, 8 cores, nothing else running) took 34 minutes against 76 for 95c88dd, and 216.6
+  analysis minutes under its load against 452: convert 58.2, dc_transfer 55.5, trim 54.4,
+  startup 32.7, power 3.8 and the planted faults 4.7. Run alone afterwards, the convert run
+  at tt and -0.5 FS took 106.8 s against 191.6 s in CI, and the startup run at tt and zero
+  input 190.7 s against 223.7 s, so the load of the whole run costs 1.2 to 1.8 times.
+  Nine startup runs alone then come to about 29 CPU minutes against the line of 15, under
+  twice it. Scaled by the same factors, convert comes to 32 to 48 against 40 and trim to 30
+  to 45 against 30. The trim runs were not timed alone.
+- **CI on two cores.** A second fresh clone of d7a20e8 ran `.ci/run` under `taskset -c 0,1`,
+  so signoff saw two cores. For its first hour `make trim-mismatch` ran on the other six.
+  It passed with the same verdicts after 112.5 minutes (6750 s), against the limit of 120,
+  with 222.6 analysis minutes: convert 65.0, dc_transfer 55.2, trim 45.5, startup 34.6.
+  The model and flow benches of the plan (15 and 8 CPU minutes) are not built yet and would
+  take it past 120 minutes, so ci_time stays open.
+

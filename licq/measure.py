@@ -127,16 +127,24 @@ def worst_tracking(pairs):
     return max(abs(m - x) for x, m in pairs) * 100
 
 
-def inl(pairs):
-    """Largest distance of m from the line through the end points, x 100, over (x, m) pairs."""
-    if len(pairs) < 3:
-        raise MeasurementError("INL needs three inputs or more")
+def end_point_line(pairs):
+    """(slope, offset) of the line through the lowest and highest inputs of (x, m) pairs."""
+    if len(pairs) < 2:
+        raise MeasurementError("a line needs two inputs or more")
     ordered = sorted(pairs)
     (x0, m0), (x1, m1) = ordered[0], ordered[-1]
     if x1 == x0:
         raise MeasurementError("the end inputs are equal")
     slope = (m1 - m0) / (x1 - x0)
-    return max(abs(m - (m0 + slope * (x - x0))) for x, m in ordered) * 100
+    return slope, m0 - slope * x0
+
+
+def inl(pairs):
+    """Largest distance of m from the line through the end points, x 100, over (x, m) pairs."""
+    if len(pairs) < 3:
+        raise MeasurementError("INL needs three inputs or more")
+    slope, offset = end_point_line(pairs)
+    return max(abs(m - (offset + slope * x)) for x, m in pairs) * 100
 
 
 def settle_time(time, pq, hold, level, start, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
@@ -272,8 +280,67 @@ def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
     return count / (last - first)
 
 
+def code_segments(time, code, least=5e-9):
+    """(code, start, end) of each stretch over which the code holds, in time order.
+
+    The five trim pins cross half supply a few hundred ps apart, so a new code passes through
+    others for a moment. Stretches shorter than least are taken as such passes and dropped.
+    """
+    change = np.nonzero(np.diff(code))[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(code) - 1]))
+    segments = []
+    for first, last in zip(starts, ends):
+        start, end = float(time[first]), float(time[last])
+        if end - start < least:
+            continue
+        if segments and segments[-1][0] == code[first]:
+            segments[-1] = (segments[-1][0], segments[-1][1], end)
+        else:
+            segments.append((int(code[first]), start, end))
+    return segments
+
+
+def code_frequencies(data, vdd, least_cycles=8):
+    """Limit-cycle frequency at each code that the trim search holds, in time order.
+
+    Each entry is (code, first, last, cycles, frequency) over the whole cycles of pq that the
+    code holds, from the search's 8-edge wait after en and with the first cycle after each
+    change skipped, as the search itself does.
+    """
+    time, pq = data["time"], column(data, "pq")
+    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
+    rising = crossings(time, pq, vdd / 2, +1)
+    rising = rising[rising > t_en]
+    if len(rising) < 9:
+        raise WindowNotClosed("fewer than 8 rising edges of pq after en")
+    settled = rising[7]
+    steps = []
+    for code, start, end in code_segments(time, code_value(data, vdd)):
+        if end <= settled:
+            continue
+        edges = rising[(rising > max(start, settled)) & (rising <= end)][1:]
+        if len(edges) < least_cycles + 1:
+            raise WindowNotClosed(f"code {code} holds {max(len(edges) - 1, 0)} whole cycles from {start * 1e9:.1f} ns, {least_cycles} needed")
+        cycles = len(edges) - 1
+        steps.append((code, float(edges[0]), float(edges[-1]), cycles, cycles / float(edges[-1] - edges[0])))
+    if not steps:
+        raise WindowNotClosed("no code holds after the 8-edge wait")
+    return steps
+
+
 ONE_RUN_AN_INPUT = ("convert", "dc_transfer")
 BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}
+
+
+def load(name, folder):
+    """The waveforms of one run of bench name in folder, {input: data} for a bench run an input at a time."""
+    if name in ONE_RUN_AN_INPUT:
+        files = sorted(Path(folder).glob(f"{name}_*.data"))
+        if not files:
+            raise MeasurementError(f"no {name}_*.data in {folder}")
+        return {file.stem.removeprefix(f"{name}_"): read_data(file) for file in files}
+    return read_data(Path(folder) / f"{name}.data")
 
 
 def main(argv):
@@ -284,13 +351,7 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasurementError("SIGNOFF_VDD is not set")
-    if name in ONE_RUN_AN_INPUT:
-        files = sorted(Path(folder).glob(f"{name}_*.data"))
-        if not files:
-            raise MeasurementError(f"no {name}_*.data in {folder}")
-        data = {file.stem.removeprefix(f"{name}_"): read_data(file) for file in files}
-    else:
-        data = read_data(Path(folder) / f"{name}.data")
+    data = load(name, folder)
     try:
         figures = BENCHES[name](data, vdd)
     except WindowNotClosed as error:

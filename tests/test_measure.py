@@ -257,3 +257,75 @@ def test_trim_done_too_late_for_the_frequency_window():
     assert figures["search_us"] == pytest.approx(1.298, abs=1e-3)
     assert math.isnan(figures["freq_mhz"])
     assert figures["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+# FREQUENCY AT EACH TRIM CODE
+def code_steps(steps, skew=0.1e-9, blip=None, step=10e-12):
+    """A trim run holding each (code, period, end) in turn, the five pins switching skew apart."""
+    stop = steps[-1][2]
+    time = np.arange(0, stop, step)
+    period = np.full_like(time, steps[0][1])
+    start = 0.0
+    code_at = []
+    for code, cycle, end in steps:
+        period[(time >= start) & (time < end)] = cycle
+        code_at.append((start, code))
+        start = end
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(np.diff(time) / period[1:])
+    pq = np.where((time > 30e-9) & (np.mod(phase, 1.0) < 0.5), VDD, 0.0)
+    data = {"time": time, "en": np.where(time > 2e-9, VDD, 0.0), "pq": pq}
+    for bit in range(5):
+        pin = np.zeros_like(time)
+        for start, code in code_at:
+            pin[time >= start + bit * skew] = VDD * ((code >> bit) & 1)
+        data[f"trim{bit}"] = pin
+    if blip:
+        data["trim0"][(time >= blip) & (time < blip + 1e-9)] = VDD
+    return data
+
+
+SEARCH = [(16, 12.5e-9, 300e-9), (24, 11e-9, 520e-9), (20, 10e-9, 760e-9)]
+
+
+def test_code_frequencies_of_known_steps():
+    steps = measure.code_frequencies(code_steps(SEARCH), VDD)
+    assert [step[0] for step in steps] == [16, 24, 20]
+    for (code, first, last, cycles, frequency), expected in zip(steps, (80e6, 1 / 11e-9, 100e6)):
+        assert frequency == pytest.approx(expected, rel=2e-3)
+        assert cycles >= 8
+    assert steps[0][1] > 2e-9 + 30e-9 + 8 * 12.5e-9
+
+
+def test_code_frequencies_pass_over_codes_between_steps_and_blips():
+    steps = measure.code_frequencies(code_steps(SEARCH, skew=0.3e-9, blip=600e-9), VDD)
+    assert [step[0] for step in steps] == [16, 24, 20]
+    assert steps[-1][4] == pytest.approx(100e6, rel=2e-3)
+
+
+def test_code_frequencies_keep_a_code_held_twice():
+    steps = measure.code_frequencies(code_steps(SEARCH + [(24, 11e-9, 1000e-9)]), VDD)
+    assert [step[0] for step in steps] == [16, 24, 20, 24]
+    assert steps[1][4] == pytest.approx(steps[3][4], rel=2e-3)
+
+
+def test_code_frequencies_need_enough_cycles_at_each_code():
+    with pytest.raises(measure.WindowNotClosed):
+        measure.code_frequencies(code_steps([(16, 12.5e-9, 300e-9), (24, 11e-9, 380e-9), (20, 10e-9, 600e-9)]), VDD)
+
+
+def test_code_frequencies_need_pq():
+    data = code_steps(SEARCH)
+    del data["pq"]
+    with pytest.raises(measure.MeasurementError):
+        measure.code_frequencies(data, VDD)
+
+
+def test_end_point_line_in_either_order():
+    pairs = [(-0.7, -0.65), (0.0, 0.01), (0.7, 0.63)]
+    for ordered in (pairs, list(reversed(pairs))):
+        slope, offset = measure.end_point_line(ordered)
+        assert slope == pytest.approx(1.28 / 1.4)
+        assert offset == pytest.approx(-0.01)
+    with pytest.raises(measure.MeasurementError):
+        measure.end_point_line([(0.5, 0.4), (0.5, 0.6)])

@@ -103,3 +103,10 @@ trim-smoke: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET
+# The plots are drawn from a finished run of signoff/licq.toml, which this target does not start.
+DATASHEET_RUN ?= $(BUILD)/signoff/licq
+.PHONY: datasheet
+datasheet: $(VENV)/ready
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) doc

@@ -584,3 +584,15 @@ from the schematic at the corner named, from the runs named, unless a note says 
   The model and flow benches of the plan (15 and 8 CPU minutes) are not built yet and would
   take it past 120 minutes, so ci_time stays open.
 
+
+## Datasheet
+
+- **The trim code passes through other codes.** The five trim pins of the trim bench cross
+  half supply up to 0.35 ns apart, so a change from 24 to 20 read 24, 16, 20 and one from
+  16 to 8 read 16, 0, 8 (trim runs of the CI of fc0df44 at tt and ss_cold). A frequency at
+  each code taken from every change of the code would have measured codes the search never
+  held. `measure.code_frequencies` drops any code held for under 5 ns and joins what lies on
+  either side.
+- **A line plot over 60 kB.** The first DC transfer plot, 640 x 400 px from Agg, took 64.8 kB,
+  because antialiased lines are written in full RGBA. `scripts/datasheet.py` now cuts each
+  image down to a palette of 128 colours, and the three plots take 13 to 24 kB.

@@ -23,6 +23,7 @@ INPUTS = {"-0.3": "-0.75 FS", "0": "0", "0.3": "+0.75 FS"}  # startup runs, diff
 SIZE = (6.4, 4.0)
 DPI = 100
 LARGEST_PNG = 60_000
+REFERENCE = "reference"  # lines drawn for orientation, not from the run
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -117,9 +118,9 @@ def dc_transfer_plot(run):
         deviation = [(mean - offset - slope * level) * 100 for level, mean in pairs]
         transfer.plot(x, m, "o-", color=COLOURS[corner], markersize=4, label=f"{corner}, slope {slope:.3f}")
         error.plot(x, deviation, "o-", color=COLOURS[corner], markersize=4, label=f"{corner}, INL {recorded:.2f} %FS")
-    transfer.plot([-0.8, 0.8], [-0.8, 0.8], ":", color="grey", linewidth=1, label="m = x")
+    transfer.plot([-0.8, 0.8], [-0.8, 0.8], ":", color="grey", linewidth=1, label="m = x", gid=REFERENCE)
     transfer.set(xlabel="input x (FS)", ylabel="bitstream mean m", title="DC transfer")
-    error.axhline(0, color="grey", linewidth=0.8)
+    error.axhline(0, color="grey", linewidth=0.8, gid=REFERENCE)
     error.set(xlabel="input x (FS)", ylabel="m less end-point line (%FS)", title="INL, limit 2 %FS")
     for axes in (transfer, error):
         axes.grid(alpha=0.3)
@@ -141,11 +142,11 @@ def startup_plot(run):
         t_en = measure.first_crossing(data["time"], measure.column(data, "en"), vdd / 2, +1) * 1e9
         axes.plot(time, measure.column(data, "pq"), color="tab:blue", linewidth=0.7, label="pq")
         axes.plot(time, measure.column(data, "hold"), color="tab:orange", linewidth=1.2, label="hold")
-        axes.axvline(t_en, color="grey", linestyle=":", linewidth=1)
+        axes.axvline(t_en, color="grey", linestyle=":", linewidth=1, gid=REFERENCE)
         if math.isnan(result["settle_ns"]):
             note = "not settled by 250 ns"
         else:
-            axes.axvline(t_en + result["settle_ns"], color="black", linestyle="--", linewidth=1)
+            axes.axvline(t_en + result["settle_ns"], color="black", linestyle="--", linewidth=1, gid=REFERENCE)
             note = f"settled {result['settle_ns']:.1f} ns after en"
         axes.text(0.99, 0.5, f"x = {label}, {note}", transform=axes.transAxes, ha="right", va="center", fontsize=7,
                   bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85})
@@ -176,7 +177,7 @@ def trim_plot(run):
         axes.plot(codes, [sum(held[code]) / len(held[code]) for code in codes], "o-", color=COLOURS[corner], markersize=4, label=f"{corner}, codes held by the search")
         axes.plot(final, value(values, "trimmed_frequency", corner), "*", color=COLOURS[corner], markersize=11,
                   markeredgecolor="black", markeredgewidth=0.5)
-    axes.plot([], [], "*", color="white", markeredgecolor="black", markersize=11, label="trimmed_frequency after done")
+    axes.plot([], [], "*", color="white", markeredgecolor="black", markersize=11, label="trimmed_frequency after done", gid=REFERENCE)
     axes.set(xlabel="trim code", ylabel="limit cycle (MHz)", xlim=(-0.5, 31.5), title="Limit cycle at zero input against trim code")
     axes.set_xticks(range(0, 32, 4))
     axes.grid(alpha=0.3)
@@ -193,9 +194,10 @@ PLOTS = {
 
 # CHECKS AND OUTPUT
 def check_drawn(drawing, name):
-    """Fails unless every axes carries a line with two or more finite points."""
+    """Fails unless every axes carries a line from the run with two or more finite points."""
     for axes in drawing.axes:
-        if not any(sum(math.isfinite(float(point)) for point in line.get_ydata()) >= 2 for line in axes.get_lines()):
+        lines = [line for line in axes.get_lines() if line.get_gid() != REFERENCE]
+        if not any(sum(math.isfinite(float(point)) for point in line.get_ydata()) >= 2 for line in lines):
             raise RunError(f"{name}: a panel would be drawn empty")
 
 

@@ -73,3 +73,15 @@ def test_run_folder_without_waveforms_fails_and_draws_nothing(tmp_path):
         datasheet.main([str(run), str(tmp_path)])
     assert failure.value.code not in (0, None)
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_a_panel_with_reference_lines_alone_is_empty():
+    drawing, (left, right) = datasheet.plt.subplots(1, 2)
+    left.plot([0, 1, 2], [0.1, 0.2, 0.4])
+    right.axhline(0, gid=datasheet.REFERENCE)
+    right.plot([0, 1], [math.nan, 0.3])
+    with pytest.raises(datasheet.RunError):
+        datasheet.check_drawn(drawing, "test")
+    right.plot([0, 1], [0.2, 0.3])
+    datasheet.check_drawn(drawing, "test")
+    datasheet.plt.close(drawing)

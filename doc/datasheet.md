@@ -100,9 +100,10 @@ gives the comparator and the delay line their layouts and the run's notes list o
 other three blocks as simulated from their netlists. We take the source from the
 configuration.
 
-The startup row is missed at two of its nine points. At +-0.75 FS the running cycle's period
-moves by 10 to 14% of its median, so the 10% settling test never holds at tt and +0.75 FS and
-holds only after 128.3 ns at ff_hot and -0.75 FS (`signoff/pending`).
+The startup row is missed at two of its nine points. At tt and +0.75 FS the periods after
+100 ns run from 16.0 to 19.5 ns about a median of 17.5 ns, and at ff_hot and -0.75 FS from
+13.0 to 14.7 ns about 14.5 ns. The 10% settling test therefore never holds at the first
+point and holds only after 128.3 ns at the second. The row stands in `signoff/pending`.
 
 The drawn blocks carry their own rows, judged on their extracted layouts in their own
 configurations in the same CI run. Both verdicts are SIGNOFF PASS, with DRC and LVS clean.
@@ -125,9 +126,10 @@ extracted core) shows it:
 | ss_cold | 1.71 V | 1.022 | +4.8% | +5.3% |
 | ff_hot | 1.89 V | 0.926 | -5.0% | -4.8% |
 
-Nearly all of the gain spread between the corners is the supply. At tt the slope is 2.5%
-below unity. A modulator whose feedback DAC runs from the same vdd tracks
-this, while a DAC on another reference sees it as a gain error of the whole ADC.
+The slopes follow 1.8 V / vdd within half a percent, so the supply accounts for nearly all
+of the gain spread between these corners. At tt the slope is 2.5% below unity. A modulator
+whose feedback DAC runs from the same vdd tracks the full scale, while a DAC on another
+reference sees it as a gain error of the whole ADC.
 
 ## Power
 
@@ -158,9 +160,10 @@ level have an area.
 
 ## Trim procedure
 
-The search is the RTL of `rtl/licq_trim.sv`. In the trim figures above it runs in d_cosim
-against the transistor quantizer and drives the trim pins through sky130_fd_sc_hd__buf_1
-cells. Its gates have not been through the flow yet.
+The search is the RTL of `rtl/licq_trim.sv`, a block beside LICQ with the inputs clk (ph0),
+en and pq and the outputs code[4:0], done and error, where code[i] drives trim(i). In the
+trim figures above it runs in d_cosim against the transistor quantizer and drives the trim
+pins through sky130_fd_sc_hd__buf_1 cells. Its gates have not been through the flow yet.
 
 - A rise of en, synchronised to ph0, resets the search, so every rise of en restarts it.
 - pq passes a two-flop synchroniser. After reset the search waits 8 rising edges of pq at
@@ -190,8 +193,8 @@ model, which is not built yet.
 
 DC transfer at the three corners, extracted core, from the waveforms of the dc_transfer
 bench (five runs a corner, CI of fc0df44). x is measured at the pins, so the end inputs
-read about +-0.71 FS against +-0.75 FS at the source. The INL panel plots m less the line through
-the end points, and its legend gives the inl row from `values.csv`.
+read about +-0.71 FS against +-0.75 FS at the source. The INL panel plots m less the line
+through the end points, and its legend gives the inl row from `values.csv`.
 
 ![Start-up](datasheet_startup.png)
 

@@ -97,6 +97,23 @@ trim-mismatch: all
 	@status=0; $(SIGNOFF) sim benches/trim_mismatch.toml trim --corner ss_cold $(if $(JOBS),-j $(JOBS)) > $(BUILD)/trim_mismatch.log 2>&1 || status=1; \
 	cat $(BUILD)/trim_mismatch.log; exit $$status
 
+# RUNS FOR THE REVIEW FINDINGS
+# Each runs once, one simulation at a time, and its log is kept in build.
+REVIEW_RUNS := benches/review_runs.toml
+.PHONY: ladder-ac sampler-sweep trim-en-pulse
+
+ladder-ac: $(VENV)/ready
+	@status=0; $(SIGNOFF) sim $(REVIEW_RUNS) ladder_ac --corner $(EXTREMES) -j 1 > $(BUILD)/ladder_ac.log 2>&1 || status=1; \
+	cat $(BUILD)/ladder_ac.log; exit $$status
+
+sampler-sweep: $(VENV)/ready
+	@status=0; $(SIGNOFF) sim $(REVIEW_RUNS) sampler_sweep --corner ss_cold -j 1 > $(BUILD)/sampler_sweep.log 2>&1 || status=1; \
+	cat $(BUILD)/sampler_sweep.log; exit $$status
+
+trim-en-pulse: all
+	@status=0; $(SIGNOFF) sim $(REVIEW_RUNS) trim_en_pulse --corner tt -j 1 > $(BUILD)/trim_en_pulse.log 2>&1 || status=1; \
+	cat $(BUILD)/trim_en_pulse.log; exit $$status
+
 # TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
 trim-smoke: rtl
 	ngspice -b benches/trim_cosim_smoke.sp

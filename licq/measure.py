@@ -242,9 +242,10 @@ def code_value(data, vdd):
     return sum((column(data, f"trim{bit}") > vdd / 2).astype(int) << bit for bit in range(5))
 
 
-def trim(data, vdd, untrimmed_code=16, target=100e6):
+def trim(data, vdd, untrimmed_code=16, target=100e6, start=0.0):
+    """Figures of the search that starts at the first rise of en after start."""
     time, pq = data["time"], column(data, "pq")
-    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
+    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1, start)
     code = code_value(data, vdd)
     t_done = _each(lambda: first_crossing(time, column(data, "done"), vdd / 2, +1, t_en))
     figures = {"search_us": (t_done - t_en) * 1e6}
@@ -255,6 +256,32 @@ def trim(data, vdd, untrimmed_code=16, target=100e6):
     figures["final_code"] = float(code[-1])
     figures["trim_error_flag"] = float(column(data, "error")[-1] > vdd / 2)
     return figures
+
+
+def trim_en_pulse(data, vdd, untrimmed_code=16):
+    """The trim figures of the search after en is pulsed low, and what the pulse met.
+
+    code_before_pulse and count_age_ns (time since the last code change) show which search
+    step the pulse cut into. done and the code during the pulse show the reset.
+    """
+    time, en = data["time"], column(data, "en")
+    code = code_value(data, vdd)
+    t_first = first_crossing(time, en, vdd / 2, +1)
+    t_fall = first_crossing(time, en, vdd / 2, -1, t_first)
+    t_back = first_crossing(time, en, vdd / 2, +1, t_fall)
+    before = time < t_fall
+    changes = time[1:][before[1:] & (code[1:] != code[:-1])]
+    if not len(changes):
+        raise WindowNotClosed(f"the code never left {untrimmed_code} before en fell, so no count was cut")
+    figures = {
+        "pulse_start_us": t_fall * 1e6,
+        "pulse_ns": (t_back - t_fall) * 1e9,
+        "code_before_pulse": float(code[before][-1]),
+        "count_age_ns": (t_fall - changes[-1]) * 1e9,
+        "code_at_restart": float(code[time < t_back][-1]),
+        "done_before_restart": float(np.any(column(data, "done")[time < t_back] > vdd / 2)),
+    }
+    return {**figures, **trim(data, vdd, untrimmed_code, start=t_fall)}
 
 
 def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
@@ -273,7 +300,8 @@ def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
 
 
 ONE_RUN_AN_INPUT = ("convert", "dc_transfer")
-BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}
+BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim,
+           "trim_en_pulse": trim_en_pulse}
 
 
 def main(argv):
@@ -301,7 +329,8 @@ def main(argv):
 
 
 FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"],
-           "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"]}
+           "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"],
+           "trim_en_pulse": ["code_before_pulse", "code_at_restart", "done_before_restart", "search_us", "freq_mhz"]}
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -8,6 +8,8 @@ import numpy as np
 FULL_SCALE = 0.4  # differential volts for |m| = 1
 SETTLE_WINDOW = 250e-9
 SETTLE_TOLERANCE = 0.1  # every settled period within 10% of the median of the last four
+SLOT = 250e-12  # sampling grid of pq
+RAIL_SHARE = 0.1  # a full swing comes within 10% of vdd of each rail
 
 
 class MeasurementError(Exception):
@@ -299,9 +301,79 @@ def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
     return count / (last - first)
 
 
-ONE_RUN_AN_INPUT = ("convert", "dc_transfer")
+def swings(time, value, vdd):
+    """Full transitions as (time at vdd/2, +1 or -1), and the count of excursions that leave a
+    rail region and return to it without reaching the other.
+
+    The rail regions are within RAIL_SHARE of vdd of each rail. A transition that crosses vdd/2
+    more than once takes its last crossing.
+    """
+    low, high = RAIL_SHARE * vdd, (1 - RAIL_SHARE) * vdd
+    side = np.where(value <= low, -1, np.where(value >= high, 1, 0))
+    settled = np.nonzero(side)[0]
+    if not len(settled):
+        raise WindowNotClosed("the waveform never reaches a rail")
+    if side[-1] == 0:
+        raise WindowNotClosed(f"the waveform ends between the rails at {time[-1] * 1e9:g} ns")
+    edges, incomplete = [], 0
+    for first, last in zip(settled[:-1], settled[1:]):
+        if side[first] == side[last]:
+            incomplete += int(last > first + 1)
+            continue
+        span = slice(first, last + 1)
+        crossed = crossings(time[span], value[span], vdd / 2)
+        edges.append((float(crossed[-1]), int(side[last])))
+    return edges, incomplete
+
+
+def runts(time, value, vdd, slot=SLOT):
+    """Pulses that do not swing fully, or that swing fully but last less than one slot at vdd/2."""
+    edges, incomplete = swings(time, value, vdd)
+    widths = np.diff([edge for edge, _ in edges])
+    return incomplete + int(np.sum(widths < slot))
+
+
+def sampler_sweep(datasets, vdd):
+    """Runts on pq over a sweep of p across the sampling instants of flop 0, one run each.
+
+    flop_delay is from the last ph0 edge to each change of s0, and its largest value shows how
+    near the sweep came to a balance point of the flop.
+    """
+    expected = [str(index) for index in range(len(datasets))]
+    if sorted(datasets) != sorted(expected):
+        raise MeasurementError(f"the sweep's runs are not numbered 0 to {len(datasets) - 1}: {', '.join(sorted(datasets))}")
+    counts, delays, rising, falling = [], [], [], []
+    for name in expected:
+        data = datasets[name]
+        time, level = data["time"], vdd / 2
+        counts.append(runts(time, column(data, "pq"), vdd))
+        clock = crossings(time, column(data, "ph0"), level)
+        for change in crossings(time, column(data, "xdut.s0"), level):
+            before = clock[clock < change]
+            if not len(before):
+                raise WindowNotClosed(f"s0 changes at {change * 1e9:g} ns before any ph0 edge")
+            delays.append(change - before[-1])
+        edges, _ = swings(time, column(data, "pq"), vdd)
+        rising += [edge for edge, direction in edges if direction > 0][:1]
+        falling += [edge for edge, direction in edges if direction < 0][:1]
+    if not delays:
+        raise WindowNotClosed("s0 never changes")
+    if len(rising) < len(counts) or len(falling) < len(counts):
+        raise WindowNotClosed("a run holds no full rise or fall of pq")
+    return {
+        "runs": float(len(counts)),
+        "runts": float(sum(counts)),
+        "runs_with_runts": float(sum(count > 0 for count in counts)),
+        "flop_delay_min_ps": min(delays) * 1e12,
+        "flop_delay_max_ps": max(delays) * 1e12,
+        "pq_rise_span_ps": (max(rising) - min(rising)) * 1e12,
+        "pq_fall_span_ps": (max(falling) - min(falling)) * 1e12,
+    }
+
+
+ONE_RUN_AN_INPUT = ("convert", "dc_transfer", "sampler_sweep")
 BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim,
-           "trim_en_pulse": trim_en_pulse}
+           "trim_en_pulse": trim_en_pulse, "sampler_sweep": sampler_sweep}
 
 
 def main(argv):
@@ -330,7 +402,8 @@ def main(argv):
 
 FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"],
            "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"],
-           "trim_en_pulse": ["code_before_pulse", "code_at_restart", "done_before_restart", "search_us", "freq_mhz"]}
+           "trim_en_pulse": ["code_before_pulse", "code_at_restart", "done_before_restart", "search_us", "freq_mhz"],
+           "sampler_sweep": ["runts", "flop_delay_max_ps"]}
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -257,3 +257,128 @@ def test_trim_done_too_late_for_the_frequency_window():
     assert figures["search_us"] == pytest.approx(1.298, abs=1e-3)
     assert math.isnan(figures["freq_mhz"])
     assert figures["untrimmed_error_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+# TRIM WITH EN PULSED LOW
+def en_pulse_data(fall=330e-9, back=410e-9, done_at=1.43e-6, stop=1.6e-6):
+    time = np.arange(0, stop, 10e-12)
+    en = np.where((time > 2e-9) & ((time < fall) | (time > back)), VDD, 0.0)
+    period = np.where(time < back + 300e-9, 1 / 101e6, 1 / 99e6)
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(np.diff(time) / period[1:])
+    pq = np.where((np.mod(phase, 1.0) < 0.5) & (en > 0), VDD, 0.0)
+    code = np.full(len(time), 16)
+    code[(time > 270e-9) & (time < fall)] = 24
+    code[time > back + 300e-9] = 18
+    code[time > done_at] = 17
+    data = {"time": time, "en": en, "pq": pq, "done": np.where(time > done_at, VDD, 0.0), "error": np.zeros_like(time)}
+    for bit in range(5):
+        data[f"trim{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return data
+
+
+def test_en_pulse_restarts_the_search_figures():
+    figures = measure.trim_en_pulse(en_pulse_data(), VDD)
+    assert figures["pulse_start_us"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["pulse_ns"] == pytest.approx(80.0, abs=0.1)
+    assert figures["code_before_pulse"] == 24
+    assert figures["count_age_ns"] == pytest.approx(60.0, abs=0.1)
+    assert figures["code_at_restart"] == 16
+    assert figures["done_before_restart"] == 0
+    assert figures["search_us"] == pytest.approx(1.02, abs=1e-3)
+    assert figures["freq_mhz"] == pytest.approx(99.0, abs=0.1)
+    assert figures["final_code"] == 17
+
+
+def test_en_pulse_sees_done_raised_before_the_restart():
+    data = en_pulse_data()
+    data["done"][(data["time"] > 300e-9) & (data["time"] < 320e-9)] = VDD
+    assert measure.trim_en_pulse(data, VDD)["done_before_restart"] == 1
+
+
+def test_en_that_never_falls_gives_no_figures(tmp_path, monkeypatch, capsys):
+    data = en_pulse_data(fall=2e-6, back=2.1e-6)
+    with pytest.raises(measure.WindowNotClosed):
+        measure.trim_en_pulse(data, VDD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["trim_en_pulse"])
+    write(tmp_path / "trim_en_pulse.data", {"time": data["time"], **{f"v({key})": value for key, value in data.items() if key != "time"}})
+    measure.main(["trim_en_pulse"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert all(math.isnan(float(value)) for value in printed.values())
+
+
+# RUNTS ON PQ
+def waveform(points, stop=4e-9, step=1e-12):
+    """Piecewise-linear waveform through (time, share of VDD) points."""
+    time = np.arange(0, stop, step)
+    times, shares = zip(*points)
+    return time, np.interp(time, times, shares) * VDD
+
+
+def pulse_points(start, width, height=1.0, edge=40e-12):
+    return [(0, 0), (start, 0), (start + edge, height), (start + width, height), (start + width + edge, 0)]
+
+
+@pytest.mark.parametrize("width, expected", [(200e-12, 1), (300e-12, 0), (2.5e-9, 0)])
+def test_runt_width_against_one_slot(width, expected):
+    time, pq = waveform(pulse_points(1e-9, width))
+    assert measure.runts(time, pq, VDD) == expected
+
+
+@pytest.mark.parametrize("height, expected", [(0.6, 1), (0.95, 0)])
+def test_runt_that_does_not_swing_fully(height, expected):
+    time, pq = waveform(pulse_points(1e-9, 1e-9, height))
+    assert measure.runts(time, pq, VDD) == expected
+
+
+def test_runt_dip_from_high_and_edge_directions():
+    points = [(0, 0), (0.5e-9, 0), (0.54e-9, 1), (1.5e-9, 1), (1.54e-9, 0.45), (1.6e-9, 1), (3e-9, 1), (3.04e-9, 0)]
+    time, pq = waveform(points)
+    edges, incomplete = measure.swings(time, pq, VDD)
+    assert incomplete == 1
+    assert [direction for _, direction in edges] == [1, -1]
+    assert edges[0][0] == pytest.approx(0.52e-9, abs=2e-12)
+    assert edges[1][0] == pytest.approx(3.02e-9, abs=2e-12)
+
+
+def test_waveform_that_ends_between_the_rails():
+    time, pq = waveform([(0, 0), (1e-9, 0), (8e-9, 1)])
+    with pytest.raises(measure.WindowNotClosed):
+        measure.runts(time, pq, VDD)
+
+
+def sweep_run(delay, runt=False):
+    """One run: p rises before the ph0 edge at 1 ns, s0 follows after delay, pq two slots later."""
+    time = np.arange(0, 4e-9, 1e-12)
+    ph0 = np.interp(time, [0, 1e-9, 1.02e-9, 2.25e-9, 2.27e-9], [0, 0, 1, 1, 0]) * VDD
+    s0 = np.interp(time, [0, 1e-9 + delay, 1.02e-9 + delay], [0, 0, 1]) * VDD
+    points = pulse_points(1.6e-9, 1.5e-9)
+    if runt:
+        points = [(0, 0), (1.3e-9, 0), (1.32e-9, 0.6), (1.4e-9, 0)] + points[1:]
+    pq = np.interp(time, *zip(*points)) * VDD
+    return {"time": time, "p": ph0, "ph0": ph0, "xdut.s0": s0, "pq": pq}
+
+
+def test_sampler_sweep_figures():
+    datasets = {"0": sweep_run(300e-12), "1": sweep_run(460e-12, runt=True), "2": sweep_run(320e-12)}
+    figures = measure.sampler_sweep(datasets, VDD)
+    assert figures["runs"] == 3
+    assert figures["runts"] == 1 and figures["runs_with_runts"] == 1
+    assert figures["flop_delay_min_ps"] == pytest.approx(300.0, abs=1)
+    assert figures["flop_delay_max_ps"] == pytest.approx(460.0, abs=1)
+    assert figures["pq_rise_span_ps"] == pytest.approx(0.0, abs=1)
+
+
+def test_sampler_sweep_with_a_missing_run(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasurementError):
+        measure.sampler_sweep({"0": sweep_run(300e-12), "2": sweep_run(300e-12)}, VDD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["sampler_sweep"])
+    (tmp_path / "sampler_sweep_0.data").write_text((CASES / "garbled.data").read_text())
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["sampler_sweep"])

@@ -337,7 +337,9 @@ def sampler_sweep(datasets, vdd):
     """Runts on pq over a sweep of p across the sampling instants of flop 0, one run each.
 
     flop_delay is from the last ph0 edge to each change of s0, and its largest value shows how
-    near the sweep came to a balance point of the flop.
+    near the sweep came to a balance point of the flop. The first and last runs lie either side
+    of the instant, so their pq edges are the two grid positions. step is the distance between
+    them, and off_grid the largest distance of any run's edge from the nearer one.
     """
     expected = [str(index) for index in range(len(datasets))]
     if sorted(datasets) != sorted(expected):
@@ -366,9 +368,16 @@ def sampler_sweep(datasets, vdd):
         "runs_with_runts": float(sum(count > 0 for count in counts)),
         "flop_delay_min_ps": min(delays) * 1e12,
         "flop_delay_max_ps": max(delays) * 1e12,
-        "pq_rise_span_ps": (max(rising) - min(rising)) * 1e12,
-        "pq_fall_span_ps": (max(falling) - min(falling)) * 1e12,
+        "pq_rise_step_ps": (rising[-1] - rising[0]) * 1e12,
+        "pq_fall_step_ps": (falling[-1] - falling[0]) * 1e12,
+        "pq_rise_off_grid_ps": _off_grid(rising) * 1e12,
+        "pq_fall_off_grid_ps": _off_grid(falling) * 1e12,
     }
+
+
+def _off_grid(edges):
+    edges = np.array(edges)
+    return float(np.max(np.minimum(np.abs(edges - edges[0]), np.abs(edges - edges[-1]))))
 
 
 ONE_RUN_AN_INPUT = ("convert", "dc_transfer", "sampler_sweep")

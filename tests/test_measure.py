@@ -350,12 +350,12 @@ def test_waveform_that_ends_between_the_rails():
         measure.runts(time, pq, VDD)
 
 
-def sweep_run(delay, runt=False):
-    """One run: p rises before the ph0 edge at 1 ns, s0 follows after delay, pq two slots later."""
+def sweep_run(delay, runt=False, pq_at=1.6e-9):
+    """One run: p rises before the ph0 edge at 1 ns, s0 follows after delay, pq rises at pq_at."""
     time = np.arange(0, 4e-9, 1e-12)
     ph0 = np.interp(time, [0, 1e-9, 1.02e-9, 2.25e-9, 2.27e-9], [0, 0, 1, 1, 0]) * VDD
     s0 = np.interp(time, [0, 1e-9 + delay, 1.02e-9 + delay], [0, 0, 1]) * VDD
-    points = pulse_points(1.6e-9, 1.5e-9)
+    points = pulse_points(pq_at, 1.5e-9)
     if runt:
         points = [(0, 0), (1.3e-9, 0), (1.32e-9, 0.6), (1.4e-9, 0)] + points[1:]
     pq = np.interp(time, *zip(*points)) * VDD
@@ -363,13 +363,16 @@ def sweep_run(delay, runt=False):
 
 
 def test_sampler_sweep_figures():
-    datasets = {"0": sweep_run(300e-12), "1": sweep_run(460e-12, runt=True), "2": sweep_run(320e-12)}
+    datasets = {"0": sweep_run(300e-12), "1": sweep_run(460e-12, runt=True, pq_at=1.7e-9),
+                "2": sweep_run(320e-12, pq_at=1.95e-9), "3": sweep_run(310e-12, pq_at=1.9e-9)}
     figures = measure.sampler_sweep(datasets, VDD)
-    assert figures["runs"] == 3
+    assert figures["runs"] == 4
     assert figures["runts"] == 1 and figures["runs_with_runts"] == 1
     assert figures["flop_delay_min_ps"] == pytest.approx(300.0, abs=1)
     assert figures["flop_delay_max_ps"] == pytest.approx(460.0, abs=1)
-    assert figures["pq_rise_span_ps"] == pytest.approx(0.0, abs=1)
+    assert figures["pq_rise_step_ps"] == pytest.approx(300.0, abs=1)
+    assert figures["pq_fall_step_ps"] == pytest.approx(300.0, abs=1)
+    assert figures["pq_rise_off_grid_ps"] == pytest.approx(100.0, abs=1)
 
 
 def test_sampler_sweep_with_a_missing_run(tmp_path, monkeypatch):

@@ -65,14 +65,15 @@ First review
      - moderate
      - Two real poles at damping 1.1, natural frequency sqrt(0.8)/T. F keeps its double
        zero at DC and G = 1 - F is built from the same ladder.
-     - ``model/ladder_design.py`` prints the poles of the chosen R and C. The AC run of
-       F + G = 1 is not made yet.
+     - ``model/ladder_design.py`` prints the poles of the chosen R and C. ``make ladder-ac``
+       (below): F + G = 1 within 1 ppm at tt, ss_cold and ff_hot, damping 1.10. Met.
    * - DR-8
      - A metastable flip-flop passes through the majority, and pq meets the capture flop
        inside its setup window.
      - moderate
      - Two-flop synchroniser on pq in the trim logic.
-     - trim_bench row; the 1 ps sweep of p across a sampling instant is not made yet.
+     - trim_bench row; ``make sampler-sweep`` (below): no runt on pq at ss_cold, but a
+       metastable flip-flop moves the pq edge up to 167 ps off its grid.
    * - DR-9
      - The Ca short was released while the biases were still rising, delaying the first
        edge at +0.75 FS.
@@ -83,7 +84,8 @@ First review
      - en pulsed low during a count gave a wrong code with done set.
      - moderate
      - en is synchronised and resets the search.
-     - trim_bench row (Icarus); the transistor run with en pulsed is not made yet.
+     - trim_bench row (Icarus); ``make trim-en-pulse`` (below): the search restarts and
+       ends at code 17, 99.75 MHz, done high, error low. Met.
    * - DR-11
      - Clearing a bit above a count of 65 kept a code at 97 MHz.
      - moderate
@@ -463,3 +465,65 @@ now uses.
      - 99.1 to 101.7 MHz
      - 1.070 to 1.095 us
      - met, with no code to spare: eight samples land exactly 3 codes from the end
+
+Runs for the review findings
+----------------------------
+
+Three runs answer the findings DR-7, DR-8 and DR-10. Each is a make target that runs one
+bench of ``benches/review_runs.toml`` through ``signoff sim``, once, outside CI.
+
+- ``make ladder-ac`` drives one copy of licq_ladders on p and pb and another on pq and pqb,
+  each port through 300 Ohm, with the summing nodes held at vdd/2. F and G are the
+  summing-node currents per volt at the port times RG, the DC path of the same side read
+  from the operating point. G is driven with pqb opposite to pq.
+- ``make sampler-sweep`` finds the sampling instants of flop 0 at the ph0 rising edge for a
+  rising and a falling p by bisection, then moves both edges of p across them in 31 steps
+  of 1 ps. A runt is a pq pulse that leaves a rail region (within 10% of vdd of a rail) and
+  returns to it without reaching the other, or a full-swing pulse shorter than one 250 ps
+  slot between its crossings of vdd/2.
+- ``make trim-en-pulse`` is the trim bench with en low from 330 to 410 ns, inside the
+  count of the second search step. Its figures are those of the search after the second
+  rise of en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - Run
+     - Corner
+     - Command and commit
+     - Result
+   * - DR-7, ladder AC, schematic
+     - tt
+     - ``make ladder-ac``, 87c5b6d
+     - RG 44.93 kOhm. Largest abs(F + G - 1) from 100 kHz to 1 GHz 0.32 ppm, its phase under
+       1e-13 deg, alike on both sides. F rises 39.9 dB from 100 kHz to 1 MHz (double zero),
+       crosses 90 deg at 14.22 MHz with damping 1.099, and is 0.773 at 100 MHz, where G is
+       0.353. Met.
+   * - DR-7, ladder AC, schematic
+     - ss_cold
+     - ``make ladder-ac``, 87c5b6d
+     - RG 48.09 kOhm, abs(F + G - 1) at most 0.91 ppm, natural frequency 11.74 MHz, damping
+       1.099, F 0.780 and G 0.315 at 100 MHz. Met.
+   * - DR-7, ladder AC, schematic
+     - ff_hot
+     - ``make ladder-ac``, 87c5b6d
+     - RG 40.95 kOhm, abs(F + G - 1) at most 0.76 ppm, natural frequency 17.79 MHz, damping
+       1.098, F 0.762 and G 0.409 at 100 MHz. Met.
+   * - DR-8, sampler sweep, schematic
+     - ss_cold
+     - ``make sampler-sweep``, 87c5b6d
+     - Flop 0 takes p 188 ps (rising) and 223 ps (falling) ahead of the ph0 edge at the
+       sources. No runt in 31 runs. The flop's delay from the ph0 edge grows from 485 ps
+       15 ps off the instant to 1.04 ns (rising p) and 1.22 ns (falling p) 1 ps off it. The
+       majority then waits for it, so the pq edge lands between its two grid positions,
+       up to 120 ps (rising) and 167 ps (falling) from the nearer one. The grid positions
+       themselves lie 339 and 368 ps apart, not 250 ps. No runt; the off-grid pq edges are
+       recorded in doc/design_notes.md.
+   * - DR-10, trim with en pulsed, extracted core
+     - tt
+     - ``make trim-en-pulse``, cfadfc8
+     - en fell 69.7 ns after the code became 24, about 49 ns into the count. The code
+       returned to 16 during the pulse and done stayed low. After en rose the search ended
+       at code 17, 99.75 MHz, 1.025 us after en, done high, error low (the trim bench in
+       the CI run of d7a20e8: code 17, 99.8 MHz). Met. 26 CPU minutes.

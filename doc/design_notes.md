@@ -584,3 +584,28 @@ from the schematic at the corner named, from the runs named, unless a note says 
   The model and flow benches of the plan (15 and 8 CPU minutes) are not built yet and would
   take it past 120 minutes, so ci_time stays open.
 
+
+## Runs for the review findings
+
+- **RG lost between analyses.** The ladder AC deck first read RG from the operating point
+  and used it after `ac`, where every F and G came out empty. ngspice keeps a vector in the
+  plot that made it, so the AC plot had no RG. We carry RG across in a shell variable.
+- **A bracket too narrow for ss_cold.** The sampler sweep first bracketed the sampling
+  instant of flop 0 at 150 ps either side of the ph0 edge at the sources, and flop 0 took
+  the old level of p at both ends. Its data path (buf_4, two inverters, ten transmission
+  gates on d) lags its clock path, so at ss_cold flop 0 takes p 188 ps (rising) and 223 ps
+  (falling) ahead of that edge. The bracket is now 400 ps either side, and the run stops
+  without data when it does not hold.
+- **Loop variables lost between runs.** In the sweep's control loop a `let` after a `tran`
+  made the vector in that run's plot, so the next run did not see it. Every loop vector is
+  now made in the const plot before the first run.
+- **A metastable flop moves pq off its grid (observation, sampler_sweep at ss_cold,
+  schematic, commit 87c5b6d).** No run of the 1 ps sweep gave a runt. Near the instant,
+  flop 0 is slow to resolve. Its delay from the ph0 edge grows from 485 ps 15 ps off the
+  instant to 1.04 ns (rising p) and 1.22 ns (falling p) 1 ps off it, about 0.17 ns more
+  each time the distance halves. The majority then waits for the flop, or for the next
+  sample, so the pq edge falls between its two grid positions, up to 120 ps (rising) and
+  167 ps (falling) from the nearer one. The two grid positions themselves lie 339 and
+  368 ps apart at ss_cold, not 250 ps, because the delay to pq depends on which flip-flop
+  completes the majority. The G ladders see both effects, and the model's G path, which
+  takes one rising and one falling sampler delay, does not. We have not changed the sampler.

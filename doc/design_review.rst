@@ -515,7 +515,7 @@ bench of ``benches/review_runs.toml`` through ``signoff sim``, once, outside CI.
      - ``make sampler-sweep``, 87c5b6d
      - Flop 0 takes p 188 ps (rising) and 223 ps (falling) ahead of the ph0 edge at the
        sources. No runt in 31 runs. The flop's delay from the ph0 edge grows from 485 ps
-       15 ps off the instant to 1.04 ns (rising p) and 1.22 ns (falling p) 1 ps off it. The
+       15 ps off the instant to 1.04 ns (rising p) and 1.22 ns (falling p) within 1 ps. The
        majority then waits for it, so the pq edge lands between its two grid positions,
        up to 120 ps (rising) and 167 ps (falling) from the nearer one. The grid positions
        themselves lie 339 and 368 ps apart, not 250 ps. No runt; the off-grid pq edges are

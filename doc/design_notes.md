@@ -602,8 +602,8 @@ from the schematic at the corner named, from the runs named, unless a note says 
 - **A metastable flop moves pq off its grid (observation, sampler_sweep at ss_cold,
   schematic, commit 87c5b6d).** No run of the 1 ps sweep gave a runt. Near the instant,
   flop 0 is slow to resolve. Its delay from the ph0 edge grows from 485 ps 15 ps off the
-  instant to 1.04 ns (rising p) and 1.22 ns (falling p) 1 ps off it, about 0.17 ns more
-  each time the distance halves. The majority then waits for the flop, or for the next
+  instant to 1.04 ns (rising p) and 1.22 ns (falling p) within 1 ps of it, 0.12 to 0.18 ns
+  more each time the distance halves. The majority then waits for the flop, or for the next
   sample, so the pq edge falls between its two grid positions, up to 120 ps (rising) and
   167 ps (falling) from the nearer one. The two grid positions themselves lie 339 and
   368 ps apart at ss_cold, not 250 ps, because the delay to pq depends on which flip-flop

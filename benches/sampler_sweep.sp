@@ -1,9 +1,7 @@
 LICQ sampler, p edges swept across the sampling instants of flop 0 in 1 ps steps
-* p rises near the ph0 rising edge at 2.5 ns and falls near the one at 5 ns, the shortest
-* pulse of p in the input range. Flop 0 samples
-* p at both, and each instant is first found by bisection on the value that s0 takes. Every
-* run of the sweep then moves both edges of p by the same step, and writes its waveforms to
-* sampler_sweep_N.data for licq.measure, which counts the runts on pq.
+* p rises near the ph0 rising edge at 2.5 ns and falls near the one at 5 ns, as short a
+* pulse as p has inside the input range. Both edges move together, so each run crosses both
+* sampling instants of flop 0.
 
 vdd vdd 0 {vdd}
 ven ena 0 {vdd}

@@ -8,6 +8,8 @@ import numpy as np
 FULL_SCALE = 0.4  # differential volts for |m| = 1
 SETTLE_WINDOW = 250e-9
 SETTLE_TOLERANCE = 0.1  # every settled period within 10% of the median of the last four
+SLOT = 250e-12  # sampling grid of pq
+RAIL_SHARE = 0.1  # a full swing comes within 10% of vdd of each rail
 
 
 class MeasurementError(Exception):
@@ -250,9 +252,10 @@ def code_value(data, vdd):
     return sum((column(data, f"trim{bit}") > vdd / 2).astype(int) << bit for bit in range(5))
 
 
-def trim(data, vdd, untrimmed_code=16, target=100e6):
+def trim(data, vdd, untrimmed_code=16, target=100e6, start=0.0):
+    """Figures of the search that starts at the first rise of en after start."""
     time, pq = data["time"], column(data, "pq")
-    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1)
+    t_en = first_crossing(time, column(data, "en"), vdd / 2, +1, start)
     code = code_value(data, vdd)
     t_done = _each(lambda: first_crossing(time, column(data, "done"), vdd / 2, +1, t_en))
     figures = {"search_us": (t_done - t_en) * 1e6}
@@ -263,6 +266,32 @@ def trim(data, vdd, untrimmed_code=16, target=100e6):
     figures["final_code"] = float(code[-1])
     figures["trim_error_flag"] = float(column(data, "error")[-1] > vdd / 2)
     return figures
+
+
+def trim_en_pulse(data, vdd, untrimmed_code=16):
+    """The trim figures of the search after en is pulsed low, and what the pulse met.
+
+    code_before_pulse and count_age_ns (time since the last code change) show which search
+    step the pulse cut into. done and the code during the pulse show the reset.
+    """
+    time, en = data["time"], column(data, "en")
+    code = code_value(data, vdd)
+    t_first = first_crossing(time, en, vdd / 2, +1)
+    t_fall = first_crossing(time, en, vdd / 2, -1, t_first)
+    t_back = first_crossing(time, en, vdd / 2, +1, t_fall)
+    before = time < t_fall
+    changes = time[1:][before[1:] & (code[1:] != code[:-1])]
+    if not len(changes):
+        raise WindowNotClosed(f"the code never left {untrimmed_code} before en fell, so no count was cut")
+    figures = {
+        "pulse_start_us": t_fall * 1e6,
+        "pulse_ns": (t_back - t_fall) * 1e9,
+        "code_before_pulse": float(code[before][-1]),
+        "count_age_ns": (t_fall - changes[-1]) * 1e9,
+        "code_at_restart": float(code[time < t_back][-1]),
+        "done_before_restart": float(np.any(column(data, "done")[time < t_back] > vdd / 2)),
+    }
+    return {**figures, **trim(data, vdd, untrimmed_code, start=t_fall)}
 
 
 def _untrimmed(time, pq, code, vdd, t_en, untrimmed_code):
@@ -329,8 +358,88 @@ def code_frequencies(data, vdd, least_cycles=8):
     return steps
 
 
-ONE_RUN_AN_INPUT = ("convert", "dc_transfer")
-BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim}
+def swings(time, value, vdd):
+    """Full transitions as (time at vdd/2, +1 or -1), and the count of excursions that leave a
+    rail region and return to it without reaching the other.
+
+    The rail regions are within RAIL_SHARE of vdd of each rail. A transition that crosses vdd/2
+    more than once takes its last crossing.
+    """
+    low, high = RAIL_SHARE * vdd, (1 - RAIL_SHARE) * vdd
+    side = np.where(value <= low, -1, np.where(value >= high, 1, 0))
+    settled = np.nonzero(side)[0]
+    if not len(settled):
+        raise WindowNotClosed("the waveform never reaches a rail")
+    if side[-1] == 0:
+        raise WindowNotClosed(f"the waveform ends between the rails at {time[-1] * 1e9:g} ns")
+    edges, incomplete = [], 0
+    for first, last in zip(settled[:-1], settled[1:]):
+        if side[first] == side[last]:
+            incomplete += int(last > first + 1)
+            continue
+        span = slice(first, last + 1)
+        crossed = crossings(time[span], value[span], vdd / 2)
+        edges.append((float(crossed[-1]), int(side[last])))
+    return edges, incomplete
+
+
+def runts(time, value, vdd, slot=SLOT):
+    """Pulses that do not swing fully, or that swing fully but last less than one slot at vdd/2."""
+    edges, incomplete = swings(time, value, vdd)
+    widths = np.diff([edge for edge, _ in edges])
+    return incomplete + int(np.sum(widths < slot))
+
+
+def sampler_sweep(datasets, vdd):
+    """Runts on pq over a sweep of p across the sampling instants of flop 0, one run each.
+
+    flop_delay is from the last ph0 edge to each change of s0, and its largest value shows how
+    near the sweep came to a balance point of the flop. The first and last runs lie either side
+    of the instant, so their pq edges are the two grid positions. step is the distance between
+    them, and off_grid the largest distance of any run's edge from the nearer one.
+    """
+    expected = [str(index) for index in range(len(datasets))]
+    if sorted(datasets) != sorted(expected):
+        raise MeasurementError(f"the sweep's runs are not numbered 0 to {len(datasets) - 1}: {', '.join(sorted(datasets))}")
+    counts, delays, rising, falling = [], [], [], []
+    for name in expected:
+        data = datasets[name]
+        time, level = data["time"], vdd / 2
+        counts.append(runts(time, column(data, "pq"), vdd))
+        clock = crossings(time, column(data, "ph0"), level)
+        for change in crossings(time, column(data, "xdut.s0"), level):
+            before = clock[clock < change]
+            if not len(before):
+                raise WindowNotClosed(f"s0 changes at {change * 1e9:g} ns before any ph0 edge")
+            delays.append(change - before[-1])
+        edges, _ = swings(time, column(data, "pq"), vdd)
+        rising += [edge for edge, direction in edges if direction > 0][:1]
+        falling += [edge for edge, direction in edges if direction < 0][:1]
+    if not delays:
+        raise WindowNotClosed("s0 never changes")
+    if len(rising) < len(counts) or len(falling) < len(counts):
+        raise WindowNotClosed("a run holds no full rise or fall of pq")
+    return {
+        "runs": float(len(counts)),
+        "runts": float(sum(counts)),
+        "runs_with_runts": float(sum(count > 0 for count in counts)),
+        "flop_delay_min_ps": min(delays) * 1e12,
+        "flop_delay_max_ps": max(delays) * 1e12,
+        "pq_rise_step_ps": (rising[-1] - rising[0]) * 1e12,
+        "pq_fall_step_ps": (falling[-1] - falling[0]) * 1e12,
+        "pq_rise_off_grid_ps": _off_grid(rising) * 1e12,
+        "pq_fall_off_grid_ps": _off_grid(falling) * 1e12,
+    }
+
+
+def _off_grid(edges):
+    edges = np.array(edges)
+    return float(np.max(np.minimum(np.abs(edges - edges[0]), np.abs(edges - edges[-1]))))
+
+
+ONE_RUN_AN_INPUT = ("convert", "dc_transfer", "sampler_sweep")
+BENCHES = {"convert": convert, "dc_transfer": dc_transfer, "startup": startup, "power": power, "trim": trim,
+           "trim_en_pulse": trim_en_pulse, "sampler_sweep": sampler_sweep}
 
 
 def load(name, folder):
@@ -362,7 +471,9 @@ def main(argv):
 
 
 FIGURES = {"convert": ["tracking_pct"], "dc_transfer": ["inl_pct"], "startup": ["bias_ns", "settle_ns"], "power": ["power_mw"],
-           "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"]}
+           "trim": ["search_us", "freq_mhz", "untrimmed_error_pct"],
+           "trim_en_pulse": ["code_before_pulse", "code_at_restart", "done_before_restart", "search_us", "freq_mhz"],
+           "sampler_sweep": ["runts", "flop_delay_max_ps"]}
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -114,6 +114,12 @@ trim-en-pulse: all
 	@status=0; $(SIGNOFF) sim $(REVIEW_RUNS) trim_en_pulse --corner tt -j 1 > $(BUILD)/trim_en_pulse.log 2>&1 || status=1; \
 	cat $(BUILD)/trim_en_pulse.log; exit $$status
 
+# LOOP MODEL AGAINST INPUT LEVEL AND COMPARATOR NOISE, AT THE TYPICAL CORNER
+.PHONY: model-sweep
+model-sweep: all
+	@status=0; $(SIGNOFF) sim benches/model_sweep.toml model_sweep --corner tt > $(BUILD)/model_sweep.log 2>&1 || status=1; \
+	cat $(BUILD)/model_sweep.log; exit $$status
+
 # TRIM SEARCH IN D_COSIM AROUND A BEHAVIOURAL LOOP
 trim-smoke: rtl
 	ngspice -b benches/trim_cosim_smoke.sp
@@ -122,8 +128,10 @@ clean:
 	rm -rf $(BUILD)
 
 # DATASHEET
-# The plots are drawn from a finished run of signoff/licq.toml, which this target does not start.
+# The plots are drawn from finished runs of signoff/licq.toml and of `make model-sweep`, which
+# this target does not start.
 DATASHEET_RUN ?= $(BUILD)/signoff/licq
+MODEL_SWEEP_RUN ?= $(BUILD)/signoff/licq_model_sweep.sim.model_sweep/spec/model_sweep/tt
 .PHONY: datasheet
 datasheet: $(VENV)/ready
-	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) doc
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) doc $(MODEL_SWEEP_RUN)

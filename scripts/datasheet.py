@@ -185,10 +185,56 @@ def trim_plot(run):
     return drawing
 
 
+def read_table(path, columns):
+    """Columns of a CSV that the model sweep writes, as lists of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0][:len(columns)] != list(columns):
+        raise RunError(f"{path}: the first line must begin {','.join(columns)}")
+    try:
+        table = [[float(row[index]) for index in range(len(columns))] for row in rows[1:] if row]
+    except (ValueError, IndexError):
+        raise RunError(f"{path}: a row is not {len(columns)} numbers") from None
+    if len(table) < 2:
+        raise RunError(f"{path} holds fewer than two rows")
+    return [list(column) for column in zip(*table)]
+
+
+def spectrum_plot(sweep):
+    frequency, power = read_table(sweep / "model_spectrum.csv", ("frequency_hz", "power_dbc"))
+    drawing, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.semilogx([value / 1e6 for value in frequency[1:]], power[1:], color="tab:blue", linewidth=0.6, label="model, typical draw")
+    axes.axvline(2, color="grey", linestyle="--", linewidth=1, label="2 MHz band edge", gid=REFERENCE)
+    axes.set(xlabel="frequency (MHz)", ylabel="power (dB below the tone)", ylim=(-140, 5),
+             title="Bitstream spectrum at -6 dBFS, tt, 65,536-point Hann FFT at 4 GS/s")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    return drawing
+
+
+def sndr_level_plot(sweep):
+    level, sndr = read_table(sweep / "model_sndr_level.csv", ("level_dbfs", "sndr_db"))
+    drawing, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(level, sndr, "o-", color="tab:blue", markersize=4, label="model, typical draw, tt")
+    axes.axhline(40, color="grey", linestyle="--", linewidth=1, label="40 dB at -6 dBFS", gid=REFERENCE)
+    axes.set(xlabel="input level (dBFS)", ylabel="SNDR in 2 MHz (dB)", title="SNDR against input level")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    return drawing
+
+
+# Plots from the sign-off run of signoff/licq.toml, then from the model sweep's run.
 PLOTS = {
     "datasheet_dc_transfer.png": dc_transfer_plot,
     "datasheet_startup.png": startup_plot,
     "datasheet_trim.png": trim_plot,
+}
+MODEL_PLOTS = {
+    "datasheet_spectrum.png": spectrum_plot,
+    "datasheet_sndr_level.png": sndr_level_plot,
 }
 
 
@@ -210,16 +256,18 @@ def save(drawing, path):
 
 
 def main(argv):
-    if len(argv) > 2:
-        raise SystemExit("usage: datasheet.py [RUN_FOLDER [OUTPUT_FOLDER]]")
+    if len(argv) > 3:
+        raise SystemExit("usage: datasheet.py [RUN_FOLDER [OUTPUT_FOLDER [SWEEP_FOLDER]]]")
     run = Path(argv[0] if argv else "build/signoff/licq")
     output = Path(argv[1] if len(argv) > 1 else ROOT / "doc")
+    sweep = Path(argv[2] if len(argv) > 2 else "build/signoff/licq_model_sweep.sim.model_sweep/spec/model_sweep/tt")
     if not (run / "spec").is_dir():
         raise SystemExit(f"{run} is not a sign-off run folder: {run / 'spec'} is missing")
     drawings = {}
-    for name, plot in PLOTS.items():
+    sources = {**{name: (plot, run) for name, plot in PLOTS.items()}, **{name: (plot, sweep) for name, plot in MODEL_PLOTS.items()}}
+    for name, (plot, source) in sources.items():
         try:
-            drawings[name] = plot(run)
+            drawings[name] = plot(source)
             check_drawn(drawings[name], name)
         except (RunError, measure.MeasurementError, measure.WindowNotClosed) as error:
             raise SystemExit(f"{name}: {error}") from None

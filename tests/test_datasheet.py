@@ -85,3 +85,24 @@ def test_a_panel_with_reference_lines_alone_is_empty():
     right.plot([0, 1], [0.2, 0.3])
     datasheet.check_drawn(drawing, "test")
     datasheet.plt.close(drawing)
+
+
+# MODEL SWEEP TABLES
+def test_sweep_table_is_read_by_column(tmp_path):
+    path = tmp_path / "model_sndr_level.csv"
+    path.write_text("level_dbfs,sndr_db\n-12,58.5\n-6,64.25\n")
+    assert datasheet.read_table(path, ("level_dbfs", "sndr_db")) == [[-12.0, -6.0], [58.5, 64.25]]
+
+
+@pytest.mark.parametrize("text", ["sndr_db,level_dbfs\n-12,58.5\n-6,64.2\n", "level_dbfs,sndr_db\n-12,58.5\n-6,high\n",
+                                  "level_dbfs,sndr_db\n-12,58.5\n", "level_dbfs,sndr_db\n-12\n-6,64.2\n"])
+def test_broken_sweep_table_fails(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_table(path, ("level_dbfs", "sndr_db"))
+
+
+def test_missing_sweep_table_fails(tmp_path):
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_table(tmp_path / "absent.csv", ("level_dbfs", "sndr_db"))

@@ -58,8 +58,9 @@ First review
      - serious
      - The sampler's rising and falling output delays are measured at each corner for
        the model's G path.
-     - ``make sampler-delay`` at the three corners; model_agreement row once the model
-       exists.
+     - ``make sampler-delay`` at the three corners; the model bench fits the four delays
+       of pq and pqb at each corner, and model_agreement is met within 0.11, 0.95 and
+       0.45% at tt, ss_cold and ff_hot (model bench, commit 04ac619).
    * - DR-7
      - A damping of exactly 1 is a double pole, which an RC ladder cannot make.
      - moderate
@@ -100,12 +101,15 @@ First review
      - The noise budget left out Ra and underrated the comparator jitter.
      - moderate
      - Jitter from .noise against the 10 mV/ns ramp, as an estimate.
-     - sndr row, not built yet.
+     - sndr row: the comparator's noise at its trip point reads 210, 133 and 272 uV rms at
+       tt, ss_cold and ff_hot, 21, 13 and 27 ps at 10 mV/ns, and the worst of 30 draws is
+       61.5, 57.0 and 60.0 dB (model bench, commit 04ac619). Met.
    * - DR-14
      - The in-band NTF is the floor 1/(1 + L), not s\ :sup:`2`.
      - moderate
      - The SNDR estimate is restated from the actual NTF.
-     - sndr row and the model's NTF, not built yet.
+     - The model bench prints its NTF: -29.1 dB at 0.5 MHz and -29.8 dB at 2 MHz at tt;
+       sndr row met at every corner (model bench, commit 04ac619).
    * - DR-15
      - The CI time was undercounted.
      - moderate
@@ -279,9 +283,10 @@ flow. Each repair below names the test or run that covers it and its result.
      - done
    * - RV-7
      - The gain of LICQ follows vdd through the pq swing.
-     - To be stated in the datasheet.
-     - The datasheet is not written yet.
-     - open
+     - Stated in doc/datasheet.md (gain and supply).
+     - dc_transfer slopes 0.975, 1.022 and 0.926 at tt, ss_cold and ff_hot (CI of fc0df44,
+       extracted core), within half a percent of 1.8 V over vdd.
+     - done
    * - RV-8
      - The revised budget still came to about 41 minutes of wall time.
      - As RV-4; the trim run is the one run over 8 CPU minutes alone, with an explicit
@@ -324,14 +329,21 @@ flow. Each repair below names the test or run that covers it and its result.
      - open
    * - RV-13
      - .noise off the trip point reads a collapsed gain.
-     - Belongs to the model.
-     - Not built yet.
-     - open
+     - The model bench sweeps the input in 200 uV and then 2 uV steps, sets it where dec
+       meets the level of the shorted copy of its inverter, and fails unless dec sits within
+       0.2 V of that level.
+     - model bench: dec within 0.3 mV of its trip level at every corner, gain to dec 884,
+       2142 and 406 at tt, ss_cold and ff_hot (commit 04ac619).
+     - done
    * - RV-14
      - A free fit of the F ladder is not unique.
-     - Belongs to the model.
-     - Not built yet.
-     - open
+     - Each of the four ladders is fitted as one R scale and one C scale on the drawn
+       values, from its simulated admittance, starting from two points that must agree
+       within 0.1%.
+     - model bench: scales 1.004 and 0.997 at tt with an rms misfit of 0.02%, the same
+       from both starts at every corner (commit 04ac619); ``tests/test_model_fit.py``
+       recovers known scales and a doubled capacitor.
+     - done
    * - RV-15
      - The sampler's rising and falling output delays differ, which the G ladders see and
        the bitstream does not.

@@ -208,7 +208,7 @@ def spectrum_plot(sweep):
     drawing, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.semilogx([value / 1e6 for value in frequency[1:]], power[1:], color="tab:blue", linewidth=0.6, label="model, typical draw")
     axes.axvline(2, color="grey", linestyle="--", linewidth=1, label="2 MHz band edge", gid=REFERENCE)
-    axes.set(xlabel="frequency (MHz)", ylabel="power (dB below the tone)", ylim=(-140, 5),
+    axes.set(xlabel="frequency (MHz)", ylabel="power (dB below the tone)", ylim=(-110, 5),
              title="Bitstream spectrum at -6 dBFS, tt, 65,536-point Hann FFT at 4 GS/s")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)

@@ -48,21 +48,14 @@ def test_read_ac_refuses_bad_files(name):
 FREQUENCY = np.logspace(5, 9, 41)
 
 
-def test_ladder_fit_recovers_its_scales():
+@pytest.mark.parametrize("scales", [(1.12, 0.93), (1.0, 2.0)])
+def test_ladder_fit_recovers_its_scales(scales):
     drawn, _ = drawn_ladder()
-    measured = admittance(drawn.scaled(1.12, 0.93), FREQUENCY)
+    measured = admittance(drawn.scaled(*scales), FREQUENCY)
     (r_scale, c_scale), residual = fit_ladder(FREQUENCY, measured, drawn)
-    assert r_scale == pytest.approx(1.12, rel=1e-5)
-    assert c_scale == pytest.approx(0.93, rel=1e-5)
+    assert r_scale == pytest.approx(scales[0], rel=1e-5)
+    assert c_scale == pytest.approx(scales[1], rel=1e-5)
     assert residual < 1e-6
-
-
-def test_ladder_fit_sees_a_doubled_capacitor():
-    drawn, _ = drawn_ladder()
-    measured = admittance(drawn.scaled(1.0, 2.0), FREQUENCY)
-    (r_scale, c_scale), _ = fit_ladder(FREQUENCY, measured, drawn)
-    assert c_scale == pytest.approx(2.0, rel=1e-5)
-    assert r_scale == pytest.approx(1.0, rel=1e-5)
 
 
 def test_pole_fit():

@@ -622,3 +622,47 @@ from the schematic at the corner named, from the runs named, unless a note says 
   368 ps apart at ss_cold, not 250 ps, because the delay to pq depends on which flip-flop
   completes the majority. The G ladders see both effects, and the model's G path, which
   takes one rising and one falling sampler delay, does not. We have not changed the sampler.
+
+
+## Loop model
+
+The model (`model/licq_model.py`) steps the loop on the sampler's 250 ps grid. The summing
+amplifier is one pole, A(s) is Ra and Ca of each side, the four F ladders and the two DC
+paths of G are state space from their fitted R and C, and every digital edge enters inside
+its step through a table of step responses at 0.5 ps resolution. The comparator trips at
+its measured rising and falling trip points and fires after a delay interpolated against
+the input slope, the delay line adds Td(code) through codes 0, 16 and 31, and pq and pqb
+follow the majority of the five latest samples after their own four fitted delays. The
+comparator's input-referred noise from .noise moves each edge by the noise over the slope,
+an estimate. The bench (`benches/loop_model.py`) fits all of it at its corner from block
+runs and runs the whole quantizer once for the agreement.
+
+- **A bench named like the package.** The first bench script, benches/model.py, shadowed
+  the model package when Python put its own folder first on the path, so the import of
+  model.fit failed. It is benches/loop_model.py.
+- **wrdata names a complex vector twice.** The AC data of the ladders has a real and an
+  imaginary column under the same name, so the first reader took the second name for a
+  second vector. `fit.read_ac` pairs the columns and refuses a header that does not.
+- **A servo across plots.** The first servo of the noise deck bisected the input with
+  `op` in a control loop and kept its bounds with `let`. Each `op` opens a new plot, the
+  bounds stayed in the old one, and the input railed at -10 mV with dec 0.96 V from its
+  trip level. A DC sweep with `meas ... when v(xdut.dec)=v(xdut.trip)`, coarse and then
+  in 2 uV steps, sets the input in one plot.
+- **gmin stepping at every point.** With the whole extracted delay line on out, every
+  point of the servo's DC sweep stepped gmin and the sweep ran for minutes. dec lies two
+  inverters ahead of out, so 10 fF now stands for the line in that deck alone.
+- **A figure read as an error.** The bench failed a run on any log line that began with
+  "error", and delay_line_codes prints error_after_ready_pct. Only "error:" lines fail it.
+- **Speed.** With five steps a slot and a queue of pending edges popped every step, 30
+  draws of a 67,584-slot record took 132 s at tt. Edges are now booked into a ring by the
+  step they fall in, and the loop takes one step a slot. The limit cycle of the typical
+  draw read 97.806 MHz both ways with trial parameters, and the 30 draws took 40 s.
+- **The planted fault of the model.** A resistor slip in the ladders (one G path sized
+  as R3) moved the model's limit cycle by 5% and its SNDR by 1.4 dB. The model follows
+  such a slip, because it fits every ladder from its own run, so neither sndr nor
+  model_agreement fails. Losing the noise coupling altogether costs about 20 dB, which
+  still leaves the SNDR near 40 dB, and no single sizing slip we tried in the model at tt
+  (G path as R3, an F ladder's R3 as RG, Ra as Rf, C1 as C2) took it below 40 dB: 55.9 to
+  64.1 dB against 65.5 dB, typical draw, with the fitted parameters changed by hand. The
+  planted fault is therefore the trim bus reversed at the top level, which the block runs
+  do not see and the transistor run does, so model_agreement fails.

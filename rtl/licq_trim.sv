@@ -37,15 +37,6 @@ module licq_trim (
 
   localparam logic [4:0] MIDSCALE = 5'b10000;
 
-  typedef enum logic [2:0] {
-    WAIT,      // 8 edges after reset
-    SKIP,      // one limit cycle after a code change
-    START,     // edge that opens the count
-    COUNT,     // 16 limit cycles
-    DECIDE,    // keep or clear the trial bit
-    FINISHED
-  } state_t;
-
   // RESET SYNCHRONISER
   // en low clears the search at once and its rise is released on ph0, so every rise of en
   // restarts the search.
@@ -77,7 +68,27 @@ module licq_trim (
       pq_toggle <= pq_sync[1] ^ pq_last;
     end
 
+  // SEARCH STATE
+  // One-hot, so that every state is tested on a register output. A decoded binary state
+  // driving the code and trial muxes missed the 2.5 ns period at ss_n40C_1v60.
+  typedef enum logic [5:0] {
+    WAIT     = 6'b000001,   // 8 edges after reset
+    SKIP     = 6'b000010,   // one limit cycle after a code change
+    START    = 6'b000100,   // edge that opens the count
+    COUNT    = 6'b001000,   // 16 limit cycles
+    DECIDE   = 6'b010000,   // keep or clear the trial bit
+    FINISHED = 6'b100000
+  } state_t;
+
+  state_t     state;
+  logic       waiting, skipping, starting, counting, deciding, finished;
+  logic [4:0] trial;        // one-hot bit under test
+
+  assign {finished, deciding, counting, starting, skipping, waiting} = state;
+
   // STALL TIMER
+  // stalled is registered with the state test folded in, so that it alone selects the error
+  // outcome. It rises only where the search would not be finished at the next clock anyway.
   logic [6:0] stall_lfsr;
   logic       stalled;
 
@@ -87,16 +98,14 @@ module licq_trim (
       stalled    <= 1'b0;
     end else begin
       stall_lfsr <= pq_toggle ? SEED : lfsr_step(stall_lfsr);
-      stalled    <= (stall_lfsr == STALL_STATE);
+      stalled    <= (stall_lfsr == STALL_STATE) & ~finished & ~(deciding & trial[0]) & ~stalled;
     end
 
   // SEARCH
-  state_t     state;
   logic [7:0] edges;        // Johnson counter of pq rises, 16 states
   logic [6:0] cycles;
   logic       slow_hit;
   logic       slow;
-  logic [4:0] trial;        // one-hot bit under test
 
   logic wait_over;
   logic count_over;
@@ -121,48 +130,42 @@ module licq_trim (
       slow_hit <= (cycles == SLOW_STATE);
       slow     <= slow | slow_hit;
 
-      case (state)
-        WAIT: begin
-          if (pq_rise) edges <= {edges[6:0], ~edges[7]};
-          if (wait_over) begin
-            edges <= '0;
-            state <= SKIP;
-          end
+      if (waiting) begin
+        if (pq_rise) edges <= {edges[6:0], ~edges[7]};
+        if (wait_over) begin
+          edges <= '0;
+          state <= SKIP;
         end
+      end
 
-        SKIP:
-          if (pq_rise) state <= START;
+      if (skipping && pq_rise) state <= START;
 
-        START:
-          if (pq_rise) begin
-            cycles   <= SEED;
-            slow_hit <= 1'b0;
-            slow     <= 1'b0;
-            state    <= COUNT;
-          end
+      if (starting && pq_rise) begin
+        cycles   <= SEED;
+        slow_hit <= 1'b0;
+        slow     <= 1'b0;
+        state    <= COUNT;
+      end
 
-        COUNT: begin
-          if (pq_rise) edges <= {edges[6:0], ~edges[7]};
-          if (count_over) state <= DECIDE;
+      if (counting) begin
+        if (pq_rise) edges <= {edges[6:0], ~edges[7]};
+        if (count_over) state <= DECIDE;
+      end
+
+      if (deciding) begin
+        // Too slow means too much delay, so the trial bit is cleared.
+        code  <= (slow ? code & ~trial : code) | (trial >> 1);
+        trial <= trial >> 1;
+        if (trial[0]) begin
+          done  <= 1'b1;
+          state <= FINISHED;
+        end else begin
+          state <= SKIP;
         end
-
-        DECIDE: begin
-          // Too slow means too much delay, so the trial bit is cleared.
-          code  <= (slow ? code & ~trial : code) | (trial >> 1);
-          trial <= trial >> 1;
-          if (trial[0]) begin
-            done  <= 1'b1;
-            state <= FINISHED;
-          end else begin
-            state <= SKIP;
-          end
-        end
-
-        default: ;
-      endcase
+      end
 
       // The code returns to midscale on a stall, the value it is tied to outside the trim bench.
-      if (stalled && state != FINISHED) begin
+      if (stalled) begin
         code  <= MIDSCALE;
         done  <= 1'b1;
         error <= 1'b1;

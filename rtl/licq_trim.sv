@@ -13,11 +13,12 @@ module licq_trim (
 );
 
   // A 7-bit LFSR counts clock cycles, because a binary counter's carry does not fit the
-  // 2.5 ns period at ss_n40C_1v60. Every count starts from SEED.
-  localparam logic [6:0] SEED = 7'h01;
+  // 2.5 ns period at ss_n40C_1v60. Every count starts from SEED. XNOR feedback makes zero a
+  // valid seed, so no register of a count needs the slow set flop.
+  localparam logic [6:0] SEED = 7'h00;
 
   function automatic logic [6:0] lfsr_step(input logic [6:0] state);
-    return {state[5:0], state[6] ^ state[5]};
+    return {state[5:0], ~(state[6] ^ state[5])};
   endfunction
 
   function automatic logic [6:0] lfsr_after(input int steps);
@@ -69,99 +70,108 @@ module licq_trim (
     end
 
   // SEARCH STATE
-  // One-hot, so that every state is tested on a register output. A decoded binary state
-  // driving the code and trial muxes missed the 2.5 ns period at ss_n40C_1v60.
+  // Bit 0 is set once the wait is over and the other bits are one-hot, so every state is
+  // tested on one register output and every state register resets to 0. A decoded binary
+  // state missed the 2.5 ns period at ss_n40C_1v60, where the set flop is also slower.
   typedef enum logic [5:0] {
-    WAIT     = 6'b000001,   // 8 edges after reset
-    SKIP     = 6'b000010,   // one limit cycle after a code change
-    START    = 6'b000100,   // edge that opens the count
-    COUNT    = 6'b001000,   // 16 limit cycles
-    DECIDE   = 6'b010000,   // keep or clear the trial bit
-    FINISHED = 6'b100000
+    WAIT     = 6'b000000,   // 8 edges after reset
+    SKIP     = 6'b000011,   // one limit cycle after a code change
+    START    = 6'b000101,   // edge that opens the count
+    COUNT    = 6'b001001,   // 16 limit cycles
+    DECIDE   = 6'b010001,   // keep or clear the trial bit
+    FINISHED = 6'b100001
   } state_t;
 
   state_t     state;
   logic       waiting, skipping, starting, counting, deciding, finished;
+  logic [4:0] decided;      // bits already decided, MSB first
   logic [4:0] trial;        // one-hot bit under test
 
-  assign {finished, deciding, counting, starting, skipping, waiting} = state;
+  assign waiting = ~state[0];
+  assign {finished, deciding, counting, starting, skipping} = state[5:1];
+
+  // The trial bit is decoded from a register that resets to 0, because from a set flop it
+  // left 0.03 ns of setup slack at ss_n40C_1v60.
+  assign trial = ~decided & {1'b1, decided[4:1]};
 
   // STALL TIMER
-  // stalled is registered with the state test folded in, so that it alone selects the error
-  // outcome. It rises only where the search would not be finished at the next clock anyway.
+  // The match is registered as the LFSR steps into STALL_STATE, and stalled is registered
+  // after it with the state test folded in, so that it alone selects the error outcome.
+  // stalled rises only where the search would not be finished at the next clock anyway.
   logic [6:0] stall_lfsr;
+  logic       stall_match;
   logic       stalled;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      stall_lfsr <= SEED;
-      stalled    <= 1'b0;
+      stall_lfsr  <= SEED;
+      stall_match <= 1'b0;
+      stalled     <= 1'b0;
     end else begin
-      stall_lfsr <= pq_toggle ? SEED : lfsr_step(stall_lfsr);
-      stalled    <= (stall_lfsr == STALL_STATE) & ~finished & ~(deciding & trial[0]) & ~stalled;
+      stall_lfsr  <= pq_toggle ? SEED : lfsr_step(stall_lfsr);
+      stall_match <= ~pq_toggle & (lfsr_step(stall_lfsr) == STALL_STATE);
+      stalled     <= stall_match & ~finished & ~(deciding & trial[0]) & ~stalled;
     end
 
   // SEARCH
+  // The wait ends on the 8th rise and each count runs 16 rises on from there, so both end on
+  // the rise that meets the state of 7 rises, and the Johnson counter is never cleared.
   logic [7:0] edges;        // Johnson counter of pq rises, 16 states
+  logic       tally;        // the rise is counted
+  logic       closing;      // the rise ends the wait or a count
   logic [6:0] cycles;
   logic       slow_hit;
   logic       slow;
 
-  logic wait_over;
-  logic count_over;
+  // Next state a bit at a time, in plain logic, so that synthesis builds no register enable
+  // from the OR of every transition. Such an enable missed the period at ss_n40C_1v60.
+  logic [5:0] next;
 
-  // Johnson states decode from two adjacent bits: 7 rises and 15 rises.
-  assign wait_over  = pq_rise & ~edges[7] &  edges[6];
-  assign count_over = pq_rise &  edges[7] & ~edges[6];
+  always_comb begin
+    next[0] = state[0] | closing | stalled;
+    next[1] = ~stalled & (waiting & closing | deciding & ~trial[0] | skipping & ~pq_rise);
+    next[2] = ~stalled & (skipping & pq_rise | starting & ~pq_rise);
+    next[3] = ~stalled & (starting & pq_rise | counting & ~closing);
+    next[4] = ~stalled & counting & closing;
+    next[5] = finished | stalled | deciding & trial[0];
+  end
 
+  // tally and closing are judged one clock ahead, beside pq_rise. Two rises are never on
+  // adjacent clocks, so the counter and the states they read are still those the rise meets.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state    <= WAIT;
       edges    <= '0;
+      tally    <= 1'b0;
+      closing  <= 1'b0;
       cycles   <= SEED;
       slow_hit <= 1'b0;
       slow     <= 1'b0;
-      trial    <= MIDSCALE;
+      decided  <= '0;
       code     <= MIDSCALE;
       done     <= 1'b0;
       error    <= 1'b0;
     end else begin
+      state    <= state_t'(next);
+      tally    <= pq_sync[1] & ~pq_last & (waiting | counting) & ~stalled;
+      closing  <= pq_sync[1] & ~pq_last & ~edges[7] & edges[6];
       cycles   <= lfsr_step(cycles);
       slow_hit <= (cycles == SLOW_STATE);
       slow     <= slow | slow_hit;
 
-      if (waiting) begin
-        if (pq_rise) edges <= {edges[6:0], ~edges[7]};
-        if (wait_over) begin
-          edges <= '0;
-          state <= SKIP;
-        end
-      end
-
-      if (skipping && pq_rise) state <= START;
+      if (tally) edges <= {edges[6:0], ~edges[7]};
 
       if (starting && pq_rise) begin
         cycles   <= SEED;
         slow_hit <= 1'b0;
         slow     <= 1'b0;
-        state    <= COUNT;
-      end
-
-      if (counting) begin
-        if (pq_rise) edges <= {edges[6:0], ~edges[7]};
-        if (count_over) state <= DECIDE;
       end
 
       if (deciding) begin
         // Too slow means too much delay, so the trial bit is cleared.
-        code  <= (slow ? code & ~trial : code) | (trial >> 1);
-        trial <= trial >> 1;
-        if (trial[0]) begin
-          done  <= 1'b1;
-          state <= FINISHED;
-        end else begin
-          state <= SKIP;
-        end
+        code    <= (slow ? code & ~trial : code) | (trial >> 1);
+        decided <= {1'b1, decided[4:1]};
+        if (trial[0]) done <= 1'b1;
       end
 
       // The code returns to midscale on a stall, the value it is tied to outside the trim bench.
@@ -169,7 +179,6 @@ module licq_trim (
         code  <= MIDSCALE;
         done  <= 1'b1;
         error <= 1'b1;
-        state <= FINISHED;
       end
     end
 

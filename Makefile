@@ -101,5 +101,10 @@ trim-mismatch: all
 trim-smoke: rtl
 	ngspice -b benches/trim_cosim_smoke.sp
 
+# TRIM LOGIC FLOW
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) trim_flow --corner tt
+
 clean:
 	rm -rf $(BUILD)

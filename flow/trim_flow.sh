@@ -2,6 +2,8 @@
 # Runs from the project's root, as signoff starts it.
 set -e
 
+: "${FLOW_HOME:?must name the ORFS flow folder}" "${PDK_ROOT:?must name the folder of sky130A}"
+
 root=$(pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-build/trim_flow}")/orfs
 results="$work/results/sky130hd/licq_trim/base"

@@ -484,6 +484,43 @@ from the schematic at the corner named, from the runs named, unless a note says 
   100 ns and writes no data when trim4 is low there. From /tmp the run failed 5 minutes
   after its start instead of 80.
 
+## Trim logic flow
+
+The trim logic goes through the stock ORFS flow on sky130hd (flow/trim_flow.sh), repaired
+at ss_n40C_1v60 and ff_n40C_1v95 and timed again on the routed, extracted design with one
+corner loaded a session. Failures below are from scratch runs of the working tree at the
+slow corner unless named otherwise.
+
+- **Decoded state into the code muxes (RV-12).** We mapped the RTL of 0e3f44c with Yosys
+  and timed it in OpenSTA at ss_n40C_1v60 with a 5% derate and an ideal 2.5 ns clock, after
+  OpenROAD's repair_design and repair_timing on the unplaced netlist. It missed by 1.00 ns
+  (binary state flop, or2, o41a with a fanout of 8, a211o). A one-hot state and a
+  registered stall override brought the same check to +0.02 ns (f7176b1).
+- **Rise decode and a set flop.** The first routed run of f7176b1 missed setup by 0.40 ns,
+  on the next state and Johnson counter through pq_rise and the 7-rise decode (and4b, or3,
+  nor3b), and on the WAIT bit, a dfstp whose clock to Q is 1.45 to 1.50 ns there against
+  0.83 to 0.89 ns for a dfrtp. Each rise is now judged a clock ahead, beside pq_rise, into
+  tally and closing. The counter is no longer cleared after the wait, so the wait and
+  every count end on the same decode. WAIT is the all-zero state and the LFSRs use XNOR
+  feedback from a zero seed, so these registers reset to 0.
+- **Register enables built by synthesis.** Written as transitions, the state got a
+  register enable from the OR of every transition, and the next run missed by 0.44 ns. The
+  next state is now one plain equation a bit.
+- **Outputs held to 2 ns.** With a 0.5 ns output delay, code[4] missed by 0.29 ns from its
+  set flop. The code, done and error change only at a decision, a whole limit cycle ahead
+  of the next count, so the SDC holds them to the period alone.
+- **Trial bit from a set flop.** The one-hot trial register reset to 10000, and its MSB
+  left +0.03 ns into code[3]. trial is now decoded from a thermometer register of the bits
+  already decided, which resets to 0.
+- **Stall override behind a slow OR.** With the trial decode in front, the stalled
+  register missed by 0.245 ns through an or3_4 of 0.97 ns (trim_flow, tt, signoff sim of
+  the working tree). The stall match is now registered as the LFSR steps into its state,
+  which keeps the error 64.1 and 66.0 clocks after pq stops in the testbench.
+- **Threads cost CPU time.** With the flow's default of 8 threads the flow took 453 s of
+  user time, and with one thread 250 to 276 s. About 160 s of that is pin access, run once
+  in global and once in detailed routing (76 s alone on this design), which no setting
+  of the flow skips.
+
 ## Benches
 
 - **Run time of the whole quantizer.** A 20 ps maximum step made a convert run cost 286 s at

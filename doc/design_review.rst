@@ -96,7 +96,8 @@ First review
      - A binary counter does not close timing at 400 MHz in the slow corner.
      - moderate
      - 7-bit LFSR and a registered compare.
-     - trim_setup_slack row, not built yet.
+     - trim_setup_slack row: 0.064 ns at ss_n40C_1v60 with a 5% derate, routed and
+       extracted (trim_flow, commit fdda0c1 of the RTL). Met.
    * - DR-13
      - The noise budget left out Ra and underrated the comparator jitter.
      - moderate
@@ -324,9 +325,14 @@ flow. Each repair below names the test or run that covers it and its result.
      - done
    * - RV-12
      - The trim logic's decode and stall override may not close at ss_n40C_1v60.
-     - Belongs to the flow.
-     - Not built yet.
-     - open
+     - One-hot state tested on single registers, rises of pq judged a clock ahead, the next
+       state as plain logic, the stall match and override registered, and no register of
+       the search resetting to 1. Checked with Yosys and OpenSTA at ss_n40C_1v60 before the
+       flow: -1.00 ns before, +0.02 ns after.
+     - trim_setup_slack 0.064 ns at ss_n40C_1v60, trim_hold_slack 0.129 ns at ff_n40C_1v95,
+       trim_route 0 (trim_flow, routed and extracted, RTL of fdda0c1); the transistor trim
+       run at tt on the same RTL lands at code 17, 99.77 MHz, 1.018 us, as before.
+     - done
    * - RV-13
      - .noise off the trip point reads a collapsed gain.
      - The model bench sweeps the input in 200 uV and then 2 uV steps, sets it where dec

@@ -232,8 +232,8 @@ def discretise(systems):
     return ad, partial
 
 
-def simulate(loop, draws, code, amplitude, frequency, slots, seed, settle_slots=2048):
-    """Bitstream of each draw at 4 GS/s for a sine of amplitude x (fraction of full scale), and the rising edges of p in draw 0."""
+def simulate(loop, draws, code, amplitude, frequency, slots, seed, settle_slots=2048, offset=0.0):
+    """Bitstream of each draw at 4 GS/s for a sine of amplitude x on a DC input of offset (both fractions of full scale), and the rising edges of p in draw 0."""
     loops = [apply(loop, draw) for draw in draws]
     systems = [each.state_space() for each in loops]
     ad, partial = discretise(systems)
@@ -267,7 +267,7 @@ def simulate(loop, draws, code, amplitude, frequency, slots, seed, settle_slots=
     sine_input = bd[:, :, VIN]
     held_by_channel = bd[:, :, channels]
     partial_by_channel = partial[:, :, :, channels]
-    sine = amplitude * FULL_SCALE * np.sin(2 * np.pi * frequency * (np.arange((settle_slots + slots) * STEPS_A_SLOT) + 0.5) * STEP)
+    sine = offset * FULL_SCALE + amplitude * FULL_SCALE * np.sin(2 * np.pi * frequency * (np.arange((settle_slots + slots) * STEPS_A_SLOT) + 0.5) * STEP)
 
     for slot in range(settle_slots + slots):
         for sub in range(STEPS_A_SLOT):

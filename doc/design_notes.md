@@ -459,6 +459,18 @@ from the schematic at the corner named, from the runs named, unless a note says 
   (tt at +0.75 FS 16.0 to 19.5 ns, ss_cold at -0.75 FS 22.0 to 25.3 ns), and whether a run
   stays inside the 10% band for its last periods depends on edges a few ps apart. The
   definition's 10% band is about as wide as the loop's own period modulation there.
+- **Start-up in the loop model.** The model, with the parameters that its bench fitted at
+  ss_cold and ff_hot (model bench on the working tree of 04ac619, typical draw, code 16,
+  as in the startup bench), shows the same modulation after it has settled. At ss_cold and
+  +-0.75 FS the periods of pq run 22.75 to 25.0 ns about a median of 23.0 to 23.25 ns, up
+  to 8.7% from it, and at ff_hot and +-0.75 FS 12.5 to 14.25 ns about 14.0 ns, up to 10.7%
+  below it, with the comparator's noise estimate on. At zero input the spread is 4% at
+  ss_cold and 2.9% at ff_hot, one grid slot. With the noise off, ff_hot at -0.75 FS runs
+  at a steady 14.0 ns, and +0.75 FS still moves by 8.9%. The shaped error of the 250 ps
+  grid, which the G path feeds back, moves the edges of the running cycle by several slots
+  at a large input, so a band of 10% of the period is not a property of start-up there.
+  This is the analysis behind keeping the startup row open with its best figures rather
+  than trading the loop's shaping for it.
 
 ## Trim logic
 

@@ -156,5 +156,6 @@ echo "pb_fall_ps = $&pb_fall_ps"
 echo "power_mw = $&power_mw"
 echo "ladder_power_mw = $&ladder_power_mw"
 echo "bias_ripple_mv = $&bias_ripple_mv"
+rusage time
 .endc
 .end

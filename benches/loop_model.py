@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ LEVEL_DBFS = -6.0
 DRAWS = 30
 AGREEMENT_CODE = 16
 TARGET = 100e6
+WORKERS = 3  # ngspice runs of one corner at once, one thread each
+BLOCK_RUNS = ("delay_line_codes", "comparator_delay", "sampler_delay", "model_noise", "model_ladders", "model_amp")
 ERROR = re.compile(r"^\s*error\s*:", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -61,13 +64,16 @@ def run_deck(folder, name, defined):
     text = log.read_text(errors="replace")
     failed = [line for line in text.split("\n") if ERROR.match(line)]
     if done.returncode or failed:
-        raise SystemExit(f"ngspice failed on {name} ({failed[:1]}); see {log}")
+        raise RuntimeError(f"ngspice failed on {name} ({failed[:1]}); see {log}")
     return text
 
 
 def transistor_frequency(folder, vdd):
     """Limit cycle of the whole quantizer at zero input and code 16, over 6 whole cycles from 80 ns."""
-    points.run_point(folder, "model", "zero", 0.0, "200n", {"edges": "7", "span": "0"})
+    try:
+        points.run_point(folder, "model", "zero", 0.0, "200n", {"edges": "7", "span": "0"})
+    except SystemExit as failure:
+        raise RuntimeError(str(failure)) from None
     data = measure.read_data(folder / "model_zero.data")
     return measure.frequency(data["time"], measure.column(data, "pq_zero"), vdd / 2, 80e-9, cycles=6)
 
@@ -94,11 +100,21 @@ def worst_sndr(loop, code, seed):
     return spectrum.worst_sndr_db(2.0 * bits - 1.0, RATE, SIGNAL_BIN, BAND)
 
 
-def fitted_loop(folder, vdd, notes):
-    """The model's parameters from the block runs at this corner."""
+def transistor_runs(folder, vdd, with_quantizer):
+    """Logs of the block runs, and the quantizer's limit cycle, the longest runs started first."""
     defined = {name.lower() for name in SUBCKT.findall(Path(os.environ["SIGNOFF_NETLIST"]).read_text())}
-    logs = {name: run_deck(folder, name, defined) for name in
-            ("model_ladders", "model_amp", "model_noise", "comparator_delay", "delay_line_codes", "sampler_delay")}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        quantizer = pool.submit(transistor_frequency, folder, vdd) if with_quantizer else None
+        runs = {name: pool.submit(run_deck, folder, name, defined) for name in BLOCK_RUNS}
+        try:
+            logs = {name: run.result() for name, run in runs.items()}
+            return logs, quantizer.result() if quantizer else None
+        except RuntimeError as failure:
+            raise SystemExit(str(failure)) from None
+
+
+def fitted_loop(folder, vdd, logs, notes):
+    """The model's parameters from the block runs at this corner."""
     return fit.loop_from_runs(
         vdd, fit.read_ac(folder / "model_ladders.data"), fit.read_ac(folder / "model_amp.data"),
         fit.figures(logs["comparator_delay"]), fit.figures(logs["delay_line_codes"]), fit.figures(logs["sampler_delay"]),
@@ -141,11 +157,11 @@ def main(argv):
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     notes = {}
-    loop = fitted_loop(folder, vdd, notes)
+    logs, transistors = transistor_runs(folder, vdd, with_quantizer=argv != ["sweep"])
+    loop = fitted_loop(folder, vdd, logs, notes)
     if argv == ["sweep"]:
         sweep(folder, loop)
         return
-    transistors = transistor_frequency(folder, vdd)
 
     # AGREEMENT AT CODE 16, THEN THE SEARCH AND THE SPECTRUM
     model = model_frequency(loop, AGREEMENT_CODE)

@@ -28,5 +28,6 @@ let out = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata model_amp.data out
+rusage time
 .endc
 .end

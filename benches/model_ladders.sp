@@ -46,5 +46,6 @@ ac dec 10 100k 1g
 set wr_singlescale
 set wr_vecnames
 wrdata model_ladders.data i(vsumn_p) i(vsump_pb) i(vsumn_pq) i(vsump_pq) i(vsump_pqb) i(vsumn_pqb) v(cmpp_a) v(cmpn_a)
+rusage time
 .endc
 .end

@@ -42,5 +42,6 @@ print gain_dec
 noise v(xdut.dec) vdiff dec 20 1meg 10g
 let onoise_uv = onoise_total * 1e6
 print onoise_uv
+rusage time
 .endc
 .end

@@ -34,7 +34,31 @@ inp,inn -Rin-> sum -> summing amp -> Ra,Ca (A) -> comparator -> delay line -+-> 
 | licq | vdd vss en inp inn ph0 ph1 ph2 ph3 ph4 trim0 trim1 trim2 trim3 trim4 pq pqb p | top level, wiring only (`cells/licq.spice`) | |
 
 The trim search is `rtl/licq_trim.sv`, run in ngspice through d_cosim by the wrapper
-`rtl/licq_trim_cosim.sv`. The ladder values come from `model/ladder_design.py`.
+`rtl/licq_trim_cosim.sv`, and taken through the kit's stock OpenROAD flow on sky130hd by
+`flow/trim_flow.sh` (154 cells on a 70 x 70 um die, routed at 400 MHz). The ladder values
+come from `model/ladder_design.py`. The datasheet for a designer placing LICQ is
+[doc/datasheet.md](doc/datasheet.md).
+
+## Loop model
+
+`model/licq_model.py` runs the loop in time on the sampler's 250 ps grid: the summing
+amplifier as gain and one pole, A(s) and the four F ladders and two G paths as state space
+from their fitted R and C, the comparator as trip points and a delay against the input
+slope, the delay line as Td(code), and pq and pqb as the majority of the five latest
+samples after their own rising and falling delays. A per-edge time error from the
+comparator's .noise at its trip point is labelled an estimate. It steps 30 RC mismatch
+draws as one batch, with the mismatch of res_high_po and cap_mim_m3_1 at the drawn sizes
+taken from the kit's own SPICE models of those devices (their Pelgrom coefficients).
+
+The model bench (`benches/loop_model.py`) fits every parameter at its corner from block
+runs through signoff's header and netlist: the ladders and A(s) by AC (one R scale and one
+C scale a ladder, fitted from two starting points that must agree), the amplifier with its
+ladders by AC, the comparator on ramps of 2.5, 10 and 17.5 mV/ns and on slow ramps, its
+.noise after a servo to the trip point, the delay line at codes 0, 16 and 31 and the
+sampler's four output delays. It runs the whole quantizer once at zero input and code 16
+for the agreement row, runs the model's own binary search of the code, and prints the
+worst SNDR of the 30 draws at -6 dBFS, and the model's noise transfer function.
+`make model-sweep` runs SNDR against input level and against the comparator's noise.
 
 ## Drawn blocks
 
@@ -63,12 +87,16 @@ side) is caught by LVS in the comparator's configuration.
 
 ## Results
 
-Figures are from the run of `bash .ci/run` on commit d7a20e8 in a fresh clone
+Figures are from the run of `bash .ci/run` on commit 87c6afa in a fresh clone
 (`signoff run signoff/licq.toml`), with the comparator and the delay line simulated from
 their extracted layouts and the other three blocks from their schematics with wire
-estimates. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C, res and cap high) and
-ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch samples where named.
-Margin is the distance from the worst figure to the limit.
+estimates. The model rows come from the loop model with the parameters that its bench
+fitted to block runs of that extracted core at each corner, and the flow rows from the
+routed and extracted trim logic. Worst is over the corners tt, ss_cold (ss, 1.71 V, -40 C,
+res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low), and over the 10 mismatch
+samples or the model's 30 RC mismatch draws where named. Margin is the distance from the
+worst figure to the limit. The transistor figures equal those of the CI runs of d7a20e8
+and fc0df44, because no circuit changed since.
 
 | Row | Limit | Worst | Margin | Where | Range over the runs | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -85,8 +113,12 @@ Margin is the distance from the worst figure to the limit.
 | untrimmed_frequency, code 16 (stretch) | at most 10 % | 19.9 % | | ss_cold | 0.5 to 19.9 | missed, gates nothing |
 | trim_bench, Icarus | 0 failures | 0 | | | | met |
 | trim_reset, Icarus | 0 unknown outputs | 0 | | | | met |
-| sndr, model_agreement | | | | | | open: no model yet |
-| trim_setup_slack, trim_hold_slack, trim_route | | | | | | open: no flow yet |
+| sndr, -6 dBFS in 2 MHz, worst of 30 draws | at least 40 dB | 57.2 dB | 17.2 dB | ss_cold | 57.2 to 61.5 (medians 58.0 to 64.3) | met, model |
+| model_agreement, zero input, code 16 | at most 3 % | 0.95 % | 2.05 % | ss_cold | 0.13 to 0.95 (79.2 against 80.0 MHz at ss_cold) | met, model against extracted core |
+| sndr_stretch (stretch) | at least 46 dB | 57.2 dB | 11.2 dB | ss_cold | 57.2 to 61.5 | met |
+| trim_setup_slack, routed, 5% derate | at least 0 ns | 0.064 ns | 0.064 ns | ss_n40C_1v60 | 0.064 (ss), 1.821 (ff) | met, routed and extracted |
+| trim_hold_slack, routed, 5% derate | at least 0 ns | 0.129 ns | 0.129 ns | ff_n40C_1v95 | 0.172 (ss), 0.129 (ff) | met, routed and extracted |
+| trim_route | 0 violations | 0 | | | 0 routing DRC, 0 antenna | met |
 
 The search lands at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracted core, so
 tt is within 3 codes of 16 and every corner is at least 3 codes from either end. At the
@@ -96,15 +128,30 @@ mismatch samples at ss_cold at codes 3 and 4 (`make trim-mismatch` on d7a20e8,
 hold falls 11.0 ns after en with the comparator's start kick) and at five of the six other
 points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its median,
 so settle_ns reads nan at tt and +0.75 FS and 128.3 ns at ff_hot and -0.75 FS. It stands
-in `signoff/pending` with its three recorded attempts. The planted faults (G wired to the
-wrong summing node, the trim's slow flag one step early, one finger of the comparator's
-input pair wired to the other side) are caught in the same run.
+in `signoff/pending` with its three recorded attempts. The loop model, with the parameters
+fitted at ss_cold and ff_hot, moves its period by up to 8.7 and 10.7% at +-0.75 FS in the
+same way, so the 10% band of the row is about the loop's own modulation there
+(`doc/design_notes.md`).
+
+The model's noise transfer function is -29.8, -30.6 and -27.8 dB at 2 MHz at tt, ss_cold
+and ff_hot, the floor 1/(1 + A E k) of the loop. The comparator's input-referred noise at
+its trip point, from .noise, is 210, 133 and 272 uV rms, which the model turns into an edge
+error of about 21, 13 and 27 ps at 10 mV/ns (an estimate). The model's own search lands at
+codes 16, 2 and 24, against 17, 4 and 24 for the RTL on the transistors.
+
+The four planted faults are caught in the same run: G wired to the wrong summing node
+(function_tt), the trim bus reversed at the top level, which the transistor run of the model
+bench sees and the block runs do not (model_agreement, 24 to 26% off), the trim's slow flag
+one step early (trim_bench), and one finger of the comparator's input pair wired to the
+other side (LVS of the comparator's configuration).
 
 ## Use
 
 Two commands do all set-up on a fresh machine with the EDA tools of this project's image
-(ngspice 45 with XSPICE, Icarus Verilog, Magic, netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT` and `signoff`):
+(ngspice 45 with XSPICE, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and `signoff`).
+The Python packages (numpy, scipy, control, matplotlib, pytest, docutils) are installed into
+`build/venv` by the Makefile:
 
 - `make sim` draws both blocks and runs the whole quantizer at the typical corner.
 - `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`,
@@ -117,7 +164,7 @@ fault that is not met or not built yet.
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| `signoff/licq.toml` | models | every row of the quantizer on transistors, the drawn blocks extracted, the trim logic's testbench |
+| `signoff/licq.toml` | models | every row of the quantizer on transistors with the drawn blocks extracted, the loop model's SNDR and its agreement with the transistors, the trim logic's testbench and its routed flow |
 | `signoff/licq_comparator.toml` | analog | DRC, LVS and the residual hysteresis of the drawn comparator |
 | `signoff/licq_delay_line.toml` | analog | DRC, LVS and the trim span of the drawn delay line |
 
@@ -126,5 +173,9 @@ Runs kept outside CI: `make comparator-delay`, `make delay-line-codes` and
 block's shortest bench and the trim bench at the crossings of the specification's ranges
 (`benches/crossings.toml`), `make trim-mismatch` runs the trim bench over ten mismatch
 samples at ss_cold (`benches/trim_mismatch.toml`), and `make trim-smoke` runs the trim
-search through d_cosim around a behavioural loop. `.ci/run` installs what is missing, calls `make test`, prints
+search through d_cosim around a behavioural loop. `make ladder-ac`, `make sampler-sweep` and
+`make trim-en-pulse` are the runs of the review findings DR-7, DR-8 and DR-10
+(`benches/review_runs.toml`, results in `doc/design_review.rst`). `make flow` runs the trim
+logic's flow alone, `make model-sweep` the model's sweeps at tt, and `make datasheet` draws
+the datasheet's plots from finished runs of `signoff/licq.toml` and of the model sweep. `.ci/run` installs what is missing, calls `make test`, prints
 `signoff/pending`, its wall time and the CPU minutes of each line of the plan.

@@ -70,8 +70,9 @@ column names the bench. The verdict of that run is SIGNOFF OPEN, with every fail
 `signoff/pending`.
 
 The model rows (sndr, sndr_stretch, model_agreement) and the rows of the trim logic's
-OpenROAD flow (trim_setup_slack, trim_hold_slack, trim_route) are open, because the loop
-model and the flow are not built yet.
+OpenROAD flow (trim_setup_slack, trim_hold_slack, trim_route) come from the CI run of commit
+87c6afa, made in the same way, in which every transistor figure below read the same as in
+the run of fc0df44. Its verdict is SIGNOFF OPEN with the startup row alone open.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -88,12 +89,12 @@ model and the flow are not built yet.
 | untrimmed_frequency, code 16 (stretch) | at most 10 % | 0.52 | 19.92 | 13.44 | 19.92 | missed | extracted core, RTL in d_cosim | trim |
 | trim_bench, failed checks | 0 | 0 | | | 0 | met | RTL in Icarus | trim_rtl |
 | trim_reset, unknown outputs | 0 | 0 | | | 0 | met | RTL in Icarus | trim_rtl |
-| sndr, -6 dBFS in 2 MHz | at least 40 dB | open | open | open | | | model | |
-| sndr_stretch | at least 46 dB | open | open | open | | | model | |
-| model_agreement, code 16 | at most 3 % | open | open | open | | | model | |
-| trim_setup_slack | at least 0 ns | open | | | | | flow | |
-| trim_hold_slack | at least 0 ns | open | | | | | flow | |
-| trim_route | 0 violations | open | | | | | flow | |
+| sndr, -6 dBFS in 2 MHz, worst of 30 draws | at least 40 dB | 61.5 | 57.2 | 60.0 | 57.2 | 17.2 dB | model fitted to the extracted core | model (CI of 87c6afa) |
+| sndr_stretch | at least 46 dB | 61.5 | 57.2 | 60.0 | 57.2 | 11.2 dB | model fitted to the extracted core | model (CI of 87c6afa) |
+| model_agreement, zero input, code 16 | at most 3 % | 0.13 | 0.95 | 0.45 | 0.95 | 2.05 % | model against extracted core | model (CI of 87c6afa) |
+| trim_setup_slack, 5% derate | at least 0 ns | 0.064 (ss_n40C_1v60), 1.821 (ff_n40C_1v95) | | | 0.064 | 0.064 ns | routed and extracted logic | trim_flow (CI of 87c6afa) |
+| trim_hold_slack, 5% derate | at least 0 ns | 0.172 (ss_n40C_1v60), 0.129 (ff_n40C_1v95) | | | 0.129 | 0.129 ns | routed and extracted logic | trim_flow (CI of 87c6afa) |
+| trim_route | 0 violations | 0 | | | 0 | met | routed logic | trim_flow (CI of 87c6afa) |
 
 Note that `values.csv` labels every row of this run schematic, although the configuration
 gives the comparator and the delay line their layouts and the run's notes list only the
@@ -112,6 +113,34 @@ configurations in the same CI run. Both verdicts are SIGNOFF PASS, with DRC and 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | hysteresis of licq_comparator | at most 1 mV | 0.37 | 0.67 | 0.28 | 0.67 | 0.33 | extracted layout | comparator_delay in `signoff/licq_comparator.toml` |
 | trim_span of licq_delay_line | at least 35 % | 44.2 | 44.1 | 44.4 | 37.0 (ss, 1.71 V, -40 C, res and cap low) | 2.0 | extracted layout | delay_line_codes in `signoff/licq_delay_line.toml` |
+
+## Loop model
+
+The SNDR rows come from the loop model (`model/licq_model.py`), whose bench fits every
+parameter at its corner from block runs of the extracted core and checks the model's limit
+cycle against one transistor run of the whole quantizer. The figures below are from the
+model bench in the CI of 87c6afa.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| limit cycle at zero input and code 16, transistors | 100.89 MHz | 80.01 MHz | 113.75 MHz |
+| the same, model | 100.77 MHz | 79.25 MHz | 114.26 MHz |
+| code of the model's own search | 16 | 2 | 24 |
+| SNDR at -6 dBFS, median and worst of 30 draws | 64.3, 61.5 dB | 58.0, 57.2 dB | 62.9, 60.0 dB |
+| NTF at 2 MHz | -29.8 dB | -30.6 dB | -27.8 dB |
+| summing amplifier with its ladders, gain and pole | 0.736, 348 MHz | 0.765, 296 MHz | 0.706, 417 MHz |
+| A(s) pole | 3.74 MHz | 3.12 MHz | 4.62 MHz |
+| comparator input noise at its trip point (estimate) | 210 uV rms | 133 uV rms | 272 uV rms |
+| edge error at 10 mV/ns (estimate) | 21 ps | 13 ps | 27 ps |
+
+The mismatch of the draws is that of res_high_po and cap_mim_m3_1 at the drawn sizes, from
+the Pelgrom coefficients in the kit's own SPICE models of the two devices. The noise is an
+estimate from .noise, because ngspice has no periodic noise analysis.
+
+`make model-sweep` (on the model of 04ac619, tt, typical draw, at the code of the model's
+search) gives the SNDR against input level in the plot below, 64.2 dB at -6 dBFS, 43.1 dB
+at -30 dBFS and 11.1 dB at -60 dBFS, and against the comparator's noise: 65.6, 64.2, 64.5,
+59.8 and 54.3 dB at 0, 1, 2, 4 and 8 times the estimate.
 
 ## Gain and supply
 
@@ -163,7 +192,11 @@ level have an area.
 The search is the RTL of `rtl/licq_trim.sv`, a block beside LICQ with the inputs clk (ph0),
 en and pq and the outputs code[4:0], done and error, where code[i] drives trim(i). In the
 trim figures above it runs in d_cosim against the transistor quantizer and drives the trim
-pins through sky130_fd_sc_hd__buf_1 cells. Its gates have not been through the flow yet.
+pins through sky130_fd_sc_hd__buf_1 cells. Taken through the kit's stock OpenROAD flow on
+sky130hd (`flow/trim_flow.sh`), it is 154 cells on a 70 x 70 um die, routed with no
+violation, with a worst setup slack of 0.064 ns at ss_n40C_1v60 and a worst hold slack of
+0.129 ns at ff_n40C_1v95 against a 2.5 ns clock and a 5% derate. en and pq enter through
+their own two-flop synchronisers, with a false path into the first flop of each only.
 
 - A rise of en, synchronised to ph0, resets the search, so every rise of en restarts it.
 - pq passes a two-flop synchroniser. After reset the search waits 8 rising edges of pq at
@@ -184,10 +217,22 @@ lower end.
 ## Plots
 
 The plots below are drawn by `scripts/datasheet.py` (`make datasheet`) from the run folder of
-the CI of fc0df44 and from nothing else. The script fails rather than draw a plot from a
-missing or unreadable file, and checks each figure it draws against the one the run
-recorded. The spectrum at -6 dBFS and the SNDR against input level will come from the loop
-model, which is not built yet.
+the CI of fc0df44 and from the run of `make model-sweep`, and from nothing else. The script
+fails rather than draw a plot from a missing or unreadable file, and checks each transistor
+figure it draws against the one the run recorded.
+
+![Spectrum at -6 dBFS](datasheet_spectrum.png)
+
+Spectrum of the bitstream for a -6 dBFS sine on bin 9 (549 kHz), 65,536-point Hann FFT at
+4 GS/s, from the loop model with the parameters fitted at tt, typical draw, at the code of
+the model's own search (`make model-sweep`). The in-band floor is the flat NTF floor, near
+-29 dB below the unshaped error, and the limit cycle and its harmonics lie at 100 MHz and
+above.
+
+![SNDR against input level](datasheet_sndr_level.png)
+
+SNDR in 2 MHz against input level, same model and draw. It peaks at -6 dBFS and falls at
+0 dBFS, where the limit cycle slows and the pulses shorten towards the 250 ps grid.
 
 ![DC transfer and INL](datasheet_dc_transfer.png)
 

@@ -632,6 +632,17 @@ slow corner unless named otherwise.
   with 222.6 analysis minutes: convert 65.0, dc_transfer 55.2, trim 45.5, startup 34.6.
   The model and flow benches of the plan (15 and 8 CPU minutes) are not built yet and would
   take it past 120 minutes, so ci_time stays open.
+- **CI with the model and the flow.** The CI of 87c6afa (fresh clone, empty HOME, 8 cores)
+  passed after 50 minutes (3000 s): 34 minutes for the sign-off runs and 14 for the planted
+  faults, which run after them. The planted trim-bus fault reruns the model bench at the
+  three corners, and that bench then ran its six block decks and the quantizer run one
+  after another, about 8 minutes a corner. The bench now runs them three at a time, so a
+  corner takes 3.4 minutes at tt alone with the same figures (0.127% agreement, 61.5 dB),
+  and it gets a minutes setting like the other long benches. The CPU table counts 264.5
+  analysis minutes for that run against 216.6 before, and it misses the model's
+  delay-line, noise and AC runs (they printed no analysis time, which they now do), the
+  model's own Python steps and the flow. At about that load two cores would need some
+  140 minutes, over the limit of 120, so ci_time stays open.
 
 
 ## Datasheet

@@ -171,7 +171,7 @@ def main(argv):
     trimmed = model_frequency(loop, code)
 
     print("noise transfer function, model:")
-    for frequency, value in zip((0.5e6, 1e6, 2e6, 10e6), loop.ntf([0.5e6, 1e6, 2e6, 10e6], trimmed)):
+    for frequency, value in zip((0.5e6, 1e6, 2e6, 10e6), loop.ntf([0.5e6, 1e6, 2e6, 10e6], trimmed, code)):
         print(f"  NTF at {frequency / 1e6:g} MHz: {20 * np.log10(abs(value)):.1f} dB")
     for key, value in notes.items():
         print(f"{key} = {value:.6g}")

@@ -110,14 +110,14 @@ class Loop:
         fall = np.polyval(np.polyfit(self.line_codes, self.line_fall, 2), code)
         return rise if rising else fall
 
-    def ntf(self, frequencies, limit_cycle):
-        """(1 + F A E k) / (1 + A E k) with E the loop delay and k = wc / wa."""
+    def ntf(self, frequencies, limit_cycle, code):
+        """(1 + F A E k) / (1 + A E k) with E the loop delay at the code and k = wc / wa."""
         s = 2j * np.pi * np.asarray(frequencies, dtype=float)
         wa = 2 / sum(self.lowpass)
         lowpass = wa / (s + wa)
         response = self.ladders["p"].state_space().frequency_response(np.abs(s))
         f_shape = np.ravel(response.frdata) * 0.5 * (self.g_paths["pq"] + self.g_paths["pqb"])
-        delay = np.median(self.comparator_rise) + self.line_delay(16, True)
+        delay = np.median(self.comparator_rise) + self.line_delay(code, True)
         loop_delay = np.exp(-s * delay)
         k = 2 * np.pi * limit_cycle / wa
         return (1 + f_shape * lowpass * loop_delay * k) / (1 + lowpass * loop_delay * k)

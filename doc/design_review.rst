@@ -267,9 +267,13 @@ flow. Each repair below names the test or run that covers it and its result.
        amp_loop 0.1 (1), 216.6 in all (176). Alone, the convert run at tt and -0.5 FS took
        106.8 s against 191.6 s in the CI run, and the startup run at tt and zero input
        190.7 s against 223.7 s. The same commit held to two cores with taskset: 112.5
-       minutes (6750 s) and 222.6 analysis minutes.
-     - 34 minutes on 8 cores against the aim of 30, 112.5 on two against 120, with the
-       model and flow still to come; see signoff/pending
+       minutes (6750 s) and 222.6 analysis minutes. With the model bench, its planted
+       fault and the flow, ``bash .ci/run`` of 87c6afa took 50 minutes (3000 s) on 8 cores,
+       and of 02ac519, whose model bench runs three decks at a time, 51 minutes (3054 s)
+       held to six cores, with 303.0 analysis minutes counted, and 140.4 minutes (8422 s)
+       held to two.
+     - missed: 51 minutes against the aim of 30, and 140.4 on two cores against 120 (see
+       signoff/pending)
    * - RV-5
      - This document did not render.
      - The two result rows pasted into the first table were dropped there; they stand in

@@ -87,8 +87,8 @@ side) is caught by LVS in the comparator's configuration.
 
 ## Results
 
-Figures are from the run of `bash .ci/run` on commit 87c6afa in a fresh clone
-(`signoff run signoff/licq.toml`), with the comparator and the delay line simulated from
+Figures are from the runs of `bash .ci/run` on commits 87c6afa and 02ac519 in fresh clones
+(`signoff run signoff/licq.toml`), which read the same, with the comparator and the delay line simulated from
 their extracted layouts and the other three blocks from their schematics with wire
 estimates. The model rows come from the loop model with the parameters that its bench
 fitted to block runs of that extracted core at each corner, and the flow rows from the
@@ -133,8 +133,8 @@ fitted at ss_cold and ff_hot, moves its period by up to 8.7 and 10.7% at +-0.75 
 same way, so the 10% band of the row is about the loop's own modulation there
 (`doc/design_notes.md`).
 
-The model's noise transfer function is -29.8, -30.6 and -27.8 dB at 2 MHz at tt, ss_cold
-and ff_hot, the floor 1/(1 + A E k) of the loop. The comparator's input-referred noise at
+The model's noise transfer function is -29.8, -30.7 and -27.8 dB at 2 MHz at tt, ss_cold
+and ff_hot (02ac519, where the NTF takes the loop delay at the model's own code), the floor 1/(1 + A E k) of the loop. The comparator's input-referred noise at
 its trip point, from .noise, is 210, 133 and 272 uV rms, which the model turns into an edge
 error of about 21, 13 and 27 ps at 10 mV/ns (an estimate). The model's own search lands at
 codes 16, 2 and 24, against 17, 4 and 24 for the RTL on the transistors.

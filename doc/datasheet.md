@@ -72,7 +72,8 @@ column names the bench. The verdict of that run is SIGNOFF OPEN, with every fail
 The model rows (sndr, sndr_stretch, model_agreement) and the rows of the trim logic's
 OpenROAD flow (trim_setup_slack, trim_hold_slack, trim_route) come from the CI run of commit
 87c6afa, made in the same way, in which every transistor figure below read the same as in
-the run of fc0df44. Its verdict is SIGNOFF OPEN with the startup row alone open.
+the run of fc0df44. The CI run of 02ac519 read every figure of the table the same again. Both
+verdicts are SIGNOFF OPEN with the startup row alone open.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -127,7 +128,7 @@ model bench in the CI of 87c6afa.
 | the same, model | 100.77 MHz | 79.25 MHz | 114.26 MHz |
 | code of the model's own search | 16 | 2 | 24 |
 | SNDR at -6 dBFS, median and worst of 30 draws | 64.3, 61.5 dB | 58.0, 57.2 dB | 62.9, 60.0 dB |
-| NTF at 2 MHz | -29.8 dB | -30.6 dB | -27.8 dB |
+| NTF at 2 MHz (CI of 02ac519, loop delay at the model's code) | -29.8 dB | -30.7 dB | -27.8 dB |
 | summing amplifier with its ladders, gain and pole | 0.736, 348 MHz | 0.765, 296 MHz | 0.706, 417 MHz |
 | A(s) pole | 3.74 MHz | 3.12 MHz | 4.62 MHz |
 | comparator input noise at its trip point (estimate) | 210 uV rms | 133 uV rms | 272 uV rms |

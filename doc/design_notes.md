@@ -643,6 +643,15 @@ slow corner unless named otherwise.
   delay-line, noise and AC runs (they printed no analysis time, which they now do), the
   model's own Python steps and the flow. At about that load two cores would need some
   140 minutes, over the limit of 120, so ci_time stays open.
+- **The final CI of this round.** A fresh clone of 02ac519 ran `.ci/run` held to six cores
+  (taskset 2-7), beside a second clone of the same commit held to the other two. It passed
+  after 51 minutes (3054 s) with the same figures as 87c6afa: 43 minutes for the sign-off
+  runs and 6 for the planted faults, against 14 before, now that the model bench runs
+  three decks at a time. The CPU table, which now sees the model's block runs and the
+  delay-line runs of the analog configuration, counts 303.0 analysis minutes. The clone on
+  two cores passed with the same verdicts after 140.4 minutes (8422 s), over the limit of
+  120, with 348.8 analysis minutes: on two cores the model bench's three decks at a time
+  only share the same cores, and it was still running at 120 minutes. ci_time stays open.
 
 
 ## Datasheet

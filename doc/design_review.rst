@@ -364,6 +364,12 @@ flow. Each repair below names the test or run that covers it and its result.
        +26.6 ps at ss_cold, -5.1 ps at ff_hot, pq 0.52 and 0.52 ns at tt, sampler power
        0.42 mW at tt unchanged.
      - done
+   * - RV-16
+     - The datasheet omitted en low at power-up, ready's dependence on the phase of en, the
+       held code's supply and temperature range, and the distortion the model leaves out.
+     - Stated in the datasheet and README.
+     - None, documents only.
+     - done
 
 Crossings
 ---------

@@ -57,7 +57,10 @@ ladders by AC, the comparator on ramps of 2.5, 10 and 17.5 mV/ns and on slow ram
 .noise after a servo to the trip point, the delay line at codes 0, 16 and 31 and the
 sampler's four output delays. It runs the whole quantizer once at zero input and code 16
 for the agreement row, runs the model's own binary search of the code, and prints the
-worst SNDR of the 30 draws at -6 dBFS, and the model's noise transfer function.
+worst SNDR of the 30 draws at -6 dBFS, and the model's noise transfer function. The model
+holds none of the transistor loop's harmonic distortion and books one sampler delay for
+every sampling instant, so the SNDR of the transistor quantizer is lower than the model's,
+limited in band by its second and third harmonics.
 `make model-sweep` runs SNDR against input level and against the comparator's noise.
 
 ## Drawn blocks
@@ -72,7 +75,7 @@ the run of `bash .ci/run` on commit d7a20e8 in a fresh clone. Both verdicts are 
 | Block | Size | DRC | LVS | Row at tt, ss_cold, ff_hot | Other figures at tt, ss_cold, ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | licq_comparator | 162.7 x 49.5 um, 8059 um2 | 0 errors, KLayout and Magic | match | hysteresis 0.37, 0.67, 0.28 mV (at most 1) | delay at 10 mV/ns 0.51, 0.66, 0.44 ns; power 1.76, 1.26, 2.59 mW; coupling from out, dec, fin_p and fin_n onto cmpp and cmpn 0 fF |
-| licq_delay_line | 197.5 x 146.4 um, 28925 um2 | 0 errors, KLayout and Magic | match | trim_span 44.2, 44.1, 44.4 % (at least 35); 37.0 % at ss, 1.71 V, -40 C with res and cap low | delay at codes 0, 16, 31: 0.68, 1.29, 1.86 ns at tt, 0.86, 1.61, 2.32 ns at ss_cold, 0.61, 1.18, 1.70 ns at ff_hot; ready 10.2, 11.0, 9.7 ns after en |
+| licq_delay_line | 197.5 x 146.4 um, 28925 um2 | 0 errors, KLayout and Magic | match | trim_span 44.2, 44.1, 44.4 % (at least 35); 37.0 % at ss, 1.71 V, -40 C with res and cap low | delay at codes 0, 16, 31: 0.68, 1.29, 1.86 ns at tt, 0.86, 1.61, 2.32 ns at ss_cold, 0.61, 1.18, 1.70 ns at ff_hot; ready 10.2, 11.0, 9.7 ns after en with en raised 0.8 ns ahead of a rising edge of ph0 at the sources; ready is a count of ph0 cycles after en and moves within one ph0 period (2.5 ns) with the phase of en against ph0 |
 
 The comparator's input pair is common-centroid with dummies, its load resistors are drawn
 as interdigitated segments and its inputs are shielded with vss metal. The delay line's
@@ -124,9 +127,10 @@ The search lands at code 17 at tt, 4 at ss_cold and 24 at ff_hot on the extracte
 tt is within 3 codes of 16 and every corner is at least 3 codes from either end. At the
 crossings of the specification's ranges it lands at codes 10, 15 and 14, and over ten
 mismatch samples at ss_cold at codes 3 and 4 (`make trim-mismatch` on d7a20e8,
-`doc/design_review.rst`), so the slow corner with mismatch has no code to spare. The startup row is met at ss_cold (55.6 ns at worst,
-hold falls 11.0 ns after en with the comparator's start kick) and at five of the six other
-points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its median,
+`doc/design_review.rst`), so the slow corner with mismatch has no code to spare. The
+startup row is met at ss_cold (55.6 ns at worst, hold falls 11.0 ns after en with the
+comparator's start kick, at the benches' phase of en against ph0) and at five of the six
+other points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its median,
 so settle_ns reads nan at tt and +0.75 FS and 128.3 ns at ff_hot and -0.75 FS. It stands
 in `signoff/pending` with its three recorded attempts. The loop model, with the parameters
 fitted at ss_cold and ff_hot, moves its period by up to 8.7 and 10.7% at +-0.75 FS in the

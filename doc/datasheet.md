@@ -19,7 +19,7 @@ that combination the extracted core.
 | --- | --- | --- | --- |
 | vdd | supply | 1.71 to 1.89 V | 3.93 mW at tt and zero input, phase and enable drivers not included |
 | vss | ground | 0 V | |
-| en | input | CMOS, high enables | gates of the enable inverters and switches in every block |
+| en | input | CMOS, high enables, low while vdd comes up | gates of the enable inverters and switches in every block |
 | inp, inn | analog input | 0.9 V common mode, +-400 mV differential full scale at 1.8 V | Rin of 10 kOhm (res_high_po) a side into the summing nodes; verified with 500 Ohm a side of source |
 | ph0 to ph4 | input | CMOS, 400 MHz, 50% duty, ph(i+1) 500 ps after ph(i) | one clock buffer of the sampler each (inverter of 1 um n, 2 um p); ph0 also clocks the delay line's switched-capacitor reference (inverter of 1.68 um n, 3.36 um p); verified with sky130_fd_sc_hd__buf_4 drivers |
 | trim0 to trim4 | input | CMOS, static while converting, trim4 is the MSB | gates of the trim plate switches in both delay stages, 2 x 0.5 um x 2^i of nfet for trim(i); verified through 1 kOhm and with sky130_fd_sc_hd__buf_1 drivers |
@@ -47,12 +47,22 @@ landed at codes 10, 15 and 14 (`make crossings` on 95c88dd, `doc/design_review.r
 
 - **Enable.** With en low the bias currents are off, Ca is shorted, and p and pq are held
   low. When en rises, hold keeps Ca shorted until the comparator's bias and the delay
-  line's ready are up, 9.6 to 11.0 ns after en over the corners. The loop then starts from
-  a known state.
+  line's ready are up, and the loop then starts from a known state. ready comes from a
+  count of ph0 cycles after en, so the times of ready and of the fall of hold move within
+  one ph0 period (2.5 ns) with the phase of en against ph0. In the startup bench, where
+  en is raised 0.5 ns ahead of a rising edge of ph0 at the sources, hold falls 9.6 to
+  11.0 ns after en over the corners. en must be low while vdd comes up, because only en
+  low resets the delay line's sequencer and the trim logic. With en high through power-up
+  the sequencer can start outside its count, and hold then never falls and the loop does
+  not convert until en is pulsed low.
 - **Phases.** The five phases must run whenever en is high. ph0 also clocks the delay
   line's bias reference, so the delay and the limit cycle follow the phase frequency.
 - **Trim.** The trim logic (`rtl/licq_trim.sv`) runs its search on ph0 after every rise of
-  en and drives trim0 to trim4. Outside the search the code must be held.
+  en and drives trim0 to trim4. Outside the search the code must be held. The code holds
+  the limit cycle within the trimmed_frequency row at the supply and temperature of the
+  search only. A held code can leave 96 to 104 MHz when the supply or the temperature
+  moves to the other end of its range, so a change of either needs a new search (en low,
+  then high).
 - **Bitstream.** A positive input (inp above inn) raises the share of ones in pq. The
   bitstream mean is m = 2 x (share of ones) - 1, and with x the differential pin voltage
   divided by 400 mV, m follows x within the tracking and INL rows below. The limit cycle
@@ -119,7 +129,10 @@ configurations in the same CI run. Both verdicts are SIGNOFF PASS, with DRC and 
 
 The SNDR rows come from the loop model (`model/licq_model.py`), whose bench fits every
 parameter at its corner from block runs of the extracted core and checks the model's limit
-cycle against one transistor run of the whole quantizer. The figures below are from the
+cycle against one transistor run of the whole quantizer. The model holds none of the
+transistor loop's harmonic distortion and books one sampler delay for every sampling
+instant, so the SNDR of the transistor quantizer is lower than the model's, limited in
+band by its second and third harmonics. The figures below are from the
 model bench in the CI of 87c6afa.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -209,6 +222,8 @@ their own two-flop synchronisers, with a false path into the first flop of each 
   1.2 us). The untrimmed loop must run above 72 MHz for the search to finish in time.
 - If pq holds still for 64 ph0 cycles, the search stops with error high and the code
   returns to 16.
+- After done the code is held until en falls, which returns it to 16. The search does not
+  follow later changes of supply or temperature (see Trim under Normal operation).
 
 The search landed at codes 17, 4 and 24 at tt, ss_cold and ff_hot. Over ten mismatch
 samples at ss_cold it landed at codes 3 and 4 (`make trim-mismatch` on d7a20e8,

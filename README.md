@@ -130,8 +130,8 @@ mismatch samples at ss_cold at codes 3 and 4 (`make trim-mismatch` on d7a20e8,
 `doc/design_review.rst`), so the slow corner with mismatch has no code to spare. The
 startup row is met at ss_cold (55.6 ns at worst, hold falls 11.0 ns after en with the
 comparator's start kick, at the benches' phase of en against ph0) and at five of the six
-other points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its median,
-so settle_ns reads nan at tt and +0.75 FS and 128.3 ns at ff_hot and -0.75 FS. It stands
+other points. At +-0.75 FS the running cycle's period moves by up to 10 to 14% of its
+median, so settle_ns reads nan at tt and +0.75 FS and 128.3 ns at ff_hot and -0.75 FS. It stands
 in `signoff/pending` with its three recorded attempts. The loop model, with the parameters
 fitted at ss_cold and ff_hot, moves its period by up to 8.7 and 10.7% at +-0.75 FS in the
 same way, so the 10% band of the row is about the loop's own modulation there

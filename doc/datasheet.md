@@ -222,8 +222,8 @@ their own two-flop synchronisers, with a false path into the first flop of each 
   1.2 us). The untrimmed loop must run above 72 MHz for the search to finish in time.
 - If pq holds still for 64 ph0 cycles, the search stops with error high and the code
   returns to 16.
-- After done the code is held until en falls, which returns it to 16. The search does not
-  follow later changes of supply or temperature (see Trim under Normal operation).
+- After done the code is held until en falls, which returns it to 16. When to search again
+  is under Trim in Normal operation.
 
 The search landed at codes 17, 4 and 24 at tt, ss_cold and ff_hot. Over ten mismatch
 samples at ss_cold it landed at codes 3 and 4 (`make trim-mismatch` on d7a20e8,
